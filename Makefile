@@ -1,0 +1,33 @@
+# Tildo build and checks
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+KIT_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+BENCHES = system noise accuracy load_step stability power_down psrr bias_startup
+
+.PHONY: all seq unit sim signoff test clean
+
+all: seq
+
+seq: build/seq/tildo_seq.spice
+
+build/seq/tildo_seq.json: rtl/tildo_seq.sv scripts/synth_seq.tcl
+	mkdir -p build/seq
+	SEQ_OUT=build/seq yosys -q -l build/seq/yosys.log -c scripts/synth_seq.tcl
+
+build/seq/tildo_seq.spice: build/seq/tildo_seq.json scripts/seq_spice.py
+	$(PYTHON) scripts/seq_spice.py $< $(KIT_SPICE) $@
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+sim: seq
+	$(SIGNOFF) sim signoff/tildo.toml $(BENCHES) --corner tt
+
+signoff: seq
+	$(SIGNOFF) run signoff/tildo.toml
+
+test: unit signoff
+
+clean:
+	rm -rf build

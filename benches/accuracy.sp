@@ -1,0 +1,33 @@
+* Tildo output level, quiet mode
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../cells/tildo_ea.spice
+.include ../cells/tildo_pass.spice
+.include ../cells/tildo_filter.spice
+.include ../cells/tildo_bias.spice
+.include ../cells/tildo_discharge.spice
+.include ../cells/tildo_core.spice
+.include ../cells/tildo_ldo.spice
+.include include/load.spice
+.include include/quiet.spice
+
+.param vdd=1.8 vref=0.6 iload=450u
+
+* supplies and reference
+vin vin 0 {vdd}
+vdrive drive 0 {vdd}
+vref_source vref_bench 0 {vref}
+rref_source vref_bench vref 10k
+xcontrols drive 0 bias_en ldo_en bypass quiet_controls
+
+* regulator and load
+xdut vin 0 vout vref bias_en ldo_en bypass tildo_ldo
+iset 0 set {iload}
+xload vout 0 set oscillator_load
+
+.control
+op
+let vout_v = v(vout)
+print vout_v
+.endc
+.end

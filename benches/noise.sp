@@ -1,0 +1,54 @@
+* Tildo output noise, quiet mode
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../cells/tildo_ea.spice
+.include ../cells/tildo_pass.spice
+.include ../cells/tildo_filter.spice
+.include ../cells/tildo_bias.spice
+.include ../cells/tildo_discharge.spice
+.include ../cells/tildo_core.spice
+.include include/load.spice
+.include include/quiet.spice
+
+.param vdd=1.8 vref=0.6 iload=450u
+
+* supplies and reference
+vin vin 0 {vdd}
+vdrive drive 0 {vdd}
+vref_source vref_bench 0 {vref}
+rref_source vref_bench vref 10k
+xcontrols drive 0 bias_en ldo_en bypass quiet_controls
+
+* leaves wired as tildo_ldo, so that R_f's ends are reachable
+xfilter vin 0 vref vref_f bypass tildo_filter
+xbias vin 0 bias_en ibias tildo_bias
+xcore vin 0 vout vref_f x x ibias ldo_en tildo_core
+xdischarge vin 0 vout ldo_en tildo_discharge
+cwire_vref_f vref_f 0 15f
+cwire_ibias ibias 0 10f
+
+* load
+iset 0 set {iload}
+xload vout 0 set oscillator_load
+
+* The kit's res_xhigh_po body is noiseless in .noise, so R_f's thermal noise is added
+* from its conductance, taken on a spare filter, and its current-to-output gain.
+iresistor_noise vref vref_f dc 0 ac 1
+xspare vin 0 spare_vref spare_vref_f bypass tildo_filter
+vspare_vref spare_vref 0 0.61
+vspare_vref_f spare_vref_f 0 0.6
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let filter_conductance = abs(i(vspare_vref_f)) / 0.01
+noise v(vout) vin dec 50 10k 1meg
+setplot noise1
+wrdata noise.dat onoise_spectrum
+ac dec 50 10k 1meg
+let resistor_gain = abs(v(vout))
+let resistor_conductance = resistor_gain * 0 + op1.filter_conductance
+wrdata noise_resistor.dat resistor_gain resistor_conductance
+.endc
+.end

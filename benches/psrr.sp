@@ -1,0 +1,35 @@
+* Tildo supply rejection, quiet mode
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../cells/tildo_ea.spice
+.include ../cells/tildo_pass.spice
+.include ../cells/tildo_filter.spice
+.include ../cells/tildo_bias.spice
+.include ../cells/tildo_discharge.spice
+.include ../cells/tildo_core.spice
+.include ../cells/tildo_ldo.spice
+.include include/load.spice
+.include include/quiet.spice
+
+.param vdd=1.8 vref=0.6 iload=450u
+
+* supplies and reference, with the ripple on VIN alone
+vin vin 0 dc {vdd} ac 1
+vdrive drive 0 {vdd}
+vref_source vref_bench 0 {vref}
+rref_source vref_bench vref 10k
+xcontrols drive 0 bias_en ldo_en bypass quiet_controls
+
+* regulator and load
+xdut vin 0 vout vref bias_en ldo_en bypass tildo_ldo
+iset 0 set {iload}
+xload vout 0 set oscillator_load
+
+.control
+set wr_singlescale
+set wr_vecnames
+save vout
+ac dec 20 1k 10meg
+wrdata psrr.dat vout
+.endc
+.end

@@ -1,0 +1,43 @@
+* Tildo loop gain, broken between X and G2
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../cells/tildo_ea.spice
+.include ../cells/tildo_pass.spice
+.include ../cells/tildo_filter.spice
+.include ../cells/tildo_bias.spice
+.include ../cells/tildo_discharge.spice
+.include ../cells/tildo_core.spice
+.include include/load.spice
+.include include/quiet.spice
+
+.param vdd=1.8 vref=0.6 iload=450u
+
+* supplies and reference
+vin vin 0 {vdd}
+vdrive drive 0 {vdd}
+vref_source vref_bench 0 {vref}
+rref_source vref_bench vref 10k
+xcontrols drive 0 bias_en ldo_en bypass quiet_controls
+
+* leaves wired as tildo_ldo, with the loop opened at the second-stage gate
+xfilter vin 0 vref vref_f bypass tildo_filter
+xbias vin 0 bias_en ibias tildo_bias
+xcore vin 0 vout vref_f x g2 ibias ldo_en tildo_core
+xdischarge vin 0 vout ldo_en tildo_discharge
+cwire_vref_f vref_f 0 15f
+cwire_ibias ibias 0 10f
+vbreak g2 x dc 0 ac 1
+
+* load
+iset 0 set {iload}
+xload vout 0 set oscillator_load
+
+.control
+set wr_singlescale
+set wr_vecnames
+save x g2
+ac dec 40 1 1g
+let loop = -v(x)/v(g2)
+wrdata stability.dat loop
+.endc
+.end

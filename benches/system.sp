@@ -1,0 +1,49 @@
+* Tildo wake-up, two cycles
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../cells/tildo_ea.spice
+.include ../cells/tildo_pass.spice
+.include ../cells/tildo_filter.spice
+.include ../cells/tildo_bias.spice
+.include ../cells/tildo_discharge.spice
+.include ../build/seq/tildo_seq.spice
+.include ../cells/tildo_core.spice
+.include ../cells/tildo_ldo.spice
+.include ../cells/tildo.spice
+.include include/load.spice
+
+.param vdd=1.8 vref=0.6 iload=450u
+
+* supplies
+vin vin 0 {vdd}
+vdrive drive 0 {vdd}
+
+* reference, held at 0 V until the first enable
+vref_source vref_bench 0 pwl(0 0 1u 0 1.02u {vref})
+rref_source vref_bench vref 10k
+
+* clock and enable through kit buffers
+vclock clock_bench 0 pulse(0 {vdd} 13n 2n 2n 29.25n 62.5n)
+xclock_buffer clock_bench 0 0 drive drive clk sky130_fd_sc_hd__buf_2
+venable enable_bench 0 pwl(0 0 1u 0 1.002u {vdd} 31.5u {vdd} 31.502u 0 34.5u 0 34.502u {vdd})
+xenable_buffer enable_bench 0 0 drive drive en sky130_fd_sc_hd__buf_2
+
+* macro
+xdut vin 0 vout vref en clk ready tildo
+
+* load
+vload_sense vout vout_load 0
+iset 0 set {iload}
+xload vout_load 0 set oscillator_load
+
+.control
+set wr_singlescale
+set wr_vecnames
+save vout en ready xdut.bypass vin#branch vload_sense#branch
+tran 1n 51u 0 5n
+let bypass = v(xdut.bypass)
+let ivin = i(vin)
+let iload = i(vload_sense)
+wrdata system.dat vout en ready bypass ivin iload
+.endc
+.end

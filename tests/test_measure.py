@@ -1,0 +1,317 @@
+# Bench figure tests
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def write_table(path, columns):
+    names, data = [], []
+    for name, values in columns.items():
+        if np.iscomplexobj(values):
+            names += [name, name]
+            data += [values.real, values.imag]
+        else:
+            names.append(name)
+            data.append(values)
+    lines = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in zip(*data)]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+# Table reader
+
+def test_read_table_pairs_complex_columns(tmp_path):
+    frequency = np.array([1.0, 10.0, 100.0])
+    loop = np.array([2 + 1j, 3 - 2j, -1 + 0.5j])
+    columns = measure.read_table(write_table(tmp_path / "ac.dat", {"frequency": frequency, "loop": loop}))
+    assert np.allclose(columns["loop"], loop)
+    assert np.allclose(columns["frequency"], frequency)
+
+
+def test_read_table_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(tmp_path / "absent.dat")
+
+
+def test_read_table_garbled_file_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(CASES / "garbled.dat")
+
+
+def test_missing_column_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.need({"time": np.zeros(3)}, "time", "vout")
+
+
+def test_main_fails_on_missing_data(tmp_path):
+    assert measure.main(["power_down", "--folder", str(tmp_path)]) == 1
+
+
+# Edges and windows
+
+def test_crossings_tell_rising_from_falling():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    value = np.array([0.0, 1.0, 0.0, 1.0])
+    assert measure.crossings(time, value, 0.5, True) == pytest.approx([0.5, 2.5])
+    assert measure.crossings(time, value, 0.5, False) == pytest.approx([1.5])
+
+
+def test_window_mean_of_a_ramp():
+    time = np.linspace(0, 10, 101)
+    assert measure.window_mean(time, time, 2.0, 4.0) == pytest.approx(3.0)
+
+
+def test_window_outside_the_run_fails():
+    time = np.linspace(0, 10, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.window_mean(time, time, 8.0, 12.0)
+
+
+def test_settle_time_of_an_exponential():
+    time = np.linspace(0, 10e-6, 20001)
+    value = 1.2 * (1 - np.exp(-time / 1e-6))
+    assert measure.settle_time(time, value, 0.0, 10e-6, 1.2, 0.01) == pytest.approx(math.log(100) * 1e-6, rel=1e-3)
+
+
+def test_settle_time_sees_a_late_excursion_from_above():
+    time = np.linspace(0, 10e-6, 10001)
+    value = np.full_like(time, 1.2)
+    value[(time > 6e-6) & (time < 7e-6)] = 1.25
+    assert measure.settle_time(time, value, 0.0, 10e-6, 1.2, 0.01) == pytest.approx(7e-6, abs=2e-9)
+
+
+# Whole wake-up
+
+def wake_up(time, start, tau, final):
+    return np.where(time < start, 0.0, final * (1 - np.exp(-(time - start) / tau)))
+
+
+def system_data(first_tau, second_tau, final=1.2):
+    time = np.linspace(0, 50e-6, 50001)
+    enable = np.where(((time > 1e-6) & (time < 31e-6)) | (time > 34e-6), 1.8, 0.0)
+    first = wake_up(time, 1e-6, first_tau, final) * np.where(time > 31.1e-6, np.exp(-(time - 31.1e-6) / 0.1e-6), 1.0)
+    vout = np.where(time < 34e-6, first, wake_up(time, 34e-6, second_tau, final))
+    ready = np.where(((time > 12e-6) & (time < 31e-6)) | (time > 45e-6), 1.8, 0.0)
+    bypass = np.where(((time > 11e-6) & (time < 31e-6)) | (time > 44e-6), 0.0, 1.8)
+    supply = -np.full_like(time, 510e-6)
+    load = np.full_like(time, 450e-6)
+    return {"time": time, "vout": vout, "en": enable, "ready": ready, "bypass": bypass, "ivin": supply, "iload": load}
+
+
+@pytest.mark.parametrize("first, second", [(1e-6, 0.5e-6), (0.5e-6, 1e-6)])
+def test_system_takes_the_slower_wake_up(first, second):
+    figures, _ = measure.system(system_data(first, second))
+    assert figures["t_settle_us"] == pytest.approx(math.log(100) * 1.0, rel=2e-3)
+    assert figures["t_ready_us"] == pytest.approx(11.0, abs=0.01)
+    assert figures["iq_ua"] == pytest.approx(60.0, rel=1e-6)
+    assert figures["vout_peak_v"] == pytest.approx(1.2, rel=1e-3)
+
+
+@pytest.mark.parametrize("late", [20e-6, 47e-6])
+def test_system_ready_error_is_the_worse_wake_up(late):
+    data = system_data(0.5e-6, 0.5e-6)
+    data["vout"] = np.where(np.abs(data["time"] - late) < 0.2e-6, 1.2 * 1.02, data["vout"])
+    figures, _ = measure.system(data)
+    assert figures["ready_error_pct"] == pytest.approx(2.0, rel=1e-3)
+
+
+def test_system_release_step_against_the_end_value():
+    data = system_data(0.5e-6, 0.5e-6)
+    data["vout"] = np.where(data["time"] > 11e-6, data["vout"] + 0.5e-3, data["vout"])
+    figures, _ = measure.system(data)
+    assert figures["release_step_mv"] == pytest.approx(0.5, rel=1e-2)
+
+
+def test_system_dead_output_prints_no_settling():
+    figures, notes = measure.system(system_data(0.5e-6, 0.5e-6, final=0.01))
+    assert "t_settle_us" not in figures and "ready_error_pct" not in figures
+    assert notes
+
+
+def test_system_needs_two_wake_ups():
+    data = system_data(0.5e-6, 0.5e-6)
+    data["en"] = np.where(data["time"] > 1e-6, 1.8, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.system(data)
+
+
+# Loop margins
+
+def two_pole_loop(frequency, gain, first, second):
+    s = 2j * math.pi * frequency
+    return gain / ((1 + s / (2 * math.pi * first)) * (1 + s / (2 * math.pi * second)))
+
+
+def test_phase_margin_of_a_two_pole_loop():
+    frequency = np.logspace(0, 9, 2000)
+    figures, _ = measure.stability({"frequency": frequency, "loop": two_pole_loop(frequency, 1000, 1e3, 1e6)})
+    # Unity gain lies near 786 kHz, where the second pole has turned 38 deg
+    ugf = 786.2e3
+    assert figures["ugf_khz"] == pytest.approx(ugf / 1e3, rel=0.01)
+    expected = 180 - math.degrees(math.atan(ugf / 1e3)) - math.degrees(math.atan(ugf / 1e6))
+    assert figures["pm_deg"] == pytest.approx(expected, abs=0.2)
+
+
+def drawn_loop(frequency, corners, phases):
+    """A return ratio drawn from its gain in dB and phase in degrees at a few frequencies."""
+    gain_db = np.interp(np.log10(frequency), np.log10([point for point, _ in corners]), [gain for _, gain in corners])
+    phase = np.interp(np.log10(frequency), np.log10([point for point, _ in phases]), [angle for _, angle in phases])
+    return 10 ** (gain_db / 20) * np.exp(1j * np.radians(phase))
+
+
+@pytest.mark.parametrize("early, late", [(-120.0, -170.0), (-170.0, -120.0)])
+def test_phase_margin_takes_the_worst_crossing(early, late):
+    frequency = np.logspace(0, 9, 3000)
+    # Down through 0 dB at 100 kHz, back up at 1 MHz, down again at 10 MHz
+    corners = [(1, 60), (1e4, 20), (1e5, 0), (3e5, -10), (1e6, 0), (3e6, 10), (1e7, 0), (1e9, -80)]
+    phases = [(1, 0), (1e3, -90), (3e4, early), (3e5, early), (3e6, late), (1e9, late)]
+    figures, notes = measure.stability({"frequency": frequency, "loop": drawn_loop(frequency, corners, phases)})
+    assert figures["pm_deg"] == pytest.approx(10.0, abs=0.5)
+    assert figures["ugf_khz"] == pytest.approx(1e4, rel=0.01)
+    assert any("crosses 0 dB" in note for note in notes)
+
+
+def test_positive_feedback_fails():
+    frequency = np.logspace(0, 9, 500)
+    figures, _ = measure.stability({"frequency": frequency, "loop": -two_pole_loop(frequency, 1000, 1e3, 1e6)})
+    assert figures["pm_deg"] < 0
+
+
+def test_gain_margin_of_a_three_pole_loop():
+    frequency = np.logspace(0, 9, 4000)
+    s = 2j * math.pi * frequency
+    pole = 2 * math.pi * 1e6
+    loop = 4 / (1 + s / pole) ** 3
+    figures, _ = measure.stability({"frequency": frequency, "loop": loop})
+    # Three equal poles turn 180 deg at sqrt(3) times the pole, where the gain is 4/8
+    assert figures["gm_db"] == pytest.approx(20 * math.log10(2), abs=0.05)
+
+
+# Load step
+
+def step_data(dip, ring_cycles):
+    time = np.linspace(0, 50e-6, 100001)
+    command = np.interp(time, [0, 5e-6, 6e-6, 25e-6, 26e-6, 50e-6], [10e-6, 10e-6, 450e-6, 450e-6, 10e-6, 10e-6])
+    period = 1e-6
+    decay = period * ring_cycles / 3
+    ring = np.where(time > 6e-6, -dip * np.cos(2 * math.pi * (time - 6e-6) / period) * np.exp(-(time - 6e-6) / decay), 0)
+    ramp = np.where((time > 5e-6) & (time <= 6e-6), -dip * (time - 5e-6) / 1e-6, 0)
+    vout = 1.2 + np.where(time < 25e-6, ring + ramp, 0.0)
+    return {"time": time, "vout": vout, "iset": command}
+
+
+def test_load_step_undershoot_and_ringing():
+    figures, _ = measure.load_step(step_data(0.05, 3))
+    assert figures["undershoot_mv"] == pytest.approx(50.0, rel=0.01)
+    assert 2 <= figures["ring_cycles"] <= 5
+    assert figures["overshoot_mv"] == pytest.approx(0.0, abs=0.1)
+
+
+def test_load_step_without_ringing():
+    figures, _ = measure.load_step(step_data(0.02, 0.2))
+    assert figures["ring_cycles"] == 0
+    assert figures["undershoot_mv"] == pytest.approx(20.0, rel=0.01)
+
+
+def test_load_without_a_step_fails():
+    data = step_data(0.02, 1)
+    data["iset"] = np.full_like(data["time"], 10e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.load_step(data)
+
+
+# Spectra
+
+def resistor_run(frequency, gain, conductance):
+    return {"frequency": frequency, "resistor_gain": np.full_like(frequency, gain), "resistor_conductance": np.full_like(frequency, conductance)}
+
+
+def test_noise_of_a_flat_density():
+    frequency = np.logspace(3, 7, 401)
+    circuit = {"frequency": frequency, "onoise_spectrum": np.full_like(frequency, 100e-9)}
+    figures, _ = measure.noise(circuit, resistor_run(frequency, 0.0, 1e-7), 27.0)
+    assert figures["vn_uvrms"] == pytest.approx(100e-9 * math.sqrt(990e3) * 1e6, rel=1e-6)
+
+
+def test_noise_adds_the_resistor_in_power():
+    frequency = np.logspace(4, 6, 201)
+    # 1 MOhm through a gain of 1 Ohm at 300 K: 4kT/R is 1.657e-26 A2/Hz, times 990 kHz
+    circuit = {"frequency": frequency, "onoise_spectrum": np.full_like(frequency, 100e-9)}
+    figures, _ = measure.noise(circuit, resistor_run(frequency, 1e6, 1e-6), 300 - 273.15)
+    added = 4 * 1.380649e-23 * 300 * 1e-6 * 1e12 * 990e3
+    assert figures["vn_resistor_uvrms"] == pytest.approx(math.sqrt(added) * 1e6, rel=1e-6)
+    assert figures["vn_uvrms"] == pytest.approx(math.sqrt(added + (100e-9) ** 2 * 990e3) * 1e6, rel=1e-6)
+
+
+def test_noise_runs_on_other_frequencies_fail():
+    frequency = np.logspace(4, 6, 201)
+    circuit = {"frequency": frequency, "onoise_spectrum": np.full_like(frequency, 1e-9)}
+    with pytest.raises(measure.MeasureError):
+        measure.noise(circuit, resistor_run(frequency[:-1], 1.0, 1e-7), 27.0)
+
+
+def test_noise_run_too_short_fails():
+    frequency = np.logspace(4, 5, 101)
+    circuit = {"frequency": frequency, "onoise_spectrum": np.full_like(frequency, 1e-9)}
+    with pytest.raises(measure.MeasureError):
+        measure.noise(circuit, resistor_run(frequency, 1.0, 1e-7), 27.0)
+
+
+def test_noise_without_a_temperature_fails(tmp_path, monkeypatch):
+    frequency = np.logspace(4, 6, 21)
+    write_table(tmp_path / "noise.dat", {"frequency": frequency, "onoise_spectrum": np.full_like(frequency, 1e-9)})
+    write_table(tmp_path / "noise_resistor.dat", resistor_run(frequency, 1.0, 1e-7))
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    assert measure.main(["noise", "--folder", str(tmp_path)]) == 1
+    assert measure.main(["noise", "--folder", str(tmp_path), "--temp", "27"]) == 0
+
+
+def test_psrr_of_a_known_gain():
+    frequency = np.logspace(1, 8, 141)
+    figures, _ = measure.psrr({"frequency": frequency, "vout": np.full(frequency.shape, 0.01 + 0j)})
+    assert figures["psrr_db"] == pytest.approx(40.0, abs=1e-6)
+
+
+def test_power_down_current_is_positive_into_the_supply():
+    time = np.linspace(0, 21e-6, 2101)
+    supply = np.where(time < 14e-6, -80e-6, -1.5e-6)
+    figures, _ = measure.power_down({"time": time, "ivin": supply})
+    assert figures["ipd_ua"] == pytest.approx(1.5, rel=1e-6)
+
+
+# Bias start-up
+
+def bias_data(final, tau, design=2e-6):
+    time = np.linspace(0, 4e-6, 4001)
+    enable = np.where(time > 1e-6, 1.8, 0.0)
+    current = np.where(time > 1e-6, final * (1 - np.exp(-(time - 1e-6) / tau)), 0.0)
+    return {"time": time, "ibias": current, "enable": enable, "design": np.full_like(time, design)}
+
+
+def test_bias_startup_time_of_an_exponential():
+    figures, _ = measure.bias_startup(bias_data(2e-6, 0.1e-6))
+    assert figures["t_start_us"] == pytest.approx(0.1 * math.log(10), rel=0.01)
+    assert figures["ibias_ua"] == pytest.approx(2.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("final", [3.5e-12, 4.5e-6])
+def test_bias_far_from_its_design_value_prints_no_time(final):
+    figures, notes = measure.bias_startup(bias_data(final, 0.1e-6))
+    assert "t_start_us" not in figures
+    assert notes
+
+
+def test_bias_without_an_enable_edge_fails():
+    data = bias_data(2e-6, 0.1e-6)
+    data["enable"] = np.zeros_like(data["time"])
+    with pytest.raises(measure.MeasureError):
+        measure.bias_startup(data)
