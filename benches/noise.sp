@@ -13,7 +13,8 @@
 .param vdd=1.8 vref=0.6 iload=450u
 
 * supplies and reference
-vin vin 0 {vdd}
+* VIN carries an AC value only because ngspice's .noise aborts on an input source without one.
+vin vin 0 dc {vdd} ac 1
 vdrive drive 0 {vdd}
 vref_source vref_bench 0 {vref}
 rref_source vref_bench vref 10k
@@ -46,6 +47,7 @@ let filter_conductance = abs(i(vspare_vref_f)) / 0.01
 noise v(vout) vin dec 50 10k 1meg
 setplot noise1
 wrdata noise.dat onoise_spectrum
+alter vin acmag = 0
 ac dec 50 10k 1meg
 let resistor_gain = abs(v(vout))
 let resistor_conductance = resistor_gain * 0 + op1.filter_conductance

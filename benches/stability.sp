@@ -36,7 +36,8 @@ xload vout 0 set oscillator_load
 set wr_singlescale
 set wr_vecnames
 save x g2
-ac dec 40 1 1g
+* Stop at 100 MHz. Above it the gate capacitance at G2 loads X, and the ratio is no longer the loop gain.
+ac dec 40 1 100meg
 let loop = -v(x)/v(g2)
 wrdata stability.dat loop
 .endc

@@ -1,0 +1,38 @@
+* Tildo error amplifier
+.subckt tildo_ea VIN VSS VOUT VREF_F FB X G2 VG IBIAS LDO_EN
+
+* bias input and tail
+xbias IBIAS IBIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same load as in the bias start-up bench
+xtail tail IBIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ six bias units, 12 uA
+
+* input pair
+* The pair sits in its own n-well tied to the tail, which keeps the tail
+* saturated at ss_cold.
+xin_ref down_ref VREF_F tail tail sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 100 uS at 6 uA, area for offset and flicker
+xin_fb down_fb FB tail tail sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ matches xin_ref
+
+* output mirrors
+xdiode_ref down_ref down_ref VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ large area for flicker, low enough gate voltage for the pair at wake-up
+xdiode_fb down_fb down_fb VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matches xdiode_ref
+xcopy_ref up down_ref VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 1:1 copy
+xpull_down X down_fb VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 1:1 copy
+xdiode_up up up VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long L for offset, lvt for headroom over xcopy_ref
+xpull_up X up VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 copy
+
+* second stage
+* The sink is four times the drive branch, which keeps the drive branch at
+* a quarter of the gate diode current.
+xdrive drive G2 VIN VIN sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ a quarter of the gate diode current, X near mid-rail
+xdiode_drive drive drive VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L 2 for noise, still a fast node at 0.6 uA
+xsink VG drive VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four diode units, saturated down to VG 0.45 V
+
+* Miller compensation
+* Keep the capacitor on X. On a low-impedance mirror node the inner loop
+* rings near 10 MHz.
+xzero VOUT comp VSS sky130_fd_pr__res_high_po w=1.41 l=10 $ 2.6 kOhm, best phase margin over load
+xmiller comp X sky130_fd_pr__cap_mim_m3_1 w=89.3 l=89.3 $ 16 pF, main loop near 500 kHz
+
+* hold X and VG at VIN while disabled
+xhold_x X LDO_EN VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ outdrives the 12 uA pull-down
+xhold_vg VG LDO_EN VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum size, the sink is off
+.ends tildo_ea

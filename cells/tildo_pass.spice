@@ -1,0 +1,33 @@
+* Tildo pass device
+.subckt tildo_pass VIN VSS VG VOUT FB
+
+* gate diode and pass array
+xgate VG VG VIN VIN sky130_fd_pr__pfet_01v8 w=20 l=0.35 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ one unit of the pass array
+xpass VOUT VG VIN VIN sky130_fd_pr__pfet_01v8 w=400 l=0.35 nf=20 ad=58 as=63.8 pd=405.8 ps=446.38 $ 20 units, 460 uA at 1.13 V source-gate at ss_cold
+cwire_vg VG VIN 50f $ gate route across the array
+
+* divider
+* Interleave the twelve units in layout so the halves track.
+xdiv1 VOUT top1 VSS sky130_fd_pr__res_high_po w=1.41 l=42.2 $ 10 kOhm unit, 120 kOhm in all for 10 uA
+xdiv2 top1 top2 VSS sky130_fd_pr__res_high_po w=1.41 l=42.2 $ 10 kOhm unit
+xdiv3 top2 top3 VSS sky130_fd_pr__res_high_po w=1.41 l=42.2 $ 10 kOhm unit
+xdiv4 top3 top4 VSS sky130_fd_pr__res_high_po w=1.41 l=42.2 $ 10 kOhm unit
+xdiv5 top4 top5 VSS sky130_fd_pr__res_high_po w=1.41 l=42.2 $ 10 kOhm unit
+xdiv6 top5 FB VSS sky130_fd_pr__res_high_po w=1.41 l=42.2 $ 10 kOhm unit
+xdiv7 FB bottom1 VSS sky130_fd_pr__res_high_po w=1.41 l=42.2 $ 10 kOhm unit
+xdiv8 bottom1 bottom2 VSS sky130_fd_pr__res_high_po w=1.41 l=42.2 $ 10 kOhm unit
+xdiv9 bottom2 bottom3 VSS sky130_fd_pr__res_high_po w=1.41 l=42.2 $ 10 kOhm unit
+xdiv10 bottom3 bottom4 VSS sky130_fd_pr__res_high_po w=1.41 l=42.2 $ 10 kOhm unit
+xdiv11 bottom4 bottom5 VSS sky130_fd_pr__res_high_po w=1.41 l=42.2 $ 10 kOhm unit
+xdiv12 bottom5 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=42.2 $ 10 kOhm unit
+
+* light-load bleed
+* The bleed mirrors the set current less the replica current and fades out
+* near 120 uA of load.
+xreplica replica VG VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a tenth of a pass unit
+xreplica_diode replica replica VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1:1 mirror of the replica
+xreplica_sink bleed_gate replica VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1:1 copy
+xset VOUT bleed_gate VSS sky130_fd_pr__res_xhigh_po w=0.35 l=80 $ 590 kOhm, 1 uA set current from VOUT
+xbleed_diode bleed_gate bleed_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ short L keeps the bleed gate node fast
+xbleed VOUT bleed_gate VSS VSS sky130_fd_pr__nfet_01v8 w=36 l=0.5 nf=4 ad=5.22 as=7.83 pd=37.16 ps=55.74 $ 36 diode units, about 28 uA at 10 uA load
+.ends tildo_pass

@@ -1,0 +1,108 @@
+Design notes
+============
+
+Each entry is a failure met while the first transistor-level cut was built, with its cause and the fix that
+was kept. Figures are from the block testbenches in ``benches/blocks`` at tt (1.8 V, 27 C) unless a corner
+is named.
+
+Error amplifier and pass device
+-------------------------------
+
+Phase margin at light load
+   With a pass-to-diode ratio N of 40 and a 1:1 second-stage sink, the margin was 45 to 48 deg at 10 uA.
+   The VG pole sat only about three times above the Miller-loop crossover, and that ratio (N C_G / C_L)
+   does not move with current. N was lowered to 20 with a 4:1 sink, which gives 61 deg. The second stage
+   now takes about 31 uA at full load instead of 23 uA.
+
+Bleed adding its own pole pair
+   A bleed set current only 1.5 times the light-load replica current made the bleed path add as much
+   transconductance as the pass device, through two slow nodes, and the margin fell to 45 deg. The set
+   current was raised to about three times the replica current and the bleed mirror was given a short
+   channel, so the bleed adds about 30% instead. An RC filter on the bleed gate was tried as well and
+   dropped, because it left a 10 us settling tail and an 86 mV overshoot when the load fell.
+
+Slow wake-up and deep undershoot
+   With 4/12 NMOS mirrors in the first stage, wake-up took 7.3 us and undershoot was 63 mV. Their gate sat
+   near 1 V, so the FB-side input device ran out of drain headroom while FB was low and the slew current
+   halved. The mirrors were made 12/12, which gives 3.6 us and 49 mV.
+
+Output noise
+   The first cut gave 88.6 uVrms, mostly flicker noise of the 4/4 OTA mirrors and of the 1/1 second-stage
+   diode. The mirrors were made 12/12 and the second-stage mirror L = 2, which gives 68 uVrms.
+
+Nulling resistor
+   A 10 kOhm nulling resistor cost margin at 450 uA (49 to 57 deg), because the OTA's mirror poles near
+   10 MHz add lag there. It was lowered to 2.6 kOhm.
+
+Loop gain above 100 MHz
+   The ratio -V(X)/V(G2) climbs back towards 0 dB near 1 GHz. The G2 gate capacitance then loads X through
+   the injection source, so the ratio is no longer the loop gain. The stability testbench stops at 100 MHz.
+
+Reference filter and discharge
+------------------------------
+
+Bypass too slow at ss_cold
+   Minimum-size transmission-gate devices (0.42/0.15) took 4.39 us to charge C_f to 0.1% at ss_cold,
+   where the NMOS has little overdrive at 0.6 V and the PMOS is off. Both were doubled to 0.84/0.15, which
+   gives 2.31 us. The release step at tt grew from 12 to 27 uV at VREF_F, still far below the limit.
+
+No low-threshold transmission gate
+   pfet_01v8_lvt has no model bin at L = 0.15 um (ngspice stops with "could not find a valid modelname"),
+   so the gate uses regular devices.
+
+Resistor density
+   The kit gives 0.74 MOhm per 100 um of res_xhigh_po at w = 0.35 um, half the planning figure, so R_f
+   takes 1080 um of resistor in eight legs.
+
+Filter resistor noiseless in .noise
+   The body of the kit's res_xhigh_po is a voltage-dependent behavioural resistor, which ngspice's .noise
+   treats as noiseless. The spot noise below the filter corner was 14 nV/rtHz against 363 nV/rtHz for
+   4kT R_f. The noise testbench therefore adds R_f's thermal noise from its conductance, taken on a spare
+   filter at the same corner, and from its current-to-output gain in an AC run (7.1 uVrms at VOUT at tt).
+
+False DC error from gmin
+   ngspice's default gmin of 1e-12 S on the gate's junctions, across 8 MOhm, gave a 4.8 uV error that the
+   circuit does not have. The filter leakage testbenches use gmin = 1e-15 S.
+
+Bias
+----
+
+Resistor too short
+   Four 38 um pieces gave 2.40 uA at tt. They were lengthened to 46 um for 2.01 uA.
+
+Start-up sense device too small
+   A 2 um sense device could not sink the start-up pull-up, so the kick node stuck at 1.23 V, the injector
+   stayed on and the output rose to 2.58 uA at tt and 4.1 uA at ff_hot. The sense device is a full unit
+   again.
+
+Start-up pull-up switched by its gates
+   At enable, the channel charge of the L = 20 pull-up devices pulled the kick node to -0.35 V and delayed
+   start-up to 0.48 us at ss_cold. Their gates are now tied to VSS and a short device switches them, so
+   the stored charge fires the injector at once (0.17 us at ss_cold).
+
+Start-up device removed
+   With the injector removed, the bias stays at 3.5 pA and the start-up testbench prints only the current,
+   not a start-up time, as it must.
+
+Sequencer
+---------
+
+Counter losing carries in ngspice
+   The first whole-macro runs released the bypass after 3.5 us of SETTLE instead of 9 us. Bit 3 of the
+   cycle counter never fell, although the gate-level netlist counted correctly in Icarus and the SPICE
+   netlist, read back into Verilog, did too. ngspice's default truncation tolerance (trtol = 7) let the
+   time step grow across the internal clock edges of the kit's flops. With trtol = 1 (or reltol = 1e-4)
+   the transistor-level counter is right, so the clocked testbenches set trtol = 1, at about three times
+   the run time.
+
+Constructs Icarus cannot read
+   ``inside`` and a ternary between enum values stopped Icarus, which the logic testbench will need. The
+   sequencer uses plain comparisons and ``if`` statements instead.
+
+Testbenches
+-----------
+
+Noise analysis aborted
+   .noise stopped with "Too many iterations without convergence" although the operating point before it
+   had converged. The cause was the input source of .noise, VIN, having no AC value. VIN now carries
+   ``ac 1``, which does not change the output noise, and the AC run that follows sets it back to zero.

@@ -1,0 +1,88 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had no part in it, each working concrete cases through
+it by hand. A second review of the plan added one more case. The table keeps each finding with its failing
+case, its severity, the fix that the design carries, and the testbench and row that cover it. The figures
+are the worst over the row's corners and loads in the sign-off run of 2026-12-19 on the schematic netlists
+(``signoff run signoff/tildo.toml``). A row that is not built yet is on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 24 20 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Figure
+   * - 1
+     - The Miller capacitor fed into the first stage's mirror diode closes an inner loop that oscillates
+       near 10 MHz at 10 uA, and a break at FB cannot see it.
+     - serious
+     - The second stage is inverting from X to VOUT, and Cc with its nulling resistor runs from VOUT
+       straight to X. The loop is broken at the second-stage gate G2, which both loops pass.
+     - stability at every corner and 10, 70 and 450 uA (phase_margin); load_step (ring_cycles)
+     - FIG_PM
+   * - 2
+     - With FB at 0 V at enable, the first stage could not turn the pass device on, so the output stayed
+       at millivolts while READY still rose.
+     - serious
+     - Symmetric OTA first stage whose output swings close to both rails, and a PMOS common-source second
+       stage.
+     - system at every corner (wakeup_time, function)
+     - FIG_WAKE
+   * - 3
+     - Undershoot near 120 mV at a 20 uA minimum pass current, and a fixed bleed large enough to cure it
+       would use up the quiescent budget.
+     - serious
+     - A bleed of about 28 uA that a replica of the pass device turns off above about 120 uA of load.
+     - load_step (undershoot); system at 10 and 450 uA (quiescent)
+     - FIG_UNDER
+   * - 4
+     - Figures taken against a run's own end value pass a dead circuit: a bias stuck at picoamps reads a
+       start-up time of 0, and an output stuck at 0 V a settling time of 0.
+     - serious
+     - bias_startup prints t_start_us only when the final current lies within half and twice the 2 uA
+       design value. system prints t_settle_us and ready_error_pct only when both end values lie within
+       1.164 to 1.236 V. Unit tests of ``benches/measure.py`` hold both guards.
+     - bias_startup (bias_startup); system (wakeup_time, function). The planted start-up fault is not
+       built yet.
+     - FIG_BIAS
+   * - 5
+     - The wake-up is not slew-limited at first, and the wake-up after a power-down was never run, so a
+       model built on the slew rate is 25% slow and a second wake-up can differ from the first.
+     - serious
+     - X and VG are held at VIN while LDO_EN is low, so every wake-up starts alike. The system bench runs
+       two wake-ups and reports the worse. The model takes its rise from an LDO_EN step of tildo_ldo.
+     - system (wakeup_time, function); the model bench (model_wakeup) is not built yet
+     - FIG_WAKE2
+   * - 6
+     - The model bench had no transistor wake-up to compare with, because benches share no results.
+     - minor
+     - The model bench runs its own transistor wake-up of tildo.
+     - model bench (model_wakeup), not built yet
+     - pending
+   * - 7
+     - The power-down deck had no value for its sink at ff_hot, so ngspice would stop.
+     - minor
+     - The deck sets its own 10 uA sink.
+     - power_down (power_down)
+     - FIG_PD
+   * - 8
+     - With EN high while VIN ramps, the sequencer can wake in READY or an unused code, close its clock
+       gate and hold the output at 0 V.
+     - minor
+     - EN must be low while VIN ramps. Every unused state code decodes to OFF. The reset test will start
+       from unknown flops.
+     - logic bench (logic_bench, logic_reset), not built yet
+     - pending
+   * - 9
+     - The wake-up rows pass with a bypass that never closes, because the operating point charges C_f to
+       0.6 V before EN rises and nothing discharges it in the 3 us off time.
+     - serious
+     - The system bench holds VREF at 0 V until EN first rises, then steps it to 0.6 V with a 20 ns edge
+       behind the 10 kOhm source, so C_f starts empty and only the bypass can charge it in time.
+     - system at every corner (wakeup_time, function)
+     - FIG_WAKE3

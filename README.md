@@ -1,0 +1,101 @@
+# Tildo
+
+Tildo is a capless, low-noise 1.2 V LDO hard macro in SKY130. It supplies the power oscillator of a
+duty-cycled Bluetooth Low Energy transmitter, where supply noise turns into phase noise and frequency drift.
+The regulator's 0.6 V reference is therefore filtered by a large RC during the packet. That filter would
+take hundreds of microseconds to charge, so a transmission gate bypasses its resistor during wake-up and
+opens once the output has settled. A sequencer on the 16 MHz clock steps the macro through bias, bypass,
+release and ready, and READY rises about 11.2 us after EN.
+
+```
+ VREF --[10k, bench]--+--[ R_f 8 MOhm ]--+-- VREF_F --> EA (+)                VIN
+                      +----[ bypass ]----+                |                    |
+                                     C_f 20 pF            EA -- X/G2 --> VG --> pass --+-- VOUT
+                                                          (-) FB <-- divider <---------+    |
+ EN, CLK --> tildo_seq --> BIAS_EN, LDO_EN, BYPASS, READY    IBIAS <-- bias   discharge --+  load
+```
+
+## Ports
+
+| Port | Direction | Level | Use |
+|---|---|---|---|
+| VIN | supply | 1.62 to 1.98 V | Input supply of every block, the sequencer included |
+| VSS | ground | 0 V | |
+| VOUT | output | 1.2 V | Regulated output for 10 to 450 uA beside 100 pF of MIM decoupling |
+| VREF | input | 0.6 V | Reference, 10 kOhm source resistance |
+| EN | input | VIN logic | Enable, asynchronous to CLK. It must be low while VIN ramps. |
+| CLK | input | VIN logic | 16 MHz |
+| READY | output | VIN logic | High once the output has settled and the filter is quiet |
+
+## Blocks
+
+| Cell | File | Contents |
+|---|---|---|
+| tildo_ea | cells/tildo_ea.spice | Symmetric OTA with a pfet_01v8_lvt pair and a 12 uA tail, PMOS common-source second stage, 16 pF Miller capacitor with a 2.6 kOhm nulling resistor from VOUT to X |
+| tildo_pass | cells/tildo_pass.spice | 400/0.35 pfet_01v8 pass device with its 1:20 gate diode, 120 kOhm res_high_po divider, light-load bleed that fades out above about 120 uA |
+| tildo_filter | cells/tildo_filter.spice | 8 MOhm res_xhigh_po and 20 pF cap_mim_m3_1, with a transmission-gate bypass |
+| tildo_bias | cells/tildo_bias.spice | Beta multiplier with start-up, 2 uA into the amplifier's bias diode |
+| tildo_discharge | cells/tildo_discharge.spice | 3 kOhm switch from VOUT to VSS while LDO_EN is low |
+| tildo_seq | rtl/tildo_seq.sv | Sequencer, synthesised to sky130_fd_sc_hd and simulated as the kit's transistor netlists |
+| tildo_core, tildo_ldo, tildo | cells/ | Levels that wire the leaves together |
+
+The sequence is OFF (EN low, bypass closed, output discharged), BIAS for 16 cycles, SETTLE for 144 cycles
+with the regulator on and the bypass closed, RELEASE for 16 cycles with the bypass open, and READY. EN low
+resets every flop at once. The clock passes a kit clock-gate cell and stops while EN is low and in READY.
+
+## Results
+
+The figures below come from `signoff run signoff/tildo.toml` of the CI run on 2026-12-19, simulated on the
+schematic netlists (no layout is extracted yet). Each is the worst over the corners that the row names:
+tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low).
+
+RESULTS_TABLE
+
+Rows still open, with their reasons, are listed in `signoff/pending`.
+
+## Using it
+
+You need the sky130A kit under `$PDK_ROOT`, ngspice, Yosys with `read_slang`, Python 3 with NumPy and
+pytest, and `signoff`, the project's sign-off command. `signoff` runs every bench at every corner and holds
+each figure to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed is on the pending list.
+
+| Command | What it does |
+|---|---|
+| `make sim` | Builds the sequencer netlist and runs every bench of the macro at the typical corner, printing its figures |
+| `make test` | Runs what CI runs: the unit tests of the figure code, the build from source and `signoff run signoff/tildo.toml` |
+| `make seq` | Synthesises the sequencer and writes `build/seq/tildo_seq.spice` |
+
+CI runs `.ci/run`, which checks for every tool, calls `make test`, prints `signoff/pending` and ends with a
+line of passed and failed counts.
+
+## Testbenches
+
+Every sign-off testbench is a plain ngspice deck in `benches/`. Each feeds VREF from 0.6 V behind 10 kOhm,
+drives CLK and the enables through kit buffers on a supply of their own, and loads VOUT with a transistor
+current sink beside a 100 pF cap_mim_m3_1. Quiet mode means the bias and regulator enabled and the bypass
+open. The figures of the transient and AC benches are taken from the data each run writes, by
+`benches/measure.py`, whose tests are in `tests/`.
+
+| Bench | Circuit | Figures |
+|---|---|---|
+| system | tildo with the sequencer, VREF held at 0 V until EN first rises, two wake-ups | t_settle_us, vout_peak_v, ready_error_pct, release_step_mv, iq_ua, t_ready_us |
+| noise | leaves wired as tildo_ldo, quiet mode, .noise | vn_uvrms (10 kHz to 1 MHz) |
+| accuracy | tildo_ldo, quiet mode, operating point | vout_v |
+| load_step | tildo_ldo, quiet mode, 10 to 450 uA with 1 us edges | undershoot_mv, overshoot_mv, ring_cycles |
+| stability | leaves wired as tildo_ldo, loop broken between X and G2 | pm_deg, gm_db, ugf_khz |
+| power_down | tildo, EN high from 1 to 14 us, clock running, 10 uA sink | ipd_ua (18 to 20 us) |
+| psrr | tildo_ldo, quiet mode, AC on VIN | psrr_db at 100 kHz |
+| bias_startup | tildo_bias loaded by the amplifier's bias diode | t_start_us, ibias_ua |
+
+The block testbenches in `benches/blocks` were used to size each block on its own and are not part of
+sign-off.
+
+Note that the kit's res_xhigh_po is noiseless in ngspice's .noise, so the noise testbench adds the thermal
+noise of the filter resistor from its conductance and its gain to the output. Note also that the clocked
+testbenches set `trtol=1`, because the kit's flops lose clock edges at ngspice's default tolerance.
+
+## Documents
+
+- `doc/design_review.rst`: the findings of the design review, with their fixes and the rows that cover them.
+- `doc/design_notes.rst`: failures met during design, with their causes and fixes.
