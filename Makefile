@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 KIT_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 BENCHES = system noise accuracy load_step stability power_down psrr bias_startup
 
-.PHONY: all seq unit sim signoff test clean
+.PHONY: all seq unit sim signoff test plots clean
 
 all: seq
 
@@ -28,6 +28,15 @@ signoff: seq
 	$(SIGNOFF) run signoff/tildo.toml
 
 test: unit signoff
+
+# Plots for the documents, from fresh typical-corner runs
+RUNS = build/signoff/tildo.sim
+plots: seq
+	$(SIGNOFF) sim signoff/tildo.toml stability --corner tt
+	$(SIGNOFF) sim signoff/tildo.toml system --corner tt
+	$(PYTHON) scripts/plot_figures.py --label "signoff sim at tt, schematic, $(shell date +%F)" \
+		--system $(RUNS).system/spec/system/tt_iload_450u \
+		--stability $(foreach load,10u 70u 450u,$(RUNS).stability/spec/stability/tt_iload_$(load))
 
 clean:
 	rm -rf build

@@ -32,15 +32,15 @@ xdut vin 0 vout vref en clk ready tildo
 iset 0 set {iload_fixed}
 xload vout 0 set oscillator_load
 
-* The kit's flops lose clock edges at ngspice's default truncation tolerance and step size,
-* so tighten the tolerance here and hold the step to 0.5 ns below.
-.option trtol=1
+* The kit's cell netlists carry no junction areas or wiring, and their flops then lose clock
+* edges in ngspice. Give every node 1 fF and tighten the truncation tolerance.
+.option trtol=1 cshunt=1e-15
 
 .control
 set wr_singlescale
 set wr_vecnames
 save vin#branch
-tran 1n 20u 0 0.5n
+tran 1n 20u 0 5n
 let ivin = i(vin)
 wrdata power_down.dat ivin
 .endc

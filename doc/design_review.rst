@@ -83,6 +83,8 @@ are the worst over the row's corners and loads in the sign-off run of 2026-12-19
        0.6 V before EN rises and nothing discharges it in the 3 us off time.
      - serious
      - The system bench holds VREF at 0 V until EN first rises, then steps it to 0.6 V with a 20 ns edge
-       behind the 10 kOhm source, so C_f starts empty and only the bypass can charge it in time.
+       behind the 10 kOhm source, so C_f starts empty and only the bypass can charge it in time. With the
+       bypass held open, the filter testbench at tt gives VREF_F = 36 mV 10 us after the step, so a stuck
+       bypass now fails the wake-up rows.
      - system at every corner (wakeup_time, function)
      - FIG_WAKE3

@@ -53,6 +53,13 @@ RESULTS_TABLE
 
 Rows still open, with their reasons, are listed in `signoff/pending`.
 
+![Two wake-ups at tt and 450 uA](doc/plots/wake_up.png)
+
+![Loop gain at tt](doc/plots/loop_gain.png)
+
+The plots are made by `make plots` (`scripts/plot_figures.py`) from fresh `signoff sim` runs at tt on the
+schematic netlists, and each names its run.
+
 ## Using it
 
 You need the sky130A kit under `$PDK_ROOT`, ngspice, Yosys with `read_slang`, Python 3 with NumPy and
@@ -93,7 +100,8 @@ sign-off.
 
 Note that the kit's res_xhigh_po is noiseless in ngspice's .noise, so the noise testbench adds the thermal
 noise of the filter resistor from its conductance and its gain to the output. Note also that the clocked
-testbenches set `trtol=1`, because the kit's flops lose clock edges at ngspice's default tolerance.
+testbenches give every node 1 fF to ground and set `trtol=1`, because the kit's cell netlists carry no
+junction areas and their flops lose clock edges in ngspice otherwise.
 
 ## Documents
 
