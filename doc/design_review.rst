@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design by reviewers who had no part in it, each working concrete cases through
 it by hand. A second review of the plan added one more case. The table keeps each finding with its failing
 case, its severity, the fix that the design carries, and the testbench and row that cover it. The figures
-are the worst over the row's corners and loads in the sign-off run of 2026-12-19 on the schematic netlists
+are the worst over the row's corners and loads in the CI run of 2026-12-20 on the schematic netlists
 (``signoff run signoff/tildo.toml``). A row that is not built yet is on the pending list.
 
 .. list-table::
@@ -24,7 +24,7 @@ are the worst over the row's corners and loads in the sign-off run of 2026-12-19
      - The second stage is inverting from X to VOUT, and Cc with its nulling resistor runs from VOUT
        straight to X. The loop is broken at the second-stage gate G2, which both loops pass.
      - stability at every corner and 10, 70 and 450 uA (phase_margin); load_step (ring_cycles)
-     - FIG_PM
+     - phase margin 61.3 deg (tt, 10 uA), gain margin at least 21.0 dB; 0 ringing cycles after the step at every corner
    * - 2
      - With FB at 0 V at enable, the first stage could not turn the pass device on, so the output stayed
        at millivolts while READY still rose.
@@ -32,14 +32,14 @@ are the worst over the row's corners and loads in the sign-off run of 2026-12-19
      - Symmetric OTA first stage whose output swings close to both rails, and a PMOS common-source second
        stage.
      - system at every corner (wakeup_time, function)
-     - FIG_WAKE
+     - wake-up 6.90 us (ss_cold); output error from READY on 0.0009% (ff_hot)
    * - 3
      - Undershoot near 120 mV at a 20 uA minimum pass current, and a fixed bleed large enough to cure it
        would use up the quiescent budget.
      - serious
      - A bleed of about 28 uA that a replica of the pass device turns off above about 120 uA of load.
      - load_step (undershoot); system at 10 and 450 uA (quiescent)
-     - FIG_UNDER
+     - undershoot 56.1 mV (ss_cold); quiescent 75.2 uA (tt, 450 uA) and 70.7 uA (tt, 10 uA)
    * - 4
      - Figures taken against a run's own end value pass a dead circuit: a bias stuck at picoamps reads a
        start-up time of 0, and an output stuck at 0 V a settling time of 0.
@@ -49,15 +49,16 @@ are the worst over the row's corners and loads in the sign-off run of 2026-12-19
        1.164 to 1.236 V. Unit tests of ``benches/measure.py`` hold both guards.
      - bias_startup (bias_startup); system (wakeup_time, function). The planted start-up fault is not
        built yet.
-     - FIG_BIAS
+     - start-up 0.169 us at 1.43 uA (ss_cold), 2.01 uA at tt
    * - 5
      - The wake-up is not slew-limited at first, and the wake-up after a power-down was never run, so a
        model built on the slew rate is 25% slow and a second wake-up can differ from the first.
      - serious
      - X and VG are held at VIN while LDO_EN is low, so every wake-up starts alike. The system bench runs
-       two wake-ups and reports the worse. The model takes its rise from an LDO_EN step of tildo_ldo.
+       two wake-ups and reports the worse. The model bench, once built, takes its rise from an LDO_EN step
+       of tildo_ldo.
      - system (wakeup_time, function); the model bench (model_wakeup) is not built yet
-     - FIG_WAKE2
+     - worse of two wake-ups 6.90 us (ss_cold); READY 11.14 us after EN in both
    * - 6
      - The model bench had no transistor wake-up to compare with, because benches share no results.
      - minor
@@ -69,7 +70,7 @@ are the worst over the row's corners and loads in the sign-off run of 2026-12-19
      - minor
      - The deck sets its own 10 uA sink.
      - power_down (power_down)
-     - FIG_PD
+     - 0.31 uA (ff_hot)
    * - 8
      - With EN high while VIN ramps, the sequencer can wake in READY or an unused code, close its clock
        gate and hold the output at 0 V.
@@ -87,4 +88,4 @@ are the worst over the row's corners and loads in the sign-off run of 2026-12-19
        bypass held open, the filter testbench at tt gives VREF_F = 36 mV 10 us after the step, so a stuck
        bypass now fails the wake-up rows.
      - system at every corner (wakeup_time, function)
-     - FIG_WAKE3
+     - wake-up 6.90 us (ss_cold) with C_f starting empty

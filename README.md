@@ -45,11 +45,30 @@ resets every flop at once. The clock passes a kit clock-gate cell and stops whil
 
 ## Results
 
-The figures below come from `signoff run signoff/tildo.toml` of the CI run on 2026-12-19, simulated on the
-schematic netlists (no layout is extracted yet). Each is the worst over the corners that the row names:
-tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low).
+The figures below come from `signoff run signoff/tildo.toml` in the CI run (`.ci/run` on a clean clone,
+2026-12-20), simulated on the schematic netlists, since no layout is extracted yet. The verdict was
+`SIGNOFF OPEN`. Each is the worst over the corners that the row names: tt (1.8 V, 27 C), ss_cold
+(1.62 V, -20 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low).
 
-RESULTS_TABLE
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Output noise, 10 kHz to 1 MHz, quiet mode, 450 uA | at most 120 uVrms | 76.1 uVrms | ff_hot | met |
+| Enable to within 1% of final, 450 uA | at most 10 us | 6.90 us | ss_cold | met |
+| Highest output from enable on, 450 uA | at most 1.26 V | 1.1998 V | ff_hot | met |
+| Output level over load and supply | 1.164 to 1.236 V | 1.1990 to 1.2013 V | ff_hot, 10 uA, 1.98 V | met |
+| Output level with mismatch, mean and 3 sigma of 30 samples | 1.164 to 1.236 V | 1.1879 to 1.2109 V | ss_cold, 450 uA | met |
+| Undershoot, 10 to 450 uA in 1 us | at most 100 mV | 56.1 mV | ss_cold | met |
+| Phase margin, 10 to 450 uA | at least 45 deg | 61.3 deg | tt, 10 uA | met |
+| Quiescent current in READY, tt | at most 100 uA | 75.2 uA | tt, 450 uA | met |
+| Power-down current, clock running | at most 2 uA | 0.31 uA | ff_hot | met |
+| Output error from READY on, tt (function_tt) | at most 1% | 0.0004% | tt, 450 uA | met |
+| Output error from READY on (function) | at most 1% | 0.0009% | ff_hot, 450 uA | met |
+| Bias start-up to within 10% | at most 1 us | 0.169 us | ss_cold | met |
+| Model wake-up against the transistors | at most 10% | | | not built |
+| Logic bench failures and unknown outputs after reset | 0 | | | not built |
+| Sequencer slack at slow and fast corners, flow violations | at least 0 ns, 0 | | | not built |
+| Supply rejection at 100 kHz, 450 uA (stretch) | at least 30 dB | 10.6 dB | ss_cold | missed |
+| Release step (stretch) | at most 1 mV | 0.060 mV | ff_hot | met |
 
 Rows still open, with their reasons, are listed in `signoff/pending`.
 
@@ -63,7 +82,7 @@ schematic netlists, and each names its run.
 ## Using it
 
 You need the sky130A kit under `$PDK_ROOT`, ngspice, Yosys with `read_slang`, Python 3 with NumPy and
-pytest, and `signoff`, the project's sign-off command. `signoff` runs every bench at every corner and holds
+pytest (and Matplotlib for `make plots`), and `signoff`, the project's sign-off command. `signoff` runs every bench at every corner and holds
 each figure to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
