@@ -83,8 +83,8 @@ schematic netlists, and each names its run.
 
 You need the sky130A kit under `$PDK_ROOT`, ngspice, Yosys with `read_slang`, Python 3 with NumPy and pytest
 (and Matplotlib for `make plots`), and `signoff`, the project's sign-off command. `signoff` runs every bench
-at every corner and holds each figure to the specification. Its last line is the verdict, and only `SIGNOFF
-PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+at every corner and holds each figure to the specification. Its last line is the verdict, and only
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 | Command | What it does |
 |---|---|
