@@ -286,7 +286,18 @@ def bias_startup(columns):
     return figures, notes
 
 
-BENCHES = {"bias_startup": bias_startup, "system": system, "stability": stability, "load_step": load_step, "noise": noise, "psrr": psrr, "power_down": power_down}
+def from_folder(bench, folder, temperature):
+    """The figures of one run, from the data files that its deck wrote in folder."""
+    columns = read_table(folder / f"{bench}.dat")
+    if bench != "noise":
+        return BENCHES[bench](columns)
+    if temperature is None:
+        raise MeasureError("the noise figure needs the run's temperature (--temp or $SIGNOFF_TEMP)")
+    return noise(columns, read_table(folder / "noise_resistor.dat"), float(temperature))
+
+
+BENCHES = {"bias_startup": bias_startup, "system": system, "stability": stability, "load_step": load_step, "noise": noise,
+           "psrr": psrr, "power_down": power_down}
 
 
 def main(argv=None):
@@ -297,15 +308,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
     folder = args.folder or Path(os.environ.get("SIGNOFF_DIR", "."))
     print(f"measure: {args.bench} from {folder}", file=sys.stderr)
+    temperature = args.temp if args.temp is not None else os.environ.get("SIGNOFF_TEMP")
     try:
-        columns = read_table(folder / f"{args.bench}.dat")
-        if args.bench == "noise":
-            temperature = args.temp if args.temp is not None else os.environ.get("SIGNOFF_TEMP")
-            if temperature is None:
-                raise MeasureError("the noise figure needs the run's temperature (--temp or $SIGNOFF_TEMP)")
-            figures, notes = noise(columns, read_table(folder / "noise_resistor.dat"), float(temperature))
-        else:
-            figures, notes = BENCHES[args.bench](columns)
+        figures, notes = from_folder(args.bench, folder, temperature)
     except (MeasureError, ValueError) as error:
         print(f"measure: {args.bench}: {error}", file=sys.stderr)
         return 1

@@ -1,12 +1,6 @@
 * Tildo loop gain, broken between X and G2
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include ../cells/tildo_ea.spice
-.include ../cells/tildo_pass.spice
-.include ../cells/tildo_filter.spice
-.include ../cells/tildo_bias.spice
-.include ../cells/tildo_discharge.spice
-.include ../cells/tildo_core.spice
+.include include/ldo_cells.spice
 .include include/load.spice
 .include include/quiet.spice
 

@@ -1,15 +1,6 @@
 * Tildo wake-up, two cycles
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include ../cells/tildo_ea.spice
-.include ../cells/tildo_pass.spice
-.include ../cells/tildo_filter.spice
-.include ../cells/tildo_bias.spice
-.include ../cells/tildo_discharge.spice
-.include ../build/seq/tildo_seq.spice
-.include ../cells/tildo_core.spice
-.include ../cells/tildo_ldo.spice
-.include ../cells/tildo.spice
+.include include/macro_cells.spice
 .include include/load.spice
 
 .param vdd=1.8 vref=0.6 iload=450u

@@ -88,17 +88,18 @@ Sequencer
 ---------
 
 Counter losing carries in ngspice
-   The first transistor-level runs of the sequencer released the bypass after 3.5 us of SETTLE instead of
-   9 us, because bit 3 of the cycle counter never fell. The gate-level netlist counted correctly in
-   Icarus, and so did the SPICE netlist read back into Verilog, so the netlist was right. The kit's cell
-   netlists carry no junction areas or wiring, so the internal nodes of the flops hold almost no charge,
-   and with ngspice's default tolerances the time step grew across their clock edges and the flops missed
-   edges. Tightening the simulation alone did not hold at every corner. With trtol = 1 the bypass flop
-   never cleared in the whole-macro run at tt and 450 uA, and with trtol = 1 and a 0.5 ns step limit the
-   sequence ran 32 cycles short at ff_hot and 450 uA, although the run at tt and 10 uA was right. With 1 fF
-   from every node to ground (cshunt) and trtol = 1, the sequencer alone ran its whole sequence right at
-   ff_hot with the default step, in 7 minutes for 12.6 us. The clocked testbenches (system, power_down)
-   use these settings.
+   The first transistor-level runs of the sequencer (scratch transients, not kept) released the bypass after
+   3.5 us of SETTLE instead of 9 us, because bit 3 of the cycle counter never fell. The gate-level netlist
+   counted correctly in Icarus, and so did the SPICE netlist read back into Verilog, so the netlist was
+   right. The kit's cell netlists carry no junction areas or wiring, so the internal nodes of the flops hold
+   almost no charge, and with ngspice's default tolerances the time step grew across their clock edges and
+   the flops missed edges. Tightening the simulation alone did not hold at every corner. With trtol = 1 the
+   bypass flop never cleared in the whole-macro run at tt and 450 uA, and with trtol = 1 and a 0.5 ns step
+   limit the sequence ran 32 cycles short at ff_hot and 450 uA, although the run at tt and 10 uA was right.
+   With 1 fF from every node to ground (cshunt) and trtol = 1, a scratch transient of the sequencer alone
+   (not kept) ran its whole sequence right at ff_hot with the default step, in 7 minutes for 12.6 us. The
+   clocked testbenches (system, power_down) use these settings, and in the CI run READY rose 11.14 us after
+   EN at every corner.
 
 Constructs Icarus cannot read
    ``inside`` and a ternary between enum values stopped Icarus, which the logic testbench will need. The

@@ -85,7 +85,7 @@ are the worst over the row's corners and loads in the CI run of 2026-12-20 on th
      - serious
      - The system bench holds VREF at 0 V until EN first rises, then steps it to 0.6 V with a 20 ns edge
        behind the 10 kOhm source, so C_f starts empty and only the bypass can charge it in time. With the
-       bypass held open, the filter testbench at tt gives VREF_F = 36 mV 10 us after the step, so a stuck
-       bypass now fails the wake-up rows.
+       bypass held open, the filter testbench ``filter_stuck_open_tt`` gives VREF_F = 36 mV 10 us after the
+       step, so a stuck bypass now fails the wake-up rows.
      - system at every corner (wakeup_time, function)
      - wake-up 6.90 us (ss_cold) with C_f starting empty
