@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 KIT_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 BENCHES = system noise accuracy load_step stability power_down psrr bias_startup
 
-.PHONY: all seq unit sim signoff test plots clean
+.PHONY: all seq layout unit sim signoff test plots clean
 
 all: seq
 
@@ -17,6 +17,11 @@ build/seq/tildo_seq.json: rtl/tildo_seq.sv scripts/synth_seq.tcl
 
 build/seq/tildo_seq.spice: build/seq/tildo_seq.json scripts/seq_spice.py
 	$(PYTHON) scripts/seq_spice.py $< $(KIT_SPICE) $@
+
+layout: build/layout/tildo_core.gds
+
+build/layout/tildo_core.gds: layout/tildo_core.py
+	$(PYTHON) layout/tildo_core.py $@ doc/plots/core_layout.png
 
 unit:
 	$(PYTHON) -m pytest -q tests

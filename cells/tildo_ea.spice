@@ -8,8 +8,16 @@ xtail tail IBIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=6 ad=3.48 as=4.
 * input pair
 * The pair sits in its own n-well tied to the tail, which keeps the tail
 * saturated at ss_cold.
-xin_ref down_ref VREF_F tail tail sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 100 uS at 6 uA, area for offset and flicker
-xin_fb down_fb FB tail tail sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ matches xin_ref
+* Each side is four units of 20/1, as drawn in the common-centroid array,
+* so that every unit draws its own mismatch. A side totals 80/1.
+xin_ref1 down_ref VREF_F tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 100 uS at 6 uA for the side, area for offset and flicker
+xin_ref2 down_ref VREF_F tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ unit of xin_ref
+xin_ref3 down_ref VREF_F tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ unit of xin_ref
+xin_ref4 down_ref VREF_F tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ unit of xin_ref
+xin_fb1 down_fb FB tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ matches the xin_ref units
+xin_fb2 down_fb FB tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ unit of xin_fb
+xin_fb3 down_fb FB tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ unit of xin_fb
+xin_fb4 down_fb FB tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ unit of xin_fb
 
 * output mirrors
 xdiode_ref down_ref down_ref VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ large area for flicker, low enough gate voltage for the pair at wake-up

@@ -4,7 +4,6 @@
 * gate diode and pass array
 xgate VG VG VIN VIN sky130_fd_pr__pfet_01v8 w=20 l=0.35 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ one unit of the pass array
 xpass VOUT VG VIN VIN sky130_fd_pr__pfet_01v8 w=400 l=0.35 nf=20 ad=58 as=63.8 pd=405.8 ps=446.38 $ 20 units, 460 uA at 1.13 V source-gate at ss_cold
-cwire_vg VG VIN 50f $ gate route across the array
 
 * divider
 * Interleave the twelve units in layout so the halves track.

@@ -1,0 +1,404 @@
+# Tildo core layout
+import math
+import os
+import sys
+
+import klayout.db as db
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "polyres": (66, 13), "licon": (66, 44), "npc": (95, 20), "nsdm": (93, 44),
+    "psdm": (94, 20), "lvtn": (125, 44), "rpm": (86, 20), "urpm": (79, 20),
+    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
+    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44),
+    "met4": (71, 20), "capm": (89, 44), "met3_label": (70, 5),
+}
+PORTS = ["VIN", "VSS", "VOUT", "VREF_F", "X", "G2", "IBIAS", "LDO_EN"]
+
+# Source and drain strip width, device gap, track pitch (um)
+SD = 0.29
+GAP = 1.0
+PITCH = 0.6
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("tildo_core")
+layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
+
+
+def um(value):
+    return int(round(value * 1000))
+
+
+def rect(cell, name, x1, y1, x2, y2):
+    cell.shapes(layer[name]).insert(db.Box(um(x1), um(y1), um(x2), um(y2)))
+
+
+def centred(start, stop, size, space):
+    """Positions of cuts of one size spread over start..stop, centred."""
+    count = max(1, int((stop - start + space) / (size + space) + 1e-6))
+    first = (start + stop - count * size - (count - 1) * space) / 2
+    return [first + index * (size + space) for index in range(count)]
+
+
+class Device:
+    def __init__(self, name):
+        self.cell = layout.create_cell(name)
+        self.pins = []
+
+    def pin(self, net, x, y, direction, width, metal="met1"):
+        self.pins.append((net, x, y, direction, width, metal))
+
+    def box(self):
+        box = self.cell.bbox()
+        return box.left * 1e-3, box.bottom * 1e-3, box.right * 1e-3, box.top * 1e-3
+
+
+def mos(name, kind, w, l, fingers, drain, gate, source, lvt=False):
+    """Fingers of width w side by side, sources down, drains and gate up."""
+    device = Device(name)
+    cell = device.cell
+    total = (fingers + 1) * SD + fingers * l
+    rect(cell, "diff", 0, 0, total, w)
+    rect(cell, "psdm" if kind == "p" else "nsdm", -0.125, -0.125, total + 0.125, w + 0.125)
+    if lvt:
+        rect(cell, "lvtn", -0.18, -0.18, total + 0.18, w + 0.18)
+
+    # draw the gates and their common bar above the diffusion
+    bar = (w + 0.155, w + 0.485)
+    for index in range(fingers):
+        x = SD + index * (SD + l)
+        rect(cell, "poly", x, -0.13, x + l, bar[1])
+    rect(cell, "poly", 0, bar[0], total - SD, bar[1])
+
+    # contact the bar once, above the first source strip
+    centre = SD / 2
+    rect(cell, "licon", centre - 0.085, w + 0.235, centre + 0.085, w + 0.405)
+    rect(cell, "npc", centre - 0.185, w + 0.135, centre + 0.185, w + 0.505)
+    rect(cell, "li", centre - 0.165, w + 0.215, centre + 0.165, w + 0.425)
+    rect(cell, "mcon", centre - 0.085, w + 0.235, centre + 0.085, w + 0.405)
+    device.pin(gate, centre, w + 0.205, "up", 0.29)
+
+    # contact every source and drain strip up to metal 1
+    for index in range(fingers + 1):
+        centre = SD / 2 + index * (SD + l)
+        licons = centred(0.06, w - 0.06, 0.17, 0.17)
+        for y in licons:
+            rect(cell, "licon", centre - 0.085, y, centre + 0.085, y + 0.17)
+        li = (licons[0] - 0.08, licons[-1] + 0.25)
+        rect(cell, "li", centre - 0.085, li[0], centre + 0.085, li[1])
+        mcons = centred(li[0], li[1], 0.17, 0.19)
+        for y in mcons:
+            rect(cell, "mcon", centre - 0.085, y, centre + 0.085, y + 0.17)
+        low, high = mcons[0] - 0.03, mcons[-1] + 0.2
+        rect(cell, "met1", centre - 0.145, low, centre + 0.145, high)
+        if index % 2:
+            device.pin(drain, centre, high, "up", 0.29)
+        else:
+            device.pin(source, centre, low, "down", 0.29)
+    return device
+
+
+def resistors(name, w, l, units, xhigh=False, gap=0.6):
+    """Poly resistors side by side, each unit given as (top net, bottom net)."""
+    device = Device(name)
+    cell = device.cell
+    head = 2.08
+    for index, (upper, lower) in enumerate(units):
+        x = index * (w + gap)
+        rect(cell, "poly", x, -head, x + w, l + head)
+        rect(cell, "polyres", x, 0, x + w, l)
+        for bottom, top_, edge in ((-head, 0.08, 0), (l - 0.08, l + head, l)):
+            for slot in centred(x + 0.08, x + w - 0.08, 0.19, 0.52):
+                low = -2.0 if edge == 0 else l
+                rect(cell, "licon", slot, low, slot + 0.19, low + 2.0)
+            rect(cell, "li", x, bottom, x + w, top_)
+            for cx in centred(x + 0.08, x + w - 0.08, 0.17, 0.19):
+                for cy in centred(bottom + 0.095, top_ - 0.095, 0.17, 0.19):
+                    rect(cell, "mcon", cx, cy, cx + 0.17, cy + 0.17)
+        rect(cell, "met1", x + 0.05, -2.05, x + w - 0.05, 0.055)
+        rect(cell, "met1", x + 0.05, l - 0.055, x + w - 0.05, l + 2.05)
+        stub = max(w - 0.1, 0.32)
+        device.pin(upper, x + w / 2, l + 2.05, "up", stub)
+        device.pin(lower, x + w / 2, -2.05, "down", stub)
+
+    # cover the whole group with one set of marker layers
+    right = len(units) * (w + gap) - gap
+    rect(cell, "npc", -0.095, -head - 0.095, right + 0.095, l + head + 0.095)
+    margin = max(0.2, (1.27 - right) / 2)
+    rect(cell, "urpm" if xhigh else "rpm", -margin, -head - 0.2, right + margin, l + head + 0.2)
+    rect(cell, "psdm", -margin, -head - 0.2, right + margin, l + head + 0.2)
+    return device
+
+
+def capacitor(name, side, plate, bottom):
+    """MIM capacitor with its top plate strapped up on metal 4, bottom plate down on metal 3."""
+    device = Device(name)
+    cell = device.cell
+    rect(cell, "capm", 0, 0, side, side)
+    rect(cell, "met3", -0.2, -0.2, side + 0.2, side + 0.2)
+    rect(cell, "met4", 0.2, 0.2, side - 0.2, side - 0.2)
+    for y in (side - 0.5, side - 0.9):
+        for x in centred(0.3, side - 0.3, 0.2, 0.2):
+            rect(cell, "via3", x, y, x + 0.2, y + 0.2)
+    device.pin(plate, side / 2, side - 0.2, "up", 2.0, "met4")
+    device.pin(bottom, side / 2, -0.2, "down", 2.0, "met3")
+
+    # Lengthen the strap so that the metal 3 pad in the channel above stays
+    # 1.34 um clear of the plate (capm.11).
+    rect(cell, "met4", side / 2 - 1, side - 0.2, side / 2 + 1, side + 1.6)
+    return device
+
+
+def tap_column(name, height):
+    """Well tap standing up from the row's tap strip, to keep tall devices near a tap."""
+    device = Device(name)
+    cell = device.cell
+    rect(cell, "tap", 0, -0.7, 0.41, height)
+    rect(cell, "nsdm", -0.125, -0.825, 0.535, height + 0.125)
+    for y in centred(-0.58, height - 0.12, 0.17, 0.17):
+        rect(cell, "licon", 0.12, y, 0.29, y + 0.17)
+    rect(cell, "li", 0.12, -0.71, 0.29, height)
+    return device
+
+
+def tap_strip(cell, kind, x1, x2, y):
+    """Well or substrate tap along a row, contacted at its left end."""
+    rect(cell, "tap", x1, y, x2, y + 0.41)
+    rect(cell, "nsdm" if kind == "n" else "psdm", x1 - 0.125, y - 0.125, x2 + 0.125, y + 0.535)
+    for x in centred(x1 + 0.12, x2 - 0.12, 0.17, 0.17):
+        rect(cell, "licon", x, y + 0.12, x + 0.17, y + 0.29)
+    rect(cell, "li", x1, y + 0.12, x2, y + 0.29)
+    rect(cell, "mcon", x1 + 0.12, y + 0.12, x1 + 0.29, y + 0.29)
+    rect(cell, "met1", x1 + 0.06, y + 0.09, x1 + 0.35, y + 0.32)
+    return x1 + 0.205, y + 0.09
+
+
+class Row:
+    def __init__(self, devices, well=None, tap=None):
+        self.devices = devices
+        self.well = well
+        self.tap = tap
+
+
+def place(rows):
+    """Stack the rows with a channel of metal 2 tracks below and above each."""
+    pins = []
+    channels = []
+    for number, row in enumerate(rows):
+        x = 1.0 if row.tap else 0.0
+        row.placed = []
+        for device in row.devices:
+            left, bottom, right, height = device.box()
+            row.placed.append((device, x - left))
+            x += right - left + GAP
+        row.width = x - GAP
+        boxes = [device.box() for device in row.devices]
+        row.bottom = min(box[1] for box in boxes) - (1.4 if row.tap else 0)
+        row.top = max(box[3] for box in boxes)
+        for direction in ("down", "up"):
+            channels.append((number, direction))
+
+    # assign one track to each net of each channel
+    nets = {}
+    for number, row in enumerate(rows):
+        for device, x in row.placed:
+            for net, px, py, direction, width, metal in device.pins:
+                nets.setdefault((number, direction), set()).add(net)
+        if row.tap:
+            nets.setdefault((number, "down"), set()).add(row.tap[1])
+    spine_nets = sorted(
+        {net for channel in nets.values() for net in channel
+         if net in PORTS or sum(net in other for other in nets.values()) > 1},
+        key=lambda net: (net not in PORTS, net))
+
+    y = 0.0
+    tracks = {}
+    for number, row in enumerate(rows):
+        for net in sorted(nets.get((number, "down"), ())):
+            y += PITCH
+            tracks[(number, "down", net)] = y
+        y += 1.0 - row.bottom
+        row.y = y
+        y += row.top + 1.0
+        for net in sorted(nets.get((number, "up"), ())):
+            tracks[(number, "up", net)] = y
+            y += PITCH
+    height = y + PITCH
+
+    # copy the devices in and collect their pins
+    for number, row in enumerate(rows):
+        for device, x in row.placed:
+            top.insert(db.CellInstArray(device.cell.cell_index(), db.Trans(um(x), um(row.y))))
+            for net, px, py, direction, width, metal in device.pins:
+                pins.append((number, net, x + px, row.y + py, direction, width, metal))
+        if row.tap:
+            kind, net = row.tap
+            px, py = tap_strip(top, kind, 0.2, row.width, row.y - 1.0)
+            pins.append((number, net, px, py, "down", 0.29, "met1"))
+            if kind == "n":
+                top_edge = max(device.box()[3] for device in row.devices)
+                rect(top, "nwell", -0.1, row.y - 1.3, row.width + 0.3, row.y + top_edge + 0.3)
+    return pins, tracks, spine_nets, height
+
+
+def route(rows, pins, tracks, spine_nets, height):
+    """Run every pin to its channel track, and every track of a shared net to the spine."""
+    spine_x = max(row.width for row in rows) + 3.0
+    column = {net: spine_x + index * 1.0 for index, net in enumerate(spine_nets)}
+    ends = {}
+    for number, net, x, y, direction, width, metal in pins:
+        track = tracks[(number, direction, net)]
+        ends.setdefault((number, direction, net), []).append(x)
+        reach = track - 0.16 if direction == "down" else track + 0.16
+        low, high = sorted((y, reach))
+        if metal == "met1":
+            rect(top, "met1", x - width / 2, low, x + width / 2, high)
+            rect(top, "via1", x - 0.075, track - 0.075, x + 0.075, track + 0.075)
+        elif metal == "met3":
+            rect(top, "met3", x - width / 2, low - 0.05, x + width / 2, high + 0.05)
+            rect(top, "via2", x - 0.1, track - 0.1, x + 0.1, track + 0.1)
+        else:
+            low, high = sorted((y, track))
+            rect(top, "met4", x - width / 2, low, x + width / 2, high + 0.35)
+            rect(top, "met3", x - 0.35, track - 0.35, x + 0.35, track + 0.35)
+            rect(top, "via3", x - 0.1, track - 0.1, x + 0.1, track + 0.1)
+            rect(top, "via2", x - 0.1, track - 0.1, x + 0.1, track + 0.1)
+
+    # draw the tracks, out to the spine where the net is shared
+    spans = {}
+    for (number, direction, net), xs in ends.items():
+        track = tracks[(number, direction, net)]
+        right = max(xs)
+        if net in column:
+            right = column[net]
+            spans.setdefault(net, []).append(track)
+        rect(top, "met2", min(xs) - 0.3, track - 0.15, right + 0.3, track + 0.15)
+        if net in column:
+            rect(top, "via2", right - 0.1, track - 0.1, right + 0.1, track + 0.1)
+
+    # draw the spine and label the ports at its top
+    for net, x in column.items():
+        low, high = min(spans[net]), max(spans[net])
+        if net in PORTS:
+            high = height
+        rect(top, "met3", x - 0.2, low - 0.2, x + 0.2, high + 0.2)
+        if net in PORTS:
+            top.shapes(layer["met3_label"]).insert(db.Text(net, db.Trans(um(x), um(high))))
+    return spine_x + len(column)
+
+
+def pair_unit(name, side):
+    """One unit of the input pair: two 10 um fingers sharing a drain."""
+    drain, gate = {"ref": ("down_ref", "VREF_F"), "fb": ("down_fb", "fb"), "dummy": ("tail", "tail")}[side]
+    return mos(name, "p", 10, 1, 2, drain, gate, "tail", lvt=True)
+
+
+def divider():
+    """Twelve 10 kOhm units, upper and lower halves interleaved, ends folded so neighbours share a channel."""
+    chain = ["VOUT", "top1", "top2", "top3", "top4", "top5", "fb",
+             "bottom1", "bottom2", "bottom3", "bottom4", "bottom5", "VSS"]
+    units = []
+    for index in range(12):
+        first, second = chain[index], chain[index + 1]
+        units.append((first, second) if index % 2 == 0 else (second, first))
+    order = [units[0], units[6], units[1], units[7], units[2], units[8],
+             units[3], units[9], units[4], units[10], units[5], units[11]]
+    dummy = ("VSS", "VSS")
+    return resistors("divider", 1.41, 42.2, [dummy] + order + [dummy])
+
+
+def pass_array():
+    """Pass device in two halves around its gate diode and the bleed replica, with well taps between."""
+    devices = [
+        mos("pass_dummy_left", "p", 20, 0.35, 1, "VIN", "VIN", "VIN"),
+        mos("pass_left", "p", 20, 0.35, 10, "VOUT", "vg", "VIN"),
+        mos("gate", "p", 20, 0.35, 1, "vg", "vg", "VIN"),
+        mos("replica", "p", 2, 0.35, 1, "replica", "vg", "VIN"),
+        mos("pass_right", "p", 20, 0.35, 10, "VOUT", "vg", "VIN"),
+        mos("pass_dummy_right", "p", 20, 0.35, 1, "VIN", "VIN", "VIN"),
+    ]
+
+    # Put a tap column beside every 20 um finger group, because the row's
+    # tap strip alone leaves their tops more than 15 um from a tap (LU.3).
+    array = [tap_column("pass_tap_0", 20)]
+    for index, device in enumerate(devices):
+        array.append(device)
+        if device.cell.name != "gate":
+            array.append(tap_column(f"pass_tap_{index + 1}", 20))
+    return array
+
+
+def build():
+    passives = Row([
+        capacitor("miller", 89.3, "comp", "X"),
+        resistors("zero", 1.41, 10, [("comp", "VOUT")]),
+        divider(),
+        resistors("set", 0.35, 80, [("VOUT", "bleed_gate")], xhigh=True),
+    ])
+    nmos = Row([
+        mos("mirror_dummy_left", "n", 12, 12, 1, "VSS", "VSS", "VSS"),
+        mos("diode_ref", "n", 12, 12, 1, "down_ref", "down_ref", "VSS"),
+        mos("copy_ref", "n", 12, 12, 1, "up", "down_ref", "VSS"),
+        mos("diode_fb", "n", 12, 12, 1, "down_fb", "down_fb", "VSS"),
+        mos("pull_down", "n", 12, 12, 1, "X", "down_fb", "VSS"),
+        mos("mirror_dummy_right", "n", 12, 12, 1, "VSS", "VSS", "VSS"),
+        mos("diode_drive", "n", 1, 2, 1, "drive", "drive", "VSS"),
+        mos("sink", "n", 4, 2, 1, "vg", "drive", "VSS"),
+        mos("replica_diode", "n", 1, 1, 1, "replica", "replica", "VSS"),
+        mos("replica_sink", "n", 1, 1, 1, "bleed_gate", "replica", "VSS"),
+        mos("bleed_diode", "n", 1, 0.5, 1, "bleed_gate", "bleed_gate", "VSS"),
+        mos("bleed", "n", 9, 0.5, 4, "VOUT", "bleed_gate", "VSS"),
+    ], tap=("p", "VSS"))
+    pmos = Row([
+        mos("bias", "p", 4, 2, 1, "IBIAS", "IBIAS", "VIN", lvt=True),
+        mos("tail", "p", 4, 2, 6, "tail", "IBIAS", "VIN", lvt=True),
+        mos("diode_up", "p", 4, 4, 1, "up", "up", "VIN", lvt=True),
+        mos("pull_up", "p", 4, 4, 1, "X", "up", "VIN", lvt=True),
+        mos("drive", "p", 5, 0.5, 1, "drive", "G2", "VIN"),
+        mos("hold_x", "p", 1, 0.15, 1, "X", "LDO_EN", "VIN"),
+        mos("hold_vg", "p", 1, 0.15, 1, "vg", "LDO_EN", "VIN"),
+    ] + pass_array(), tap=("n", "VIN"))
+
+    # place the input pair common-centroid, ABBA over BAAB, in the tail well
+    pair_lower = Row([pair_unit(f"pair_{index}", side) for index, side in
+                      enumerate(["dummy", "ref", "fb", "fb", "ref", "dummy"])], tap=("n", "tail"))
+    pair_upper = Row([pair_unit(f"pair_{index + 6}", side) for index, side in
+                      enumerate(["dummy", "fb", "ref", "ref", "fb", "dummy"])], tap=("n", "tail"))
+
+    rows = [passives, nmos, pmos, pair_lower, pair_upper]
+    pins, tracks, spine_nets, height = place(rows)
+    width = route(rows, pins, tracks, spine_nets, height)
+
+    # join the two pair rows into one well
+    rect(top, "nwell", -0.1, pair_lower.y - 1.3, pair_lower.width + 0.3, pair_upper.y)
+    top.flatten(True)
+    return width, height
+
+
+def snapshot(path, png):
+    """Write a small picture of the layout for the documents."""
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.load_layout(path)
+    properties = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+    if os.path.exists(properties):
+        view.load_layer_props(properties)
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(png, 900, 900)
+
+
+if __name__ == "__main__":
+    output = sys.argv[1] if len(sys.argv) > 1 else "build/layout/tildo_core.gds"
+    picture = sys.argv[2] if len(sys.argv) > 2 else None
+    os.makedirs(os.path.dirname(output), exist_ok=True)
+    print("drawing tildo_core")
+    width, height = build()
+    box = top.bbox()
+    print(f"tildo_core: {box.width() / 1000:.1f} x {box.height() / 1000:.1f} um")
+    layout.write(output)
+    print(f"wrote {output}")
+    if picture:
+        snapshot(output, picture)
+        print(f"wrote {picture}")
