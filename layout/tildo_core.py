@@ -1,5 +1,4 @@
 # Tildo core layout
-import math
 import os
 import sys
 
@@ -108,13 +107,14 @@ def resistors(name, w, l, units, xhigh=False, gap=0.6):
         x = index * (w + gap)
         rect(cell, "poly", x, -head, x + w, l + head)
         rect(cell, "polyres", x, 0, x + w, l)
-        for bottom, top_, edge in ((-head, 0.08, 0), (l - 0.08, l + head, l)):
-            for slot in centred(x + 0.08, x + w - 0.08, 0.19, 0.52):
-                low = -2.0 if edge == 0 else l
-                rect(cell, "licon", slot, low, slot + 0.19, low + 2.0)
-            rect(cell, "li", x, bottom, x + w, top_)
+
+        # contact each head through slotted licons that end at the body
+        for low, high, slot in ((-head, 0.08, -2.0), (l - 0.08, l + head, l)):
+            for sx in centred(x + 0.08, x + w - 0.08, 0.19, 0.52):
+                rect(cell, "licon", sx, slot, sx + 0.19, slot + 2.0)
+            rect(cell, "li", x, low, x + w, high)
             for cx in centred(x + 0.08, x + w - 0.08, 0.17, 0.19):
-                for cy in centred(bottom + 0.095, top_ - 0.095, 0.17, 0.19):
+                for cy in centred(low + 0.095, high - 0.095, 0.17, 0.19):
                     rect(cell, "mcon", cx, cy, cx + 0.17, cy + 0.17)
         rect(cell, "met1", x + 0.05, -2.05, x + w - 0.05, 0.055)
         rect(cell, "met1", x + 0.05, l - 0.055, x + w - 0.05, l + 2.05)
@@ -175,17 +175,14 @@ def tap_strip(cell, kind, x1, x2, y):
 
 
 class Row:
-    def __init__(self, devices, well=None, tap=None):
+    def __init__(self, devices, tap=None):
         self.devices = devices
-        self.well = well
         self.tap = tap
 
 
 def place(rows):
     """Stack the rows with a channel of metal 2 tracks below and above each."""
-    pins = []
-    channels = []
-    for number, row in enumerate(rows):
+    for row in rows:
         x = 1.0 if row.tap else 0.0
         row.placed = []
         for device in row.devices:
@@ -196,8 +193,6 @@ def place(rows):
         boxes = [device.box() for device in row.devices]
         row.bottom = min(box[1] for box in boxes) - (1.4 if row.tap else 0)
         row.top = max(box[3] for box in boxes)
-        for direction in ("down", "up"):
-            channels.append((number, direction))
 
     # assign one track to each net of each channel
     nets = {}
@@ -227,6 +222,7 @@ def place(rows):
     height = y + PITCH
 
     # copy the devices in and collect their pins
+    pins = []
     for number, row in enumerate(rows):
         for device, x in row.placed:
             top.insert(db.CellInstArray(device.cell.cell_index(), db.Trans(um(x), um(row.y))))
@@ -285,7 +281,6 @@ def route(rows, pins, tracks, spine_nets, height):
         rect(top, "met3", x - 0.2, low - 0.2, x + 0.2, high + 0.2)
         if net in PORTS:
             top.shapes(layer["met3_label"]).insert(db.Text(net, db.Trans(um(x), um(high))))
-    return spine_x + len(column)
 
 
 def pair_unit(name, side):
@@ -368,12 +363,11 @@ def build():
 
     rows = [passives, nmos, pmos, pair_lower, pair_upper]
     pins, tracks, spine_nets, height = place(rows)
-    width = route(rows, pins, tracks, spine_nets, height)
+    route(rows, pins, tracks, spine_nets, height)
 
     # join the two pair rows into one well
     rect(top, "nwell", -0.1, pair_lower.y - 1.3, pair_lower.width + 0.3, pair_upper.y)
     top.flatten(True)
-    return width, height
 
 
 def snapshot(path, png):
@@ -384,6 +378,7 @@ def snapshot(path, png):
     properties = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
     if os.path.exists(properties):
         view.load_layer_props(properties)
+    view.set_config("text-visible", "false")
     view.max_hier()
     view.zoom_fit()
     view.save_image(png, 900, 900)
@@ -394,7 +389,7 @@ if __name__ == "__main__":
     picture = sys.argv[2] if len(sys.argv) > 2 else None
     os.makedirs(os.path.dirname(output), exist_ok=True)
     print("drawing tildo_core")
-    width, height = build()
+    build()
     box = top.bbox()
     print(f"tildo_core: {box.width() / 1000:.1f} x {box.height() / 1000:.1f} um")
     layout.write(output)
