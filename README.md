@@ -91,6 +91,7 @@ at every corner and holds each figure to the specification. Its last line is the
 | `make sim` | Builds the sequencer netlist and runs every bench of the macro at the typical corner, printing its figures |
 | `make test` | Runs what CI runs: the unit tests of the figure code, the build from source and `signoff run signoff/tildo.toml` |
 | `make seq` | Synthesises the sequencer and writes `build/seq/tildo_seq.spice` |
+| `make layout` | Draws the regulator core into `build/layout/tildo_core.gds` and renews `doc/plots/core_layout.png` |
 
 CI runs `.ci/run`, which checks for every tool, calls `make test`, prints `signoff/pending` and ends with a
 line of passed and failed counts.
