@@ -182,6 +182,7 @@ class Row:
 
 def place(rows):
     """Stack the rows with a channel of metal 2 tracks below and above each."""
+    # line up each row's devices, leaving room for the tap contact on the left
     for row in rows:
         x = 1.0 if row.tap else 0.0
         row.placed = []
@@ -207,6 +208,7 @@ def place(rows):
          if net in PORTS or sum(net in other for other in nets.values()) > 1},
         key=lambda net: (net not in PORTS, net))
 
+    # stack each row between its own lower and upper channel
     y = 0.0
     tracks = {}
     for number, row in enumerate(rows):
