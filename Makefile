@@ -1,8 +1,10 @@
 # Tildo build and checks
 
+SHELL = /bin/bash
 PYTHON ?= python3
 SIGNOFF ?= signoff
 KIT_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES = system noise accuracy load_step stability power_down psrr bias_startup
 
 .PHONY: all seq layout unit sim signoff test plots clean
@@ -21,7 +23,7 @@ build/seq/tildo_seq.spice: build/seq/tildo_seq.json scripts/seq_spice.py
 layout: build/layout/tildo_core.gds
 
 build/layout/tildo_core.gds: layout/tildo_core.py
-	$(PYTHON) layout/tildo_core.py $@ doc/plots/core_layout.png
+	$(PYTHON) layout/tildo_core.py $@
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -29,14 +31,19 @@ unit:
 sim: seq
 	$(SIGNOFF) sim signoff/tildo.toml $(BENCHES) --corner tt
 
-signoff: seq
-	$(SIGNOFF) run signoff/tildo.toml
+# Run every configuration, and time each, even after one fails
+signoff: seq layout
+	status=0; for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		time $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
 
 test: unit signoff
 
 # Plots for the documents, from fresh typical-corner runs
 RUNS = build/signoff/tildo.sim
 plots: seq
+	$(PYTHON) layout/tildo_core.py build/layout/tildo_core.gds doc/plots/core_layout.png
 	$(SIGNOFF) sim signoff/tildo.toml stability --corner tt
 	$(SIGNOFF) sim signoff/tildo.toml system --corner tt
 	$(PYTHON) scripts/plot_figures.py --label "signoff sim at tt, schematic, $(shell date +%F)" \
