@@ -105,6 +105,32 @@ Constructs Icarus cannot read
    ``inside`` and a ternary between enum values stopped Icarus, which the logic testbench will need. The
    sequencer uses plain comparisons and ``if`` statements instead.
 
+Core layout
+-----------
+
+Via enclosure at the set resistor
+   KLayout's deck (via.4a) and Magic (via.5a) flagged the via1 cuts on the 0.35 um set resistor, whose
+   metal 1 ends were drawn 0.1 um narrower than the resistor and so enclosed the cut by 0.05 um where 0.055 um
+   is needed. Every resistor end now has metal 1 at least 0.32 um wide.
+
+Latch-up spacing in the pass array
+   Magic's rule LU.3 failed at the tops of the 20 um pass fingers, which lay more than 15 um from the n-tap
+   strip along the bottom of the row. N-tap columns now stand between the finger groups of the array.
+
+Ideal wire load in a drawn cell
+   LVS refuses ideal elements, and it stopped on the 50 fF estimate of the VG route in tildo_pass. The
+   estimate was removed, because the extraction now gives the real wiring capacitance (1.8 pF over the whole
+   core).
+
+Leaves of the drawn core
+   The core's configuration stopped with "the schematic of tildo_core has no .subckt tildo_ea" until
+   tildo_ea and tildo_pass were listed in it as cells with no layout of their own.
+
+Input pair as units
+   The pair was one 80/1 device a side in the schematic. It is now four 20/1 units a side, as drawn in the
+   common-centroid array, so that each unit draws its own mismatch. Note that the light-load phase margin at
+   tt falls from 61.3 deg on the schematic to 57.4 deg on the extracted core, which adds the wiring.
+
 Testbenches
 -----------
 
