@@ -3,14 +3,14 @@
 .include ../../cells/tildo_discharge.spice
 * Lower gmin, because the default 1e-12 S would hide picoampere leakage.
 .option gmin=1e-15
-.temp 27
+.param vdd=1.8
 
 * place one cell in power-down with the output discharged
-vvin_down vin_down 0 1.8
+vvin_down vin_down 0 {vdd}
 xdown vin_down 0 0 0 tildo_discharge
 
 * place one cell running with the output at 1.2 V
-vvin_run vin_run 0 1.8
+vvin_run vin_run 0 {vdd}
 vout_run out_run 0 1.2
 xrun vin_run 0 out_run vin_run tildo_discharge
 

@@ -2,11 +2,11 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../cells/tildo_discharge.spice
 .include ../include/load.spice
-.temp 27
+.param vdd=1.8
 
 * power the cell and drop the enable at 2 us
-vvin vin 0 1.8
-vldo_en ldo_en 0 pulse(1.8 0 2u 3n 3n 1 2)
+vvin vin 0 {vdd}
+vldo_en ldo_en 0 pulse({vdd} 0 2u 3n 3n 1 2)
 
 * start the output at 1.2 V with the load current off
 xdischarge vin 0 vout ldo_en tildo_discharge
@@ -15,7 +15,7 @@ iset 0 set 0
 .ic v(vout)=1.2
 
 * measure the on-resistance at 50 mV on a second cell
-vprobe_vin probe_vin 0 1.8
+vprobe_vin probe_vin 0 {vdd}
 vprobe_out probe_out 0 0.05
 xprobe probe_vin 0 probe_out 0 tildo_discharge
 

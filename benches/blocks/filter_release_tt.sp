@@ -2,11 +2,11 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../cells/tildo_filter.spice
 .option reltol=1e-5 vntol=1e-9 abstol=1e-15 chgtol=1e-19
-.temp 27
+.param vdd=1.8
 
 * power the filter and open the bypass at 5 us
-vvin vin 0 1.8
-vbypass bypass 0 pulse(1.8 0 5u 3n 3n 1 2)
+vvin vin 0 {vdd}
+vbypass bypass 0 pulse({vdd} 0 5u 3n 3n 1 2)
 
 * hold the reference at 0.6 V behind 10 kOhm
 vref_source ref_source 0 0.6

@@ -1,11 +1,11 @@
 * Tildo filter wake-up, tt
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../cells/tildo_filter.spice
-.temp 27
+.param vdd=1.8
 
 * power the filter with the bypass closed
-vvin vin 0 1.8
-vbypass bypass 0 1.8
+vvin vin 0 {vdd}
+vbypass bypass 0 {vdd}
 
 * step the reference from 0 V at 1 us behind 10 kOhm
 vref_source ref_source 0 pwl(0 0 1u 0 1.005u 0.6)
