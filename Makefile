@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 KIT_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 BENCHES = system noise accuracy load_step stability power_down psrr bias_startup
 
-.PHONY: all seq unit sim signoff test plots clean
+.PHONY: all seq unit sim signoff test plots corners clean
 
 all: seq
 
@@ -37,6 +37,10 @@ plots: seq
 	$(PYTHON) scripts/plot_figures.py --label "signoff sim at tt, schematic, $(shell date +%F)" \
 		--system $(RUNS).system/spec/system/tt_iload_450u \
 		--stability $(foreach load,10u 70u 450u,$(RUNS).stability/spec/stability/tt_iload_$(load))
+
+# Crossings of supply, temperature and process outside the locked corners, without the clocked benches
+corners:
+	$(PYTHON) scripts/corners.py
 
 clean:
 	rm -rf build
