@@ -40,7 +40,7 @@ plots: seq
 
 # Crossings of supply, temperature and process outside the locked corners, without the clocked benches
 corners:
-	$(PYTHON) scripts/corners.py
+	SIGNOFF=$(SIGNOFF) $(PYTHON) scripts/corners.py
 
 clean:
 	rm -rf build

@@ -27,8 +27,8 @@ COLUMNS = [
     ("noise", "Noise", "uVrms"),
     ("bias_startup", "Bias start-up", "us"),
     ("filter_settle", "Filter settling", "us"),
-    ("filter_release_step", "Release step", "uV"),
-    ("discharge_time", "Discharge", "us"),
+    ("filter_release_step", "Filter release step", "uV"),
+    ("discharge_time", "Discharge time", "us"),
     ("discharge_leakage", "Discharge leakage", "nA"),
 ]
 
@@ -37,7 +37,7 @@ ROW_LINE = re.compile(r"^row (\w+), (.*)$")
 
 def run_crossing(corner, folder, cores):
     """One signoff sim of every bench at one corner; returns its exit code and its row lines."""
-    command = ["signoff", "sim", CONFIG, *BENCHES, "--corner", corner, "--samples", "0", "-j", str(cores),
+    command = [os.environ.get("SIGNOFF", "signoff"), "sim", CONFIG, *BENCHES, "--corner", corner, "--samples", "0", "-j", str(cores),
                "--out", str(folder)]
     print("corners: " + " ".join(command), flush=True)
     environment = dict(os.environ, PYTHONUNBUFFERED="1")
@@ -110,8 +110,8 @@ def main():
     # Write the table for the documents
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     minutes = (usage.ru_utime + usage.ru_stime) / 60
-    label = (f"``make corners`` (``scripts/corners.py --corners {args.corners}``), "
-             f"{datetime.date.today().isoformat()}, schematic netlists, {minutes:.1f} CPU-minutes")
+    command = "make corners" if corners == CROSSINGS else f"scripts/corners.py --corners {args.corners}"
+    label = f"``{command}``, {datetime.date.today().isoformat()}, schematic netlists, {minutes:.1f} CPU-minutes"
     args.out.mkdir(parents=True, exist_ok=True)
     table = args.out / "table.rst"
     write_table(table, results, label)
