@@ -115,7 +115,7 @@ targets below, which follow from the sequence and the power-down budget.
    * - ``discharge_leakage.vin_down_na``
      - discharge_leakage
      - at most 100 nA
-     - The power-down budget allows 0.1 uA for the leakage of every analog block
+     - The power-down budget allows 0.1 uA for the leakage of all the analog blocks together
 
 Note that the output_level row sets the supply itself, so the output level at every corner is taken at
 both 1.62 and 1.98 V. Note also that res_xhigh_po has no temperature coefficient in ngspice, so R_f and the
@@ -246,5 +246,7 @@ given as its range over load and supply.
 Before the discharge switch was widened from 0.75 to 1.2 um, ``make corners`` on the same day (then
 without ss_hot_198 and ff_cold_162) gave a discharge time of 3.11 us at ss_hot_162, with 4.8 kOhm on, which
 missed the 3 us target. The widening moved no figure other than the discharge time by more than 0.001%.
-With the wider switch, ``signoff sim signoff/tildo.toml power_down --corner ff_hot`` gave 0.31 uA and
-``signoff sim signoff/tildo.toml system --corner ss_cold`` gave a wake-up of 6.90 us, as before.
+With the wider switch, ``signoff sim signoff/tildo.toml power_down --corner ff_hot`` gave 0.31 uA, and
+``signoff sim signoff/tildo.toml system --corner CORNER --at iload=450u`` gave wake-ups of 4.80 us (tt),
+6.90 us (ss_cold) and 5.32 us (ff_hot, figures from ``benches/measure.py`` on that run's data), with every
+binding row of the system testbench met as in the CI run.
