@@ -7,7 +7,7 @@ KIT_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.s
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES = system noise accuracy load_step stability power_down psrr bias_startup
 
-.PHONY: all seq layout unit sim signoff test plots clean
+.PHONY: all seq layout unit sim signoff test plots corners clean
 
 all: seq
 
@@ -49,6 +49,10 @@ plots: seq
 	$(PYTHON) scripts/plot_figures.py --label "signoff sim at tt, schematic, $(shell date +%F)" \
 		--system $(RUNS).system/spec/system/tt_iload_450u \
 		--stability $(foreach load,10u 70u 450u,$(RUNS).stability/spec/stability/tt_iload_$(load))
+
+# Crossings of supply, temperature and process outside the locked corners, without the clocked benches
+corners: seq layout
+	SIGNOFF=$(SIGNOFF) $(PYTHON) scripts/corners.py
 
 clean:
 	rm -rf build
