@@ -17,7 +17,7 @@ CROSSINGS = ["ss_cold_198", "ss_hot_162", "ff_cold_198", "ff_hot_162", "ss_hot_1
              "ff_hot_rc_high", "sf_27", "fs_27"]
 
 BENCHES = ["stability", "accuracy", "load_step", "bias_startup", "noise", "filter_wakeup", "filter_release",
-           "discharge_time", "discharge_leakage"]
+           "discharge", "discharge_leakage"]
 
 # Table columns: row, heading, unit
 COLUMNS = [
