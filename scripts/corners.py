@@ -111,7 +111,7 @@ def main():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     minutes = (usage.ru_utime + usage.ru_stime) / 60
     command = "make corners" if corners == CROSSINGS else f"scripts/corners.py --corners {args.corners}"
-    label = f"``{command}``, {datetime.date.today().isoformat()}, schematic netlists, {minutes:.1f} CPU-minutes"
+    label = f"``{command}``, {datetime.date.today().isoformat()}, extracted core with the other blocks as schematics, {minutes:.1f} CPU-minutes"
     args.out.mkdir(parents=True, exist_ok=True)
     table = args.out / "table.rst"
     write_table(table, results, label)
