@@ -64,6 +64,13 @@ False DC error from gmin
    ngspice's default gmin of 1e-12 S on the gate's junctions, across 8 MOhm, gave a 4.8 uV error that the
    circuit does not have. The filter leakage testbenches use gmin = 1e-15 S.
 
+Slow discharge when hot at low supply
+   At ss, 85 C and 1.62 V (``make corners``) the 0.75/0.5 discharge switch had 4.8 kOhm on and took 3.11 us
+   to bring the output below 10 mV, longer than the 3 us that EN is low in the system testbench. Its gate
+   sees only VIN, and heat lowers its mobility, while the locked corners pair the low supply with cold
+   (3.15 kOhm). The switch was widened to 1.2/0.5, which gives 2.84 kOhm and 1.84 us there. The case is
+   kept as the row discharge_time at -20 and 85 C.
+
 Bias
 ----
 
@@ -133,6 +140,17 @@ Input pair as units
 
 Testbenches
 -----------
+
+Block testbenches fixed to one corner
+   The block testbenches wrote their supply as a number and set their own ``.temp``, so signoff ran them
+   with the corner's models but the deck's supply, and refused runs at another temperature. They now take
+   ``vdd`` as a parameter and leave the temperature to signoff.
+
+Leakage read as a missing prefix
+   The discharge's power-down leakage is femtoamperes, and signoff took a value such as 3e-6 nA for a
+   figure printed without its prefix, so the run read "not measured". The crossings' configuration lists
+   the figure in ``as_printed``. The release step of the system testbench (16 uV, printed in mV) is
+   listed the same way.
 
 Noise analysis aborted
    .noise stopped with "Too many iterations without convergence" although the operating point before it
