@@ -3,6 +3,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 KIT_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+KIT_LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 BENCHES = system noise accuracy load_step stability power_down psrr bias_startup
 
 .PHONY: all seq unit sim signoff test plots clean
@@ -16,7 +17,7 @@ build/seq/tildo_seq.json: rtl/tildo_seq.sv scripts/synth_seq.tcl
 	SEQ_OUT=build/seq yosys -q -l build/seq/yosys.log -c scripts/synth_seq.tcl
 
 build/seq/tildo_seq.spice: build/seq/tildo_seq.json scripts/seq_spice.py
-	$(PYTHON) scripts/seq_spice.py $< $(KIT_SPICE) $@
+	$(PYTHON) scripts/seq_spice.py $< $(KIT_SPICE) $(KIT_LIBERTY) $@
 
 unit:
 	$(PYTHON) -m pytest -q tests

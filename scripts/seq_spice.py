@@ -9,6 +9,12 @@ from pathlib import Path
 
 PORTS = ["VIN", "VSS", "CLK", "EN", "BIAS_EN", "LDO_EN", "BYPASS", "READY"]
 SUPPLIES = {"VPWR": "VIN", "VPB": "VIN", "VGND": "VSS", "VNB": "VSS"}
+KIT_PREFIX = "sky130_fd_sc_hd__"
+
+# Drain and source extension of a contacted diffusion, as in the analog cells
+DIFFUSION_UM = 0.29
+
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
 def kit_ports(spice_text):
@@ -17,6 +23,79 @@ def kit_ports(spice_text):
     for match in re.finditer(r"(?im)^\.subckt\s+(\S+)\s+([^\n]*)$", spice_text):
         found[match[1]] = [word for word in match[2].split() if "=" not in word]
     return found
+
+
+def spice_number(text):
+    """Value of a SPICE number such as 420000u or 1e+06u."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
+    if not match:
+        raise ValueError(f"{text!r} is not a SPICE number")
+    return float(match[1]) * SUFFIXES.get(match[2], 1.0)
+
+
+def kit_cells(spice_text):
+    """Text of every cell in the kit's SPICE, from its .subckt line to its .ends, by cell name."""
+    return {match[1]: match[0] for match in re.finditer(r"(?ims)^\.subckt\s+(\S+)\s.*?^\.ends\b[^\n]*", spice_text)}
+
+
+def junctions(width_um):
+    """Drain and source areas (um2) and perimeters (um) of a single-finger device of this width."""
+    if not width_um > 0:
+        raise ValueError(f"device width {width_um} um")
+    area = round(width_um * DIFFUSION_UM, 6)
+    perimeter = round(2 * (width_um + DIFFUSION_UM), 6)
+    return {"ad": area, "as": area, "pd": perimeter, "ps": perimeter}
+
+
+def annotated_cell(cell_text, name):
+    """A kit cell renamed to name, with junction areas and perimeters on every transistor."""
+    lines = cell_text.strip().splitlines()
+    header = re.match(r"(?i)\.subckt\s+\S+(.*)$", lines[0])
+    if not header:
+        raise ValueError("cell text does not start with a .subckt line")
+    written = [f".subckt {name}{header[1]}"]
+    for line in lines[1:-1]:
+        words = line.split()
+        if len(words) >= 6 and words[0][0] in "Xx" and re.fullmatch(r"sky130_fd_pr__\w*fet\w*", words[5]):
+            parameters = dict(word.lower().split("=", 1) for word in words[6:] if "=" in word)
+            if "w" not in parameters or any(key in parameters for key in ("ad", "as", "pd", "ps", "nf", "m", "mult")):
+                raise ValueError(f"transistor without a plain width: {line}")
+
+            # Widths are in um under the models' scale of 1u, so 420000u reads 0.42.
+            line += " " + " ".join(f"{key}={value:g}" for key, value in junctions(spice_number(parameters["w"])).items())
+        written.append(line)
+    written.append(f".ends {name}")
+    return "\n".join(written) + "\n"
+
+
+def wire_load(liberty_text):
+    """The Liberty's default wire load: capacitance per um (fF), length per fanout (um) and slope (um)."""
+    default = re.search(r'default_wire_load\s*:\s*"?([\w.]+)"?', liberty_text)
+    if not default:
+        raise ValueError("the Liberty names no default wire load")
+    block = re.search(r'wire_load\s*\(\s*"?' + re.escape(default[1]) + r'"?\s*\)\s*\{([^}]*)\}', liberty_text)
+    if not block:
+        raise ValueError(f"wire load {default[1]} is missing from the Liberty")
+    unit = re.search(r'capacitive_load_unit\s*\(\s*([\d.eE+-]+)\s*,\s*"?(\w+)"?\s*\)', liberty_text)
+    scale = {"ff": 1.0, "pf": 1e3}.get(unit[2].lower()) if unit else None
+    if scale is None:
+        raise ValueError("the Liberty's capacitive load unit is missing or unknown")
+    capacitance = re.search(r"capacitance\s*:\s*([\d.eE+-]+)", block[1])
+    slope = re.search(r"slope\s*:\s*([\d.eE+-]+)", block[1])
+    lengths = {int(fanout): float(length) for fanout, length in re.findall(r"fanout_length\s*\(\s*(\d+)\s*,\s*([\d.eE+-]+)\s*\)", block[1])}
+    if not (capacitance and slope and lengths):
+        raise ValueError(f"wire load {default[1]} lacks capacitance, slope or fanout lengths")
+    return {"ff_per_um": float(capacitance[1]) * float(unit[1]) * scale, "slope_um": float(slope[1]), "lengths_um": lengths}
+
+
+def wire_capacitance_ff(fanout, load):
+    """Estimated wire capacitance (fF) of a net with this many loads, past the table by the slope."""
+    if fanout < 1:
+        return 0.0
+    lengths = load["lengths_um"]
+    largest = max(lengths)
+    length = lengths[fanout] if fanout in lengths else lengths[largest] + (fanout - largest) * load["slope_um"]
+    return length * load["ff_per_um"]
 
 
 def net_names(module):
@@ -31,7 +110,10 @@ def net_names(module):
     return names
 
 
-def to_spice(netlist, top, cell_ports):
+def to_spice(netlist, top, cell_ports, copies=None, load=None, local_cells=""):
+    """The sequencer as a .subckt of kit cells, or of the copies named in copies and defined in local_cells,
+    with wire loads from load."""
+    copies = copies or {}
     module = netlist["modules"][top]
     names = net_names(module)
     port_bits = {}
@@ -47,7 +129,13 @@ def to_spice(netlist, top, cell_ports):
             raise ValueError(f"constant {bit!r} on a cell pin: map it to a tie cell")
         return port_bits.get(bit) or names[bit]
 
-    lines = [f".subckt {top} {' '.join(PORTS)}"]
+    def direction(cell, pin):
+        return cell.get("port_directions", {}).get(pin) or \
+            netlist["modules"].get(cell["type"], {}).get("ports", {}).get(pin, {}).get("direction")
+
+    # Connect the cells
+    lines = [f".subckt {top} {' '.join(PORTS)}"] + local_cells.splitlines()
+    fanout = {}
     for index, (name, cell) in enumerate(sorted(module["cells"].items())):
         kind = cell["type"]
         if kind not in cell_ports:
@@ -57,13 +145,22 @@ def to_spice(netlist, top, cell_ports):
             if pin in SUPPLIES:
                 nodes.append(SUPPLIES[pin])
             elif pin in cell["connections"]:
-                bits = cell["connections"][pin]
-                nodes.append(node(bits[0]))
-            elif netlist["modules"].get(kind, {}).get("ports", {}).get(pin, {}).get("direction") == "output":
+                nodes.append(node(cell["connections"][pin][0]))
+                if direction(cell, pin) != "output":
+                    fanout[nodes[-1]] = fanout.get(nodes[-1], 0) + 1
+            elif direction(cell, pin) == "output":
                 nodes.append(f"unused{index}_{pin.lower()}")
             else:
                 raise ValueError(f"{name} ({kind}) leaves its input {pin} open")
-        lines.append(f"x{index} {' '.join(nodes)} {kind}")
+        lines.append(f"x{index} {' '.join(nodes)} {copies.get(kind, kind)}")
+
+    # Load every net with its wire, counting each output port as one more load
+    if load:
+        for name, port in module["ports"].items():
+            if port["direction"] == "output":
+                fanout[name.upper()] = fanout.get(name.upper(), 0) + 1
+        for net in sorted(fanout):
+            lines.append(f"cwire_{net.lower()} {net} VSS {wire_capacitance_ff(fanout[net], load):.3f}f")
     lines.append(f".ends {top}")
     return "\n".join(lines) + "\n"
 
@@ -72,20 +169,30 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("json", type=Path)
     parser.add_argument("kit_spice", type=Path)
+    parser.add_argument("liberty", type=Path)
     parser.add_argument("output", type=Path)
     parser.add_argument("--top", default="tildo_seq")
     args = parser.parse_args()
 
     print(f"seq_spice: reading {args.json}", flush=True)
     netlist = json.loads(args.json.read_text())
-    cell_ports = kit_ports(args.kit_spice.read_text())
+    kit_text = args.kit_spice.read_text()
+    cell_ports = kit_ports(kit_text)
+    cells = kit_cells(kit_text)
+    kinds = sorted({cell["type"] for cell in netlist["modules"][args.top]["cells"].values()})
+
+    # Copy the cells under names of their own and define them inside the sequencer. signoff then neither
+    # supplies the kit's unannotated cells in their place nor finds a second definition in the deck.
+    copies = {kind: f"{args.top}__{kind.removeprefix(KIT_PREFIX)}" for kind in kinds}
     try:
-        text = to_spice(netlist, args.top, cell_ports)
+        load = wire_load(args.liberty.read_text())
+        local_cells = "".join(annotated_cell(cells[kind], copies[kind]) for kind in kinds)
+        text = to_spice(netlist, args.top, cell_ports, copies, load, local_cells)
     except (KeyError, ValueError) as error:
         sys.exit(f"seq_spice: {error}")
     header = f"* Tildo sequencer, written by scripts/seq_spice.py from {args.json.name}\n"
     args.output.write_text(header + text)
-    print(f"seq_spice: wrote {args.output} ({text.count(chr(10)) - 2} cells)")
+    print(f"seq_spice: wrote {args.output} ({len(netlist['modules'][args.top]['cells'])} cells, {len(kinds)} annotated kit cells)")
 
 
 if __name__ == "__main__":
