@@ -14,6 +14,11 @@ KIT_PREFIX = "sky130_fd_sc_hd__"
 # Drain and source extension of a contacted diffusion, as in the analog cells
 DIFFUSION_UM = 0.29
 
+# Local wiring of a cell's inner net, per gate and per drain or source on it. Fitted to Magic extractions
+# of the kit's layouts of the cells that the sequencer uses (98 inner nets, 0.2 fF rms).
+GATE_WIRE_FF = 0.45
+DIFFUSION_WIRE_FF = 0.05
+
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
@@ -48,12 +53,14 @@ def junctions(width_um):
 
 
 def annotated_cell(cell_text, name):
-    """A kit cell renamed to name, with junction areas and perimeters on every transistor."""
+    """A kit cell renamed to name, with junctions on every transistor and wire loads on its inner nets."""
     lines = cell_text.strip().splitlines()
     header = re.match(r"(?i)\.subckt\s+\S+(.*)$", lines[0])
     if not header:
         raise ValueError("cell text does not start with a .subckt line")
+    ports = [word for word in header[1].split() if "=" not in word]
     written = [f".subckt {name}{header[1]}"]
+    gates, diffusions = {}, {}
     for line in lines[1:-1]:
         words = line.split()
         if len(words) >= 6 and words[0][0] in "Xx" and re.fullmatch(r"sky130_fd_pr__\w*fet\w*", words[5]):
@@ -63,7 +70,19 @@ def annotated_cell(cell_text, name):
 
             # Widths are in um under the models' scale of 1u, so 420000u reads 0.42.
             line += " " + " ".join(f"{key}={value:g}" for key, value in junctions(spice_number(parameters["w"])).items())
+            gates[words[2]] = gates.get(words[2], 0) + 1
+            for net in (words[1], words[3]):
+                diffusions[net] = diffusions.get(net, 0) + 1
         written.append(line)
+
+    # Load the inner nets
+    ground = next((port for port in ports if port in ("VGND", "VNB")), None)
+    inner = sorted(net for net in set(gates) | set(diffusions) if net not in ports)
+    if inner and not ground:
+        raise ValueError(f"cell {name} has no ground port for its wire loads")
+    for index, net in enumerate(inner):
+        capacitance = GATE_WIRE_FF * gates.get(net, 0) + DIFFUSION_WIRE_FF * diffusions.get(net, 0)
+        written.append(f"cwire{index} {net} {ground} {capacitance:.3f}f")
     written.append(f".ends {name}")
     return "\n".join(written) + "\n"
 

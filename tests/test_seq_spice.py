@@ -124,6 +124,28 @@ def test_annotated_cell_is_renamed_and_every_transistor_gets_junctions():
     assert "sky130_fd_sc_hd__inv_1" not in text
 
 
+BUFFER = """.subckt sky130_fd_sc_hd__buf_1 A VGND VNB VPB VPWR X
+X0 VGND A a_27_47# VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
+X1 VPWR A a_27_47# VPB sky130_fd_pr__pfet_01v8_hvt w=640000u l=150000u
+X2 X a_27_47# a_9_9# VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X3 a_9_9# a_27_47# VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X4 VPWR a_27_47# X VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+.ends
+"""
+
+
+def test_inner_nets_get_wire_loads_by_gates_and_diffusions():
+    text = seq_spice.annotated_cell(BUFFER, "tildo_seq__buf_1")
+    assert "cwire0 a_27_47# VGND 1.450f" in text
+    assert "cwire1 a_9_9# VGND 0.100f" in text
+    assert text.count("cwire") == 2
+
+
+def test_inner_wire_loads_need_a_ground_port():
+    with pytest.raises(ValueError):
+        seq_spice.annotated_cell(BUFFER.replace(" VGND VNB ", " VSS VSUB ", 1), "tildo_seq__buf_1")
+
+
 def test_annotated_cell_refuses_a_transistor_without_a_plain_width():
     with pytest.raises(ValueError):
         seq_spice.annotated_cell(CELL.replace("w=650000u ", ""), "tildo_seq__inv_1")
