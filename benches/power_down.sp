@@ -26,8 +26,7 @@ xdut vin 0 vout vref en clk ready tildo
 iset 0 set {iload_fixed}
 xload vout 0 set oscillator_load
 
-* Skip devices whose terminals barely moved. This halves the run time and leaves about 0.6 mV
-* peak to peak of numerical wander on VOUT, which sets the floor of release_step_mv.
+* Skip devices whose terminals barely moved, as in the system testbench
 .options klu bypass=1
 
 .control

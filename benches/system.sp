@@ -33,7 +33,7 @@ vload_sense vout vout_load 0
 iset 0 set {iload}
 xload vout_load 0 set oscillator_load
 
-* Skip devices whose terminals barely moved. This halves the run time and leaves about 0.6 mV
+* Skip devices whose terminals barely moved. This cuts the run time by 40% and leaves about 0.6 mV
 * peak to peak of numerical wander on VOUT, which sets the floor of release_step_mv.
 .options klu bypass=1
 
