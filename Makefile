@@ -47,7 +47,7 @@ plots: seq
 	$(PYTHON) layout/tildo_core.py build/layout/tildo_core.gds doc/plots/core_layout.png
 	$(SIGNOFF) sim signoff/tildo.toml stability --corner tt
 	$(SIGNOFF) sim signoff/tildo.toml system --corner tt
-	$(PYTHON) scripts/plot_figures.py --label "signoff sim at tt, schematic, $(shell date +%F)" \
+	$(PYTHON) scripts/plot_figures.py --label "signoff sim at tt, extracted core, $(shell date +%F)" \
 		--system $(RUNS).system/spec/system/tt_iload_450u \
 		--stability $(foreach load,10u 70u 450u,$(RUNS).stability/spec/stability/tt_iload_$(load))
 

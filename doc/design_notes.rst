@@ -1,9 +1,8 @@
 Design notes
 ============
 
-Each entry is a failure met while the first transistor-level cut was built, with its cause and the fix that
-was kept. Figures are from the block testbenches in ``benches/blocks`` at tt (1.8 V, 27 C) unless a corner
-is named.
+Each entry is a failure met during design, with its cause and the fix that was kept. Figures are from the
+block testbenches in ``benches/blocks`` at tt (1.8 V, 27 C) unless a corner or another run is named.
 
 Error amplifier and pass device
 -------------------------------
@@ -98,15 +97,54 @@ Counter losing carries in ngspice
    The first transistor-level runs of the sequencer (scratch transients, not kept) released the bypass after
    3.5 us of SETTLE instead of 9 us, because bit 3 of the cycle counter never fell. The gate-level netlist
    counted correctly in Icarus, and so did the SPICE netlist read back into Verilog, so the netlist was
-   right. The kit's cell netlists carry no junction areas or wiring, so the internal nodes of the flops hold
-   almost no charge, and with ngspice's default tolerances the time step grew across their clock edges and
-   the flops missed edges. Tightening the simulation alone did not hold at every corner. With trtol = 1 the
-   bypass flop never cleared in the whole-macro run at tt and 450 uA, and with trtol = 1 and a 0.5 ns step
-   limit the sequence ran 32 cycles short at ff_hot and 450 uA, although the run at tt and 10 uA was right.
-   With 1 fF from every node to ground (cshunt) and trtol = 1, a scratch transient of the sequencer alone
-   (not kept) ran its whole sequence right at ff_hot with the default step, in 7 minutes for 12.6 us. The
-   clocked testbenches (system, power_down) use these settings, and in the CI run READY rose 11.14 us after
-   EN at every corner.
+   right. ngspice stepped over the clock edges. In one case a whole gated-clock edge fell inside a single
+   0.7 ns step, the flops passed data through master and slave together, and bit 0 toggled on both edges.
+   The first cure gave every node 1 fF to ground (cshunt) and set trtol = 1. That held the sequence at every
+   corner, but only by forcing short steps everywhere.
+
+Clocked testbenches too slow for CI
+   With that cure a whole sign-off run took 232 CPU-minutes, and each system run 35 CPU-minutes at tt and
+   450 uA (48,625 accepted and 16,369 rejected points, about 60 a clock cycle). About 4,260 equations are
+   solved at each point, because every BSIM4 device adds three body nodes, and loading the devices took
+   73% of the run. The kept cure has three parts.
+
+   * ``scripts/seq_spice.py`` writes its own copy of each kit cell that the sequencer uses, nested in
+     tildo_seq under the name ``tildo_seq__CELL``. Every transistor gets junction areas and perimeters
+     from its width, as in the analog cells. Inner cell nets get 0.45 fF a gate and 0.05 fF a drain or
+     source, fitted once to scratch Magic extractions of the kit's layouts of these 25 cells (98 nets,
+     0.2 fF rms, not kept). Nets between cells get the Liberty's default wire load. The copies are nested
+     and renamed, because signoff supplies the plain kit cells under the kit's names.
+   * The testbenches put zero-volt pulse sources in series with the buffered clock, whose corners place
+     a breakpoint at the middle of every clock edge from EN to 0.75 us past READY. Short steps are then
+     taken only while the sequencer counts.
+   * The transient uses KLU and device bypass, with a 1 us step limit, and cshunt and trtol are gone.
+
+   The system run at tt and 450 uA then took 545 CPU-seconds (29,101 accepted and 2,508 rejected points),
+   ss_cold 571 s, ff_hot 617 s and power_down at ff_hot 242 s against 903 s, all with other simulations
+   on the machine. READY rose 11.139 us and BYPASS fell 10.139 us after EN in both wake-ups at every
+   corner.
+
+   Note that device bypass leaves about 0.6 mV peak to peak of numerical wander on VOUT. The release
+   step at tt reads 0.105 mV with it and 0.039 mV without, and the output error from READY on 0.033%
+   against 0.004%. Both are far inside their limits, but the release step is only good to a few tenths of
+   a millivolt. Without bypass the system runs took 951 to 977 CPU-seconds each, which would put the whole
+   sign-off run over 60 CPU-minutes.
+
+   These cures were measured and dropped, on scratch runs (a 4 us run where a whole one was too slow):
+
+   * Junctions and wire loads with default tolerances: points fell from 4,187 and 1,558 rejected to 2,113
+     and 136, and CPU time from 289 to 115 s, but READY rose 6.6 us after EN and never in the second
+     wake-up.
+   * KLU alone cut 115 to 83 s and bypass then to 56 s, but neither stopped the lost edges.
+   * No step limit, or a 20 ns limit: 14% fewer points and a wrong sequence.
+   * Gear integration: 10% more points, and READY 0.26 us after EN.
+   * chgtol = 1e-16: the counter still skipped carries.
+   * trtol = 1 with junctions and no cshunt: right at tt, at 2.2 times the cost.
+   * Magic-extracted cells in place of the estimates: right at tt and ss_cold, wrong at ff_hot.
+   * Marks on every cycle of the run: right at every corner, with 37,000 to 41,000 points (550 to 640 s).
+   * A smooth (tanh) clock: ngspice stepped over whole clock cycles.
+   * Marks on the falling edge only: at ff_hot the sequence never started.
+   * itl4 = 40: no change in step counts.
 
 Constructs Icarus cannot read
    ``inside`` and a ternary between enum values stopped Icarus, which the logic testbench will need. The

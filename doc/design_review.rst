@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design by reviewers who had no part in it, each working concrete cases through
 it by hand. A second review of the plan added one more case. The table keeps each finding with its failing
 case, its severity, the fix that the design carries, and the testbench and row that cover it. The figures
-are the worst over the row's corners and loads in the CI run of 2026-12-20 on the schematic netlists
-(``signoff run signoff/tildo.toml``). A row that is not built yet is on the pending list.
+are the worst over the row's corners and loads in the CI run of 2026-12-20 (``signoff run
+signoff/tildo.toml``), with the core simulated as its extraction. A row that is not built yet is on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -47,8 +47,9 @@ are the worst over the row's corners and loads in the CI run of 2026-12-20 on th
      - bias_startup prints t_start_us only when the final current lies within half and twice the 2 uA
        design value. system prints t_settle_us and ready_error_pct only when both end values lie within
        1.164 to 1.236 V. Unit tests of ``benches/measure.py`` hold both guards.
-     - bias_startup (bias_startup); system (wakeup_time, function). The planted start-up fault is not
-       built yet.
+     - bias_startup (bias_startup, bias_startup_mismatch); system (wakeup_time, function). The planted
+       start-up fault ``startup_gate_grounded`` wires the injector's gate to VSS and must fail
+       bias_startup.
      - start-up 0.169 us at 1.43 uA (ss_cold), 2.01 uA at tt
    * - 5
      - The wake-up is not slew-limited at first, and the wake-up after a power-down was never run, so a
@@ -89,3 +90,19 @@ are the worst over the row's corners and loads in the CI run of 2026-12-20 on th
        step, so a stuck bypass now fails the wake-up rows.
      - system at every corner (wakeup_time, function)
      - wake-up 6.90 us (ss_cold) with C_f starting empty
+   * - 10
+     - A whole sign-off run took 232 CPU-minutes, nearly all of it in the clocked testbenches, so CI would
+       not finish within 120 minutes on a 2-core machine.
+     - serious
+     - The sequencer's cells carry junction areas and estimated wire loads, breakpoints mark the clock
+       edges while the sequencer counts, and the clocked transients use KLU and device bypass
+       (design notes, Sequencer).
+     - CPU time of the whole CI run, and system at every corner (READY 11.14 us after EN)
+     - @CPU@
+   * - 11
+     - At ss, 85 C and 1.62 V, a crossing outside the locked corners, the discharge switch had 4.8 kOhm on
+       and left the output above 10 mV after the 3 us that EN is low between wake-ups.
+     - minor
+     - The switch was widened from 0.75 to 1.2 um (2.84 kOhm there).
+     - discharge at every corner, -20 and 85 C (discharge_time); ``make corners``
+     - @DISCHARGE@

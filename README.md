@@ -35,9 +35,10 @@ release and ready, and READY rises about 11.2 us after EN.
 | tildo_pass | cells/tildo_pass.spice | 400/0.35 pfet_01v8 pass device with its 1:20 gate diode, 120 kOhm res_high_po divider, light-load bleed that fades out above about 120 uA |
 | tildo_filter | cells/tildo_filter.spice | 8 MOhm res_xhigh_po and 20 pF cap_mim_m3_1, with a transmission-gate bypass |
 | tildo_bias | cells/tildo_bias.spice | Beta multiplier with start-up, 2 uA into the amplifier's bias diode |
-| tildo_discharge | cells/tildo_discharge.spice | 3 kOhm switch from VOUT to VSS while LDO_EN is low |
+| tildo_discharge | cells/tildo_discharge.spice | 1.2/0.5 switch from VOUT to VSS while LDO_EN is low, at most 3 kOhm on at every corner |
 | tildo_seq | rtl/tildo_seq.sv | Sequencer, synthesised to sky130_fd_sc_hd and simulated as the kit's transistor netlists |
-| tildo_core, tildo_ldo, tildo | cells/ | Levels that wire the leaves together |
+| tildo_core | cells/tildo_core.spice, layout/tildo_core.py | The drawn core: tildo_ea and tildo_pass in one layout cell |
+| tildo_ldo, tildo | cells/ | Levels that wire the leaves together |
 
 The sequence is OFF (EN low, bypass closed, output discharged), BIAS for 16 cycles, SETTLE for 144 cycles
 with the regulator on and the bypass closed, RELEASE for 16 cycles with the bypass open, and READY. EN low
@@ -81,17 +82,19 @@ schematic netlists, and each names its run.
 
 ## Using it
 
-You need the sky130A kit under `$PDK_ROOT`, ngspice, Yosys with `read_slang`, Python 3 with NumPy and pytest
-(and Matplotlib for `make plots`), and `signoff`, the project's sign-off command. `signoff` runs every bench
+You need the sky130A kit under `$PDK_ROOT`, ngspice, Yosys with `read_slang`, Magic, netgen, KLayout, Python 3
+with NumPy, pytest and the klayout module (and Matplotlib for `make plots`), and `signoff`, the project's sign-off command. `signoff` runs every bench
 at every corner and holds each figure to the specification. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 | Command | What it does |
 |---|---|
 | `make sim` | Builds the sequencer netlist and runs every bench of the macro at the typical corner, printing its figures |
-| `make test` | Runs what CI runs: the unit tests of the figure code, the build from source and `signoff run signoff/tildo.toml` |
+| `make test` | Runs what CI runs: the unit tests, the build from source and `signoff run` on every configuration in `signoff/` |
 | `make seq` | Synthesises the sequencer and writes `build/seq/tildo_seq.spice` |
-| `make layout` | Draws the regulator core into `build/layout/tildo_core.gds` and renews `doc/plots/core_layout.png` |
+| `make layout` | Draws the regulator core into `build/layout/tildo_core.gds` |
+| `make corners` | Runs the analog benches at the crossings of process, supply and temperature outside the locked corners (`doc/corners.rst`) |
+| `make plots` | Renews the plots in `doc/plots` from fresh runs at tt |
 
 CI runs `.ci/run`, which checks for every tool, calls `make test`, prints `signoff/pending` and ends with a
 line of passed and failed counts.
@@ -114,16 +117,25 @@ open. The figures of the transient and AC benches are taken from the data each r
 | power_down | tildo, EN high from 1 to 14 us, clock running, 10 uA sink | ipd_ua (18 to 20 us) |
 | psrr | tildo_ldo, quiet mode, AC on VIN | psrr_db at 100 kHz |
 | bias_startup | tildo_bias loaded by the amplifier's bias diode | t_start_us, ibias_ua |
+| discharge | tildo_discharge with the output load, LDO_EN falling through a kit buffer | discharge_us (to 10 mV) |
+| core_level | tildo_core alone with a 2 uA bias sink and X tied to G2 (`signoff/tildo_core.toml`) | vout_v |
 
 The block testbenches in `benches/blocks` were used to size each block on its own and are not part of
 sign-off.
 
 Note that the kit's res_xhigh_po is noiseless in ngspice's .noise, so the noise testbench adds the thermal
-noise of the filter resistor from its conductance and its gain to the output. Note also that the clocked
-testbenches give every node 1 fF to ground and set `trtol=1`, because the kit's cell netlists carry no
-junction areas and their flops lose clock edges in ngspice otherwise.
+noise of the filter resistor from its conductance and its gain to the output.
+
+The clocked testbenches (system, power_down) simulate the sequencer as the netlist that `make seq` writes.
+It holds its own copy of each kit cell, with junction areas, perimeters and estimated wire loads added,
+because the kit's cell netlists carry none. Zero-volt pulse sources in series with the buffered clock put a
+breakpoint in every clock edge while the sequencer counts, because ngspice otherwise steps over the edges
+and the flops lose them. The transient uses KLU and device bypass, which leaves about 0.6 mV peak to peak
+of numerical wander on VOUT, so the release step is good to a few tenths of a millivolt
+(`doc/design_notes.rst`, Sequencer).
 
 ## Documents
 
 - `doc/design_review.rst`: the findings of the design review, with their fixes and the rows that cover them.
 - `doc/design_notes.rst`: failures met during design, with their causes and fixes.
+- `doc/corners.rst`: the runs at the crossings of process, supply and temperature, with their results.
