@@ -6,6 +6,9 @@ SIGNOFF ?= signoff
 KIT_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KIT_LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+# Two simulations at a time, as on the smallest CI machine. More at once made each clocked run take
+# more CPU time on these machines.
+SIGNOFF_JOBS ?= 2
 BENCHES = system noise accuracy load_step stability power_down psrr bias_startup
 
 .PHONY: all seq layout unit sim signoff test plots corners clean
@@ -36,7 +39,7 @@ sim: seq
 signoff: seq layout
 	status=0; for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
-		time $(SIGNOFF) run $$config || status=1; \
+		time $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config || status=1; \
 	done; exit $$status
 
 test: unit signoff

@@ -24,7 +24,7 @@ signoff/tildo.toml``), with the core simulated as its extraction. A row that is 
      - The second stage is inverting from X to VOUT, and Cc with its nulling resistor runs from VOUT
        straight to X. The loop is broken at the second-stage gate G2, which both loops pass.
      - stability at every corner and 10, 70 and 450 uA (phase_margin); load_step (ring_cycles)
-     - phase margin 61.3 deg (tt, 10 uA), gain margin at least 21.0 dB; 0 ringing cycles after the step at every corner
+     - phase margin 57.4 deg (tt, 10 uA), 54.8 deg in the worst of 30 mismatch samples; 0 ringing cycles after the step at every corner
    * - 2
      - With FB at 0 V at enable, the first stage could not turn the pass device on, so the output stayed
        at millivolts while READY still rose.
@@ -32,14 +32,14 @@ signoff/tildo.toml``), with the core simulated as its extraction. A row that is 
      - Symmetric OTA first stage whose output swings close to both rails, and a PMOS common-source second
        stage.
      - system at every corner (wakeup_time, function)
-     - wake-up 6.90 us (ss_cold); output error from READY on 0.0009% (ff_hot)
+     - wake-up 7.22 us (ss_cold); output error from READY on 0.045% (ff_hot)
    * - 3
      - Undershoot near 120 mV at a 20 uA minimum pass current, and a fixed bleed large enough to cure it
        would use up the quiescent budget.
      - serious
      - A bleed of about 28 uA that a replica of the pass device turns off above about 120 uA of load.
      - load_step (undershoot); system at 10 and 450 uA (quiescent)
-     - undershoot 56.1 mV (ss_cold); quiescent 75.2 uA (tt, 450 uA) and 70.7 uA (tt, 10 uA)
+     - undershoot 58.3 mV (ss_cold); quiescent 75.4 uA (tt, 450 uA) and 70.9 uA (tt, 10 uA)
    * - 4
      - Figures taken against a run's own end value pass a dead circuit: a bias stuck at picoamps reads a
        start-up time of 0, and an output stuck at 0 V a settling time of 0.
@@ -50,7 +50,7 @@ signoff/tildo.toml``), with the core simulated as its extraction. A row that is 
      - bias_startup (bias_startup, bias_startup_mismatch); system (wakeup_time, function). The planted
        start-up fault ``startup_gate_grounded`` wires the injector's gate to VSS and must fail
        bias_startup.
-     - start-up 0.169 us at 1.43 uA (ss_cold), 2.01 uA at tt
+     - start-up 0.169 us at 1.43 uA (ss_cold), 2.01 uA at tt; the planted fault leaves 3.5 pA at tt and no start-up time
    * - 5
      - The wake-up is not slew-limited at first, and the wake-up after a power-down was never run, so a
        model built on the slew rate is 25% slow and a second wake-up can differ from the first.
@@ -59,7 +59,7 @@ signoff/tildo.toml``), with the core simulated as its extraction. A row that is 
        two wake-ups and reports the worse. The model bench, once built, takes its rise from an LDO_EN step
        of tildo_ldo.
      - system (wakeup_time, function); the model bench (model_wakeup) is not built yet
-     - worse of two wake-ups 6.90 us (ss_cold); READY 11.14 us after EN in both
+     - worse of two wake-ups 7.22 us (ss_cold); READY 11.14 us after EN in both
    * - 6
      - The model bench had no transistor wake-up to compare with, because benches share no results.
      - minor
@@ -71,7 +71,7 @@ signoff/tildo.toml``), with the core simulated as its extraction. A row that is 
      - minor
      - The deck sets its own 10 uA sink.
      - power_down (power_down)
-     - 0.31 uA (ff_hot)
+     - 0.39 uA (ff_hot)
    * - 8
      - With EN high while VIN ramps, the sequencer can wake in READY or an unused code, close its clock
        gate and hold the output at 0 V.
@@ -89,7 +89,7 @@ signoff/tildo.toml``), with the core simulated as its extraction. A row that is 
        bypass held open, the filter testbench ``filter_stuck_open_tt`` gives VREF_F = 36 mV 10 us after the
        step, so a stuck bypass now fails the wake-up rows.
      - system at every corner (wakeup_time, function)
-     - wake-up 6.90 us (ss_cold) with C_f starting empty
+     - wake-up 7.22 us (ss_cold) with C_f starting empty
    * - 10
      - A whole sign-off run took 232 CPU-minutes, nearly all of it in the clocked testbenches, so CI would
        not finish within 120 minutes on a 2-core machine.
@@ -98,11 +98,12 @@ signoff/tildo.toml``), with the core simulated as its extraction. A row that is 
        edges while the sequencer counts, and the clocked transients use KLU and device bypass
        (design notes, Sequencer).
      - CPU time of the whole CI run, and system at every corner (READY 11.14 us after EN)
-     - @CPU@
+     - 29,100 accepted points a system run against 48,625; 11 to 12 CPU-minutes a system run and 6.4 for
+       power_down with two to four runs at once (``signoff sim``, 2026-12-20)
    * - 11
      - At ss, 85 C and 1.62 V, a crossing outside the locked corners, the discharge switch had 4.8 kOhm on
        and left the output above 10 mV after the 3 us that EN is low between wake-ups.
      - minor
      - The switch was widened from 0.75 to 1.2 um (2.84 kOhm there).
      - discharge at every corner, -20 and 85 C (discharge_time); ``make corners``
-     - @DISCHARGE@
+     - 1.84 us (ss_cold at 85 C)

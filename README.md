@@ -47,29 +47,44 @@ resets every flop at once. The clock passes a kit clock-gate cell and stops whil
 ## Results
 
 The figures below come from `signoff run signoff/tildo.toml` in the CI run (`.ci/run` on a clean clone,
-2026-12-20), simulated on the schematic netlists, since no layout is extracted yet. The verdict was
-`SIGNOFF OPEN`. Each is the worst over the corners that the row names: tt (1.8 V, 27 C), ss_cold
-(1.62 V, -20 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low).
+2026-12-20). The verdict was `SIGNOFF OPEN`. Each is the worst over the corners that the row names: tt
+(1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low). The
+Netlist column says where a figure comes from. "Extracted core" means that tildo_core was simulated as its
+C-only extraction and the other blocks (filter, bias, discharge, sequencer) as schematics. The two mismatch
+rows and discharge_time are the project's own rows in `signoff/tildo.toml`.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| Output noise, 10 kHz to 1 MHz, quiet mode, 450 uA | at most 120 uVrms | 76.1 uVrms | ff_hot | met |
-| Enable to within 1% of final, 450 uA | at most 10 us | 6.90 us | ss_cold | met |
-| Highest output from enable on, 450 uA | at most 1.26 V | 1.1998 V | ff_hot | met |
-| Output level over load and supply | 1.164 to 1.236 V | 1.1990 to 1.2013 V | ff_hot, 10 uA, 1.98 V | met |
-| Output level with mismatch, mean and 3 sigma of 30 samples | 1.164 to 1.236 V | 1.1879 to 1.2109 V | ss_cold, 450 uA | met |
-| Undershoot, 10 to 450 uA in 1 us | at most 100 mV | 56.1 mV | ss_cold | met |
-| Phase margin, 10 to 450 uA | at least 45 deg | 61.3 deg | tt, 10 uA | met |
-| Quiescent current in READY, tt | at most 100 uA | 75.2 uA | tt, 450 uA | met |
-| Power-down current, clock running | at most 2 uA | 0.31 uA | ff_hot | met |
-| Output error from READY on, tt (function_tt) | at most 1% | 0.0004% | tt, 450 uA | met |
-| Output error from READY on (function) | at most 1% | 0.0009% | ff_hot, 450 uA | met |
-| Bias start-up to within 10% | at most 1 us | 0.169 us | ss_cold | met |
-| Model wake-up against the transistors | at most 10% | | | not built |
-| Logic bench failures and unknown outputs after reset | 0 | | | not built |
-| Sequencer slack at slow and fast corners, flow violations | at least 0 ns, 0 | | | not built |
-| Supply rejection at 100 kHz, 450 uA (stretch) | at least 30 dB | 10.6 dB | ss_cold | missed |
-| Release step (stretch) | at most 1 mV | 0.060 mV | ff_hot | met |
+| Row | Limit | Worst | Where | Netlist | Status |
+|---|---|---|---|---|---|
+| Output noise, 10 kHz to 1 MHz, quiet mode, 450 uA | at most 120 uVrms | 76.0 uVrms | ff_hot | extracted core | met |
+| Enable to within 1% of final, 450 uA | at most 10 us | 7.22 us | ss_cold | extracted core | met |
+| Highest output from enable on, 450 uA | at most 1.26 V | 1.2002 V | ff_hot | extracted core | met |
+| Output level over load and supply | 1.164 to 1.236 V | 1.1990 to 1.2013 V | ff_hot, 10 uA, 1.98 V | extracted core | met |
+| Output level with mismatch, mean and 3 sigma of 30 samples | 1.164 to 1.236 V | 1.1875 to 1.2115 V | ss_cold, 450 uA | extracted core | met |
+| Undershoot, 10 to 450 uA in 1 us | at most 100 mV | 58.3 mV | ss_cold | extracted core | met |
+| Phase margin, 10 to 450 uA | at least 45 deg | 57.4 deg | tt, 10 uA | extracted core | met |
+| Phase margin at 10 uA with mismatch, 30 samples at tt | at least 45 deg | 54.8 deg | tt, sample 20 | extracted core | met |
+| Quiescent current in READY, tt | at most 100 uA | 75.4 uA | tt, 450 uA | extracted core | met |
+| Power-down current, clock running | at most 2 uA | 0.39 uA | ff_hot | extracted core | met |
+| Output error from READY on, tt (function_tt) | at most 1% | 0.043% | tt, 450 uA | extracted core | met |
+| Output error from READY on (function) | at most 1% | 0.045% | ff_hot, 450 uA | extracted core | met |
+| Bias start-up to within 10% | at most 1 us | 0.169 us | ss_cold | schematic | met |
+| Bias start-up with mismatch, 30 samples at tt | at most 1 us | 0.094 us | tt, sample 17 | schematic | met |
+| Discharge to 10 mV at -20 and 85 C | at most 3 us | 1.84 us | ss_cold, 85 C | schematic | met |
+| Model wake-up against the transistors | at most 10% | | | | not built |
+| Logic bench failures and unknown outputs after reset | 0 | | | | not built |
+| Sequencer slack at slow and fast corners, flow violations | at least 0 ns, 0 | | | | not built |
+| Supply rejection at 100 kHz, 450 uA (stretch) | at least 30 dB | 10.1 dB | ss_cold | extracted core | missed |
+| Release step (stretch) | at most 1 mV | 0.137 mV | ff_hot | extracted core | met |
+
+Note that the output error from READY on and the release step carry about 0.6 mV peak to peak of numerical
+wander from the device bypass that the clocked testbenches use (Testbenches, below).
+
+The drawn core passes its own configuration, `signoff run signoff/tildo_core.toml`, with `SIGNOFF PASS`:
+zero DRC errors in KLayout's deck and Magic's full rules, an LVS match, C-only extraction (1.83 pF of
+wiring), and the row core_level, the output of the core alone with a 2 uA bias sink and a 450 uA load, at
+1.1992 to 1.1995 V over the three corners. The core measures 143.1 by 196.3 um (28,097 um2).
+
+![Layout of tildo_core](doc/plots/core_layout.png)
 
 Rows still open, with their reasons, are listed in `signoff/pending`.
 
@@ -77,15 +92,16 @@ Rows still open, with their reasons, are listed in `signoff/pending`.
 
 ![Loop gain at tt](doc/plots/loop_gain.png)
 
-The plots are made by `make plots` (`scripts/plot_figures.py`) from fresh `signoff sim` runs at tt on the
-schematic netlists, and each names its run.
+The plots are made by `make plots` (`scripts/plot_figures.py`) from fresh `signoff sim` runs at tt with the
+extracted core, and each names its run. The layout picture is drawn by `layout/tildo_core.py` from the same
+script that `make layout` runs.
 
 ## Using it
 
-You need the sky130A kit under `$PDK_ROOT`, ngspice, Yosys with `read_slang`, Magic, netgen, KLayout, Python 3
-with NumPy, pytest and the klayout module (and Matplotlib for `make plots`), and `signoff`, the project's sign-off command. `signoff` runs every bench
-at every corner and holds each figure to the specification. Its last line is the verdict, and only
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+You need the sky130A kit under `$PDK_ROOT`, ngspice, Yosys with `read_slang`, Magic, netgen, KLayout,
+Python 3 with NumPy, pytest and the klayout module (and Matplotlib for `make plots`), and `signoff`, the
+project's sign-off command. `signoff` runs every bench at every corner and holds each figure to the
+specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 | Command | What it does |
 |---|---|
@@ -97,7 +113,9 @@ at every corner and holds each figure to the specification. Its last line is the
 | `make plots` | Renews the plots in `doc/plots` from fresh runs at tt |
 
 CI runs `.ci/run`, which checks for every tool, calls `make test`, prints `signoff/pending` and ends with a
-line of passed and failed counts.
+line of passed and failed counts. `make test` runs two simulations at a time (`SIGNOFF_JOBS`), as on the
+smallest CI machine, and prints the time of each configuration's run. The two clocked testbenches take most
+of it, about 11 CPU-minutes for each of the four system runs and 6 for power_down.
 
 ## Testbenches
 
