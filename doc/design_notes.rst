@@ -145,6 +145,13 @@ Clocked testbenches too slow for CI
    * A smooth (tanh) clock: ngspice stepped over whole clock cycles.
    * Marks on the falling edge only: at ff_hot the sequence never started.
    * itl4 = 40: no change in step counts.
+   * A smooth (tanh) clock with one breakpoint at the middle of every clock edge for the whole run, so
+     that the edges of the clock source itself set no breakpoints: no faster after 8.5 CPU-minutes at
+     any corner, and power_down read -2.3 uA, so it was dropped unfinished.
+
+   Note that CPU time on these machines varies with their load. The same system run at ff_hot, with the
+   same 31,015 points, took 10.3 CPU-minutes in one run and 14.3 in another with almost nothing else
+   running.
 
 Constructs Icarus cannot read
    ``inside`` and a ternary between enum values stopped Icarus, which the logic testbench will need. The

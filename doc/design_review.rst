@@ -98,8 +98,8 @@ signoff/tildo.toml``), with the core simulated as its extraction. A row that is 
        edges while the sequencer counts, and the clocked transients use KLU and device bypass
        (design notes, Sequencer).
      - CPU time of the whole CI run, and system at every corner (READY 11.14 us after EN)
-     - 29,100 accepted points a system run against 48,625; 11 to 12 CPU-minutes a system run and 6.4 for
-       power_down with two to four runs at once (``signoff sim``, 2026-12-20)
+     - 55 CPU-minutes for the whole CI run (29 minutes, two simulations at a time); each system run 10.7 to
+       12.7 minutes and power_down 5.3; 29,100 accepted points a system run at tt against 48,625
    * - 11
      - At ss, 85 C and 1.62 V, a crossing outside the locked corners, the discharge switch had 4.8 kOhm on
        and left the output above 10 mV after the 3 us that EN is low between wake-ups.

@@ -115,7 +115,8 @@ specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed o
 CI runs `.ci/run`, which checks for every tool, calls `make test`, prints `signoff/pending` and ends with a
 line of passed and failed counts. `make test` runs two simulations at a time (`SIGNOFF_JOBS`), as on the
 smallest CI machine, and prints the time of each configuration's run. The two clocked testbenches take most
-of it, about 11 CPU-minutes for each of the four system runs and 6 for power_down.
+of it. In the CI run of 2026-12-20 the whole of `.ci/run` took 29 minutes and 55 CPU-minutes on an 8-core
+machine, each of the four system runs 10.7 to 12.7 minutes and power_down 5.3.
 
 ## Testbenches
 
