@@ -115,8 +115,8 @@ specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed o
 CI runs `.ci/run`, which checks for every tool, calls `make test`, prints `signoff/pending` and ends with a
 line of passed and failed counts. `make test` runs two simulations at a time (`SIGNOFF_JOBS`), as on the
 smallest CI machine, and prints the time of each configuration's run. The two clocked testbenches take most
-of it. In the CI run of 2026-12-20 the whole of `.ci/run` took 29 minutes and 55 CPU-minutes on an 8-core
-machine, each of the four system runs 10.7 to 12.7 minutes and power_down 5.3.
+of it. In two CI runs of 2026-12-20 on an 8-core machine the whole of `.ci/run` took 29 and 31 minutes and
+56 and 59 CPU-minutes, each of the four system runs 10.7 to 13.6 minutes and power_down 5.3 to 6.1.
 
 ## Testbenches
 
