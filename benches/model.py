@@ -1,0 +1,223 @@
+#!/usr/bin/env python3
+"""Tildo model bench"""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from measure import (MeasureError, bias_startup, crossings, half_swing, need, noise, read_table,  # noqa: E402
+                     resistor_density, settle_time, window_mean)
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "benches" / "model"
+KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+KIT_VERILOG = "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
+
+# Levels above the leaf blocks, and the bench's own parts
+LEVELS = ["cells/tildo_ldo.spice", "cells/tildo.spice", "benches/include/load.spice", "benches/include/quiet.spice"]
+
+# ngspice lines that void a run
+FAILED = re.compile(r"^\s*(error\b|.*simulation\(s\) aborted|.*timestep too small)", re.IGNORECASE)
+
+
+def rise_parameters(columns):
+    """Filter, rise, settling and discharge constants of an LDO_EN step with the bias on."""
+    time, vout, enable, vref, vref_f = need(columns, "time", "vout", "ldo_en", "vref_source", "vref_f")
+    level = half_swing(enable)
+    rises, falls = crossings(time, enable, level, True), crossings(time, enable, level, False)
+    if len(rises) != 1 or len(falls) != 1 or not rises[0] < falls[0]:
+        raise MeasureError(f"LDO_EN must rise once and then fall once; it rose at {rises} and fell at {falls}")
+    start, stop = rises[0], falls[0]
+
+    # Reference filter with the bypass closed, from the reference step at the start
+    reference = window_mean(time, vref_f, start - 200e-9, start)
+    stepped = crossings(time, vref, half_swing(vref), True)
+    charged = crossings(time, vref_f, (1 - math.exp(-1)) * reference, True)
+    if len(stepped) != 1 or not stepped[0] < start:
+        raise MeasureError(f"VREF must step once before LDO_EN rises; it rose at {stepped}")
+    if not charged or not stepped[0] < charged[0] < start:
+        raise MeasureError("VREF_F never charged before LDO_EN rose")
+    tau_bypass = charged[0] - stepped[0]
+
+    # Rise to 90%, then exponential settling to 1%
+    final = window_mean(time, vout, stop - 1e-6, stop)
+    if final <= 0.5:
+        raise MeasureError(f"the output only reached {final:.4g} V")
+    reached = [moment for moment in crossings(time, vout, 0.9 * final, True) if start < moment < stop]
+    if not reached:
+        raise MeasureError("the output never reached 90% of its final value")
+    t_rise = reached[0] - start
+    t_settle = settle_time(time, vout, start, stop, final, 0.01)
+    tau_settle = max(t_settle - t_rise, 0.0) / math.log(10)
+
+    # Discharge to 10% once LDO_EN falls
+    emptied = [moment for moment in crossings(time, vout, 0.1 * final, False) if moment > stop]
+    if not emptied:
+        raise MeasureError("the output never discharged to 10% after LDO_EN fell")
+    tau_discharge = (emptied[0] - stop) / math.log(10)
+
+    return {"tau_bypass_us": tau_bypass * 1e6, "t_rise_us": t_rise * 1e6, "tau_settle_us": tau_settle * 1e6,
+            "tau_discharge_us": tau_discharge * 1e6}
+
+
+def noise_corner(columns, resistor, temperature):
+    """Output noise in the band and the corner of the one-pole spectrum with the same power."""
+    figures, _ = noise(columns, resistor, temperature)
+    frequency, density = need(columns, "frequency", "onoise_spectrum")
+    _, gain, conductance = need(resistor, "frequency", "resistor_gain", "resistor_conductance")
+    floor = float(density[0]) ** 2 + float(resistor_density(gain[0], conductance[0], temperature))
+    if floor <= 0:
+        raise MeasureError("the noise density at the band's start is zero")
+
+    # A one-pole spectrum S0 / (1 + (f/fc)^2) holds S0 fc (atan(f2/fc) - atan(f1/fc)) from f1 to f2
+    power = (figures["vn_uvrms"] * 1e-6) ** 2
+    low, high = float(frequency[0]), float(frequency[-1])
+
+    def band_power(corner):
+        return floor * corner * (math.atan(high / corner) - math.atan(low / corner))
+
+    if band_power(1e9) < power:
+        raise MeasureError("the noise rises across the band, which a one-pole shape cannot hold")
+    lower, upper = 1.0, 1e9
+    for _ in range(100):
+        middle = math.sqrt(lower * upper)
+        lower, upper = (middle, upper) if band_power(middle) < power else (lower, middle)
+    return figures["vn_uvrms"], math.sqrt(lower * upper)
+
+
+def wakeup_time(columns):
+    """EN to the output staying within 1% of its value at READY, from a transistor run."""
+    time, vout, enable, ready = need(columns, "time", "vout", "en", "ready")
+    rises = crossings(time, enable, half_swing(enable), True)
+    if len(rises) != 1:
+        raise MeasureError(f"EN must rise once; it rose at {rises}")
+    readies = [moment for moment in crossings(time, ready, 0.5 * float(np.max(enable)), True) if moment > rises[0]]
+    if not readies:
+        raise MeasureError("READY never rose")
+    final = window_mean(time, vout, readies[0] - 1e-6, readies[0])
+    return settle_time(time, vout, rises[0], readies[0], final, 0.01) * 1e6, (readies[0] - rises[0]) * 1e6
+
+
+def error_pct(model, transistors):
+    if transistors <= 0:
+        raise MeasureError("the transistor wake-up time must be positive")
+    return abs(model - transistors) / transistors * 100
+
+
+def read_figures(text, names):
+    """Figures printed as 'name = number', each exactly once."""
+    figures = {}
+    for name in names:
+        found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+        if len(found) != 1:
+            raise MeasureError(f"the output holds {len(found)} values of {name}")
+        try:
+            figures[name] = float(found[0])
+        except ValueError:
+            raise MeasureError(f"{name} = {found[0]} is no number") from None
+        if not math.isfinite(figures[name]):
+            raise MeasureError(f"{name} is {found[0]}")
+    return figures
+
+
+class Bench:
+    def __init__(self, folder, header, netlist, kit):
+        self.folder, self.header, self.netlist, self.kit = folder, header, netlist, kit
+        self.cells = folder / "model_cells.spice"
+        lines = [f".include {kit / KIT_CELLS}"] + [f".include {ROOT / level}" for level in LEVELS]
+        self.cells.write_text("* Tildo levels and bench parts\n" + "\n".join(lines) + "\n")
+
+    def spice(self, name):
+        """Run one deck, and return its log."""
+        text = (DECKS / f"{name}.sp").read_text()
+        for token, path in (("@HEADER@", self.header), ("@NETLIST@", self.netlist), ("@CELLS@", self.cells)):
+            text = text.replace(token, str(path))
+        (self.folder / f"{name}.sp").write_text(text)
+        print(f"model: ngspice {name}", file=sys.stderr, flush=True)
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, capture_output=True, text=True)
+        log = result.stdout + result.stderr
+        (self.folder / f"{name}.log").write_text(log)
+        failed = [line for line in log.splitlines() if FAILED.match(line)]
+        if result.returncode != 0 or failed:
+            raise MeasureError(f"ngspice {name} failed ({result.returncode}): {'; '.join(failed[:3])}")
+        return log
+
+    def model(self, parameters):
+        """Run the model over one packet in Icarus, and return its figures."""
+        verilog = self.kit / KIT_VERILOG
+        program = self.folder / "tildo_packet.vvp"
+        sources = [ROOT / "model/tildo_packet.sv", ROOT / "model/tildo_model.sv", ROOT / "rtl/tildo_seq.sv"]
+        compile_line = ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-o", str(program),
+                        "-s", "tildo_packet", str(verilog / "primitives.v"), str(verilog / "sky130_fd_sc_hd.v")]
+        print("model: iverilog tildo_packet", file=sys.stderr, flush=True)
+        result = subprocess.run(compile_line + [str(source) for source in sources], capture_output=True, text=True)
+        if result.returncode != 0:
+            raise MeasureError(f"iverilog failed: {result.stderr.strip()[:400]}")
+        plusargs = [f"+{name}={value:.6g}" for name, value in parameters.items()]
+        result = subprocess.run(["vvp", "-n", str(program)] + plusargs, cwd=self.folder, capture_output=True, text=True)
+        (self.folder / "model.log").write_text(result.stdout + result.stderr)
+        if result.returncode != 0:
+            raise MeasureError(f"vvp failed ({result.returncode})")
+        return read_figures(result.stdout, ["t_wake_us", "vout_v", "vn_uvrms", "t_ready_us"])
+
+
+def main():
+    for tool in ("ngspice", "iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            print(f"model: {tool} is missing", file=sys.stderr)
+            return 1
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+        temperature = float(os.environ["SIGNOFF_TEMP"])
+        kit = Path(os.environ["PDK_ROOT"])
+    except (KeyError, ValueError) as error:
+        print(f"model: the environment lacks {error}", file=sys.stderr)
+        return 1
+    bench = Bench(folder, header, netlist, kit)
+
+    try:
+        # Block runs that set the model's parameters
+        parameters = read_figures(bench.spice("level"), ["vout_v"])
+        bench.spice("noise")
+        vn, corner = noise_corner(read_table(folder / "noise.dat"), read_table(folder / "noise_resistor.dat"), temperature)
+        parameters.update(vn_uvrms=vn, f_noise_hz=corner)
+        bench.spice("bias")
+        figures, notes = bias_startup(read_table(folder / "bias.dat"))
+        if "t_start_us" not in figures:
+            raise MeasureError("; ".join(notes))
+        parameters["t_bias_us"] = figures["t_start_us"]
+        bench.spice("rise")
+        parameters.update(rise_parameters(read_table(folder / "rise.dat")))
+        for name, value in parameters.items():
+            print(f"note: parameter {name} = {value:.6g}")
+
+        # The model over a packet
+        model = bench.model(parameters)
+
+        # The transistors from EN to READY
+        bench.spice("wakeup")
+        t_wake, t_ready = wakeup_time(read_table(folder / "wakeup.dat"))
+    except (MeasureError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    print(f"note: transistors settle {t_wake:.4g} us and set READY {t_ready:.4g} us after EN; "
+          f"the model sets READY after {model['t_ready_us']:.4g} us")
+    print(f"wakeup_error_pct = {error_pct(model['t_wake_us'], t_wake):.6g}")
+    print(f"t_wake_us = {model['t_wake_us']:.6g}")
+    print(f"vout_v = {model['vout_v']:.6g}")
+    print(f"vn_uvrms = {model['vn_uvrms']:.6g}")
+    print(f"t_wake_transistor_us = {t_wake:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
