@@ -44,15 +44,23 @@ signoff: seq layout
 
 test: unit signoff
 
-# Plots for the documents, from fresh typical-corner runs
+# Plots for the documents, from fresh typical-corner runs. The stability mismatch samples and the system
+# run at 10 uA are left out because no plot uses them.
 RUNS = build/signoff/tildo.sim
+PLOT_SIM = $(SIGNOFF) sim signoff/tildo.toml --corner tt -j $(SIGNOFF_JOBS)
 plots: seq
 	$(PYTHON) layout/tildo_core.py build/layout/tildo_core.gds doc/plots/core_layout.png
-	$(SIGNOFF) sim signoff/tildo.toml stability --corner tt
-	$(SIGNOFF) sim signoff/tildo.toml system --corner tt
+	$(PLOT_SIM) stability --samples 0
+	$(PLOT_SIM) load_step
+	$(PLOT_SIM) noise
+	$(PLOT_SIM) psrr
+	$(PLOT_SIM) system --at iload=450u
 	$(PYTHON) scripts/plot_figures.py --label "signoff sim at tt, extracted core, $(shell date +%F)" \
 		--system $(RUNS).system/spec/system/tt_iload_450u \
-		--stability $(foreach load,10u 70u 450u,$(RUNS).stability/spec/stability/tt_iload_$(load))
+		--load-step $(RUNS).load_step/spec/load_step/tt_iload_10u_iload_high_450u_t_edge_1u \
+		--noise $(RUNS).noise/spec/noise/tt_iload_450u \
+		--stability $(foreach load,10u 70u 450u,$(RUNS).stability/spec/stability/tt_iload_$(load)) \
+		--psrr $(RUNS).psrr/spec/psrr/tt_iload_450u
 
 # Crossings of supply, temperature and process outside the locked corners, without the clocked benches
 corners: seq layout

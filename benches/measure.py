@@ -233,8 +233,8 @@ def load_step(columns):
     return figures, []
 
 
-def noise(columns, resistor, temperature):
-    """Output noise from 10 kHz to 1 MHz, with the thermal noise of a resistor that .noise leaves out.
+def noise_power(columns, resistor, temperature):
+    """Frequency and output noise power (V^2/Hz) of the circuit and of a resistor that .noise leaves out.
 
     resistor holds that resistor's current-to-output gain and its conductance, on the same frequencies.
     """
@@ -244,11 +244,18 @@ def noise(columns, resistor, temperature):
         raise MeasureError("the noise and resistor runs must share their frequencies")
     if not -60 <= temperature <= 200:
         raise MeasureError(f"{temperature} C is no temperature for this bench")
+    thermal = 4 * BOLTZMANN * (temperature + 273.15) * conductance * np.abs(gain) ** 2
+    return frequency, density ** 2, thermal
+
+
+def noise(columns, resistor, temperature):
+    """Output noise from 10 kHz to 1 MHz, with the thermal noise of the filter resistor added."""
+    frequency, power, thermal = noise_power(columns, resistor, temperature)
+    conductance = resistor["resistor_conductance"]
     if frequency[0] > 10e3 * (1 + 1e-9) or frequency[-1] < 1e6 * (1 - 1e-9):
         raise MeasureError("the noise run must span 10 kHz to 1 MHz")
     chosen = (frequency >= 10e3 * (1 - 1e-9)) & (frequency <= 1e6 * (1 + 1e-9))
-    thermal = 4 * BOLTZMANN * (temperature + 273.15) * conductance * np.abs(gain) ** 2
-    circuit = np.trapezoid(density[chosen] ** 2, frequency[chosen])
+    circuit = np.trapezoid(power[chosen], frequency[chosen])
     added = np.trapezoid(thermal[chosen], frequency[chosen])
     figures = {"vn_uvrms": math.sqrt(circuit + added) * 1e6, "vn_resistor_uvrms": math.sqrt(added) * 1e6}
     return figures, [f"R_f of {1 / float(np.mean(conductance)) / 1e6:.3g} MOhm adds {math.sqrt(added) * 1e6:.3g} uVrms"]

@@ -2,6 +2,7 @@
 """Tildo plots from bench runs"""
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -15,52 +16,161 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import measure  # noqa: E402
 
 
-def finish(figure, output, title, bench):
+def finish(figure, output, title, folders):
+    runs = f"{folders[0].parent}/{', '.join(folder.name for folder in folders)}"
     figure.suptitle(title, fontsize=10)
-    figure.text(0.01, 0.005, f"made by scripts/plot_figures.py from the {bench} bench", fontsize=6, color="gray")
+    figure.text(0.01, 0.005, f"made by scripts/plot_figures.py from {runs}", fontsize=6, color="gray")
     figure.tight_layout()
     figure.savefig(output, dpi=90)
     print(f"plot_figures: wrote {output}")
 
 
+def read(path, *names):
+    """Columns of a data file, which must hold every one of names."""
+    columns = measure.read_table(path)
+    try:
+        measure.need(columns, *names)
+    except measure.MeasureError as error:
+        raise measure.MeasureError(f"{path}: {error}") from None
+    return columns
+
+
+def load_name(folder):
+    found = re.search(r"iload_([0-9.]+)u", folder.name)
+    return f"{found.group(1)} uA" if found else folder.name.replace("_", " ")
+
+
+def run_temperature(folder):
+    """Temperature in C from the .temp line of the run's deck."""
+    deck = folder / "run.sp"
+    if not deck.is_file():
+        raise measure.MeasureError(f"{deck} is missing, so the run's temperature is unknown")
+    for line in deck.read_text().splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".temp":
+            return float(words[1])
+    raise measure.MeasureError(f"{deck} has no .temp line")
+
+
 def wake_up(folder, output, label):
-    columns = measure.read_table(folder / "system.dat")
+    columns = read(folder / "system.dat", "time", "vout", "en", "bypass", "ready")
     time = columns["time"] * 1e6
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(7, 4.5), sharex=True, height_ratios=[3, 1.4])
     upper.plot(time, columns["vout"], color="tab:blue", label="VOUT")
     upper.axhspan(1.164, 1.236, color="tab:green", alpha=0.12, label="1.2 V within 3%")
-    upper.set_ylabel("V")
+    upper.set_ylabel("VOUT (V)")
     upper.set_ylim(-0.05, 1.35)
     upper.legend(loc="lower right", fontsize=8)
     for name, offset, colour in (("en", 0, "tab:gray"), ("bypass", 2.2, "tab:orange"), ("ready", 4.4, "tab:red")):
         lower.plot(time, columns[name] + offset, color=colour, label=name.upper())
     lower.set_yticks([])
+    lower.set_ylabel("logic")
     lower.legend(loc="upper right", fontsize=7, ncol=3)
     lower.set_xlabel("time (us)")
-    finish(figure, output, f"Two wake-ups of the macro, {label}", "system")
+    finish(figure, output, f"Two wake-ups of the macro, {label}", [folder])
+
+
+def load_step(folder, output, label):
+    columns = read(folder / "load_step.dat", "time", "vout", "iset")
+    figures, _ = measure.load_step(columns)
+    time, vout, command = columns["time"] * 1e6, columns["vout"], columns["iset"]
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(7, 4.5), sharex=True, height_ratios=[3, 1.4])
+    upper.plot(time, vout, color="tab:blue",
+               label=f"VOUT, undershoot {figures['undershoot_mv']:.1f} mV, overshoot {figures['overshoot_mv']:.1f} mV")
+    upper.set_ylabel("VOUT (V)")
+    upper.legend(loc="lower right", fontsize=8)
+
+    # Mark the extremes after each edge
+    held = np.nonzero(command > measure.half_swing(command))[0]
+    low = held[0] + np.argmin(vout[held[0]:held[-1] + 1])
+    high = held[-1] + np.argmax(vout[held[-1]:])
+    upper.plot(time[[low, high]], vout[[low, high]], "o", color="tab:red", markersize=4)
+
+    lower.plot(time, command * 1e6, color="tab:gray")
+    lower.set_ylabel("load (uA)")
+    lower.set_xlabel("time (us)")
+    finish(figure, output, f"Load step 10 to 450 uA in 1 us, {label}", [folder])
+
+
+def noise_density(folder, output, label):
+    columns = read(folder / "noise.dat", "frequency", "onoise_spectrum")
+    resistor = read(folder / "noise_resistor.dat", "frequency", "resistor_gain", "resistor_conductance")
+    temperature = run_temperature(folder)
+    frequency, circuit, thermal = measure.noise_power(columns, resistor, temperature)
+    figures, _ = measure.noise(columns, resistor, temperature)
+    total = np.sqrt(circuit + thermal) * 1e9
+    figure, axis = plt.subplots(figsize=(7, 4.5))
+    axis.loglog(frequency, total, color="tab:blue", label=f"total, {figures['vn_uvrms']:.1f} uVrms from 10 kHz to 1 MHz")
+    axis.loglog(frequency, np.sqrt(circuit) * 1e9, color="tab:blue", linestyle=":", label="circuit, from .noise")
+    axis.loglog(frequency, np.sqrt(thermal) * 1e9, color="tab:orange", linestyle="--",
+                label=f"filter resistor R_f, {figures['vn_resistor_uvrms']:.1f} uVrms")
+
+    # Read the total at both band edges
+    for point in (10e3, 1e6):
+        value = float(np.interp(np.log10(point), np.log10(frequency), total))
+        axis.plot(point, value, "o", color="tab:red", markersize=4)
+        axis.annotate(f"{value:.0f} nV/rtHz", (point, value), textcoords="offset points", xytext=(6, 6), fontsize=8)
+
+    axis.set_ylabel("noise density (nV/sqrt(Hz))")
+    axis.set_xlabel("frequency (Hz)")
+    axis.grid(which="both", color="0.9", linewidth=0.5)
+    axis.legend(loc="lower left", fontsize=8)
+    finish(figure, output, f"Output noise density, 450 uA load, {temperature:g} C, {label}", [folder])
 
 
 def loop_gain(folders, output, label):
     figure, (gain_axis, phase_axis) = plt.subplots(2, 1, figsize=(7, 4.5), sharex=True)
     for folder in folders:
-        columns = measure.read_table(folder / "stability.dat")
+        columns = read(folder / "stability.dat", "frequency", "loop")
+        figures, _ = measure.stability(columns)
         frequency, loop = columns["frequency"], columns["loop"]
-        name = folder.name.replace("_", " ")
-        gain_axis.semilogx(frequency, 20 * np.log10(np.abs(loop)), label=name)
-        phase_axis.semilogx(frequency, np.degrees(np.unwrap(np.angle(loop))), label=name)
+        phase = np.degrees(np.unwrap(np.angle(loop)))
+        phase = phase - 360 * round(phase[0] / 360)
+        if "ugf_khz" not in figures:
+            raise measure.MeasureError(f"{folder}: the loop has no phase margin to show")
+        crossover = figures["ugf_khz"] * 1e3
+        name = f"{load_name(folder)}, PM {figures['pm_deg']:.1f} deg at {crossover / 1e6:.2f} MHz"
+        line, = gain_axis.semilogx(frequency, 20 * np.log10(np.abs(loop)), label=name)
+        phase_axis.semilogx(frequency, phase, color=line.get_color())
+
+        # Draw each margin as a bar up from -180 deg
+        gain_axis.plot(crossover, 0, "o", color=line.get_color(), markersize=4)
+        phase_axis.plot([crossover, crossover], [-180, figures["pm_deg"] - 180], color=line.get_color(), linewidth=2.5)
+
     gain_axis.axhline(0, color="gray", linewidth=0.6)
     gain_axis.set_ylabel("loop gain (dB)")
     gain_axis.legend(fontsize=7)
     phase_axis.axhline(-180, color="gray", linewidth=0.6)
     phase_axis.set_ylabel("phase (deg)")
     phase_axis.set_xlabel("frequency (Hz)")
-    finish(figure, output, f"Loop gain broken between X and G2, {label}", "stability")
+    finish(figure, output, f"Loop gain broken between X and G2, {label}", folders)
+
+
+def psrr(folder, output, label):
+    columns = read(folder / "psrr.dat", "frequency", "vout")
+    frequency, vout = columns["frequency"], columns["vout"]
+    if not np.iscomplexobj(vout):
+        raise measure.MeasureError(f"{folder / 'psrr.dat'}: vout must be complex")
+    figures, _ = measure.psrr(columns)
+    figure, axis = plt.subplots(figsize=(7, 4.5))
+    axis.semilogx(frequency, -20 * np.log10(np.abs(vout)), color="tab:blue", label="VIN to VOUT, 450 uA load")
+    axis.plot(100e3, figures["psrr_db"], "o", color="tab:red", markersize=5)
+    axis.annotate(f"{figures['psrr_db']:.1f} dB at 100 kHz", (100e3, figures["psrr_db"]), textcoords="offset points",
+                  xytext=(8, 8), fontsize=8)
+    axis.set_ylabel("supply rejection (dB)")
+    axis.set_xlabel("frequency (Hz)")
+    axis.grid(which="both", color="0.9", linewidth=0.5)
+    axis.legend(loc="upper right", fontsize=8)
+    finish(figure, output, f"Supply rejection, quiet mode, {label}", [folder])
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--system", type=Path, help="run folder of the system bench")
+    parser.add_argument("--load-step", type=Path, help="run folder of the load_step bench")
+    parser.add_argument("--noise", type=Path, help="run folder of the noise bench")
     parser.add_argument("--stability", type=Path, nargs="*", default=[], help="run folders of the stability bench")
+    parser.add_argument("--psrr", type=Path, help="run folder of the psrr bench")
     parser.add_argument("--label", required=True, help="the run that made the data")
     parser.add_argument("--out", type=Path, default=Path("doc/plots"))
     args = parser.parse_args()
@@ -68,9 +178,15 @@ def main():
     try:
         if args.system:
             wake_up(args.system, args.out / "wake_up.png", args.label)
+        if args.load_step:
+            load_step(args.load_step, args.out / "load_step.png", args.label)
+        if args.noise:
+            noise_density(args.noise, args.out / "noise_density.png", args.label)
         if args.stability:
             loop_gain(args.stability, args.out / "loop_gain.png", args.label)
-    except measure.MeasureError as error:
+        if args.psrr:
+            psrr(args.psrr, args.out / "psrr.png", args.label)
+    except (measure.MeasureError, ValueError) as error:
         sys.exit(f"plot_figures: {error}")
 
 

@@ -252,6 +252,14 @@ def test_noise_adds_the_resistor_in_power():
     assert figures["vn_uvrms"] == pytest.approx(math.sqrt(added + (100e-9) ** 2 * 990e3) * 1e6, rel=1e-6)
 
 
+def test_noise_power_gives_both_densities():
+    frequency = np.logspace(3, 7, 41)
+    circuit = {"frequency": frequency, "onoise_spectrum": np.full_like(frequency, 100e-9)}
+    _, power, thermal = measure.noise_power(circuit, resistor_run(frequency, 1e6, 1e-6), 300 - 273.15)
+    assert np.allclose(power, 1e-14)
+    assert np.allclose(thermal, 4 * 1.380649e-23 * 300 * 1e-6 * 1e12)
+
+
 def test_noise_runs_on_other_frequencies_fail():
     frequency = np.logspace(4, 6, 201)
     circuit = {"frequency": frequency, "onoise_spectrum": np.full_like(frequency, 1e-9)}
