@@ -11,7 +11,7 @@ KIT_LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__
 SIGNOFF_JOBS ?= 2
 BENCHES = system noise accuracy load_step stability power_down psrr bias_startup
 
-.PHONY: all seq layout unit sim signoff test plots corners clean
+.PHONY: all seq layout unit sim logic packet signoff test plots corners clean
 
 all: seq
 
@@ -34,6 +34,15 @@ unit:
 
 sim: seq
 	$(SIGNOFF) sim signoff/tildo.toml $(BENCHES) --corner tt
+
+# Sequencer testbench and reset test in Icarus
+logic:
+	$(PYTHON) scripts/logic.py
+
+# Model over one packet, with parameters such as PACKET_ARGS="+t_rise_us=2.5 +seed=3"
+PACKET_ARGS ?=
+packet:
+	$(PYTHON) scripts/logic.py --packet $(PACKET_ARGS)
 
 # Run every configuration, and time each, even after one fails
 signoff: seq layout

@@ -154,8 +154,30 @@ Clocked testbenches too slow for CI
    running.
 
 Constructs Icarus cannot read
-   ``inside`` and a ternary between enum values stopped Icarus, which the logic testbench will need. The
+   ``inside`` and a ternary between enum values stopped Icarus, which the logic testbench needs. The
    sequencer uses plain comparisons and ``if`` statements instead.
+
+Model and logic testbenches
+---------------------------
+
+Reset test passing without a reset
+   With EN held unknown for 100 ns and the clock running, the clock gate passed X edges, the flops took
+   their non-reset branch, and every output was known before EN fell. A copy of the sequencer without the
+   synchroniser's reset then passed with no unknown output. EN is now unknown for only 1 ns, before the
+   first clock edge, and the same copy gives 9 unknown outputs.
+
+Unknown concatenations in Icarus
+   ``$isunknown`` of a concatenation returned 1 in Icarus 13 although every bit was known, and the reset
+   test counted every edge. It reduces the outputs with XOR and compares the result with X instead.
+
+Plusargs that are not numbers
+   ``$value$plusargs`` with ``%f`` read ``+t_rise_us=abc`` as 0 with only a warning. The model reads each
+   parameter as text and stops on anything that ``$sscanf`` does not read as one whole number.
+
+Output lagging its samples
+   The packet run first sampled the output halfway between the model's steps, which delayed every edge by
+   half a step (6 ns on the wake-up time). It now samples on an event that the model raises after each
+   step, and the discharge is timed from the exact LDO_EN fall as the ramp is from its rise.
 
 Core layout
 -----------

@@ -76,10 +76,11 @@ signoff/tildo.toml``), with the core simulated as its extraction. A row that is 
      - With EN high while VIN ramps, the sequencer can wake in READY or an unused code, close its clock
        gate and hold the output at 0 V.
      - minor
-     - EN must be low while VIN ramps. Every unused state code decodes to OFF. The reset test will start
-       from unknown flops.
-     - logic bench (logic_bench, logic_reset), not built yet
-     - pending
+     - EN must be low while VIN ramps. Every unused state code decodes to OFF. The reset test starts
+       from unknown flops and an unknown clock-gate latch.
+     - logic testbench and reset test (logic_bench, logic_reset); the planted fault ``settle_count_short``
+       must fail logic_bench
+     - 0 failures and 0 unknown outputs (``signoff sim``, not the CI run); 46 failures with the fault
    * - 9
      - The wake-up rows pass with a bypass that never closes, because the operating point charges C_f to
        0.6 V before EN rises and nothing discharges it in the 3 us off time.

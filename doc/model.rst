@@ -1,0 +1,212 @@
+Real-number model and logic testbenches
+=======================================
+
+The real-number model (``model/tildo_model.sv``) stands in for the macro in Icarus Verilog. It has the
+ports of tildo, with VIN, VSS, VREF and VOUT as ``real`` ports. It contains the sequencer RTL
+(``rtl/tildo_seq.sv``) unchanged, whose clock gate is the kit's own functional model of
+sky130_fd_sc_hd__dlclkp_1, read at compile time from ``$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog``.
+The analog state is advanced on a fixed time step of 10 ns.
+
+Equations
+---------
+
+The reference filter follows VREF with the time constant tau_bypass_us while BYPASS is high and with
+tau_filter_us while it is low. The output target is vout_v times the filtered reference over 0.6 V, and
+never above VIN.
+
+The loop is on while LDO_EN is high and the bias is up, which is t_bias_us after BIAS_EN rises. From the
+moment the loop turns on, the output moves linearly to 90% of the target and reaches it t_rise_us later,
+from whatever value it started at. It then approaches the target exponentially with tau_settle_us and
+tracks it with the same time constant for as long as the loop stays on. An output already at or above
+90% of the target when the loop turns on skips the ramp. While LDO_EN is low the output decays to VSS with
+tau_discharge_us, and with LDO_EN high and the bias not yet up it holds.
+
+The noise is a seeded sequence of normal draws (``$dist_normal``), one a step, passed through a one-pole
+filter with its corner at f_noise_hz. Its gain is set from the band power of the sampled filter, which is
+known in closed form, so that the rms from 10 kHz to 1 MHz equals vn_uvrms. The noise is added to the
+output while the loop is on.
+
+Parameters
+----------
+
+Every parameter is a real that you can set on the ``vvp`` command line as ``+name=value``. A value that is
+not a number, or that would give no output or a NaN (a time constant at or below 0, for example), stops
+the run. The defaults are typical figures at tt and 450 uA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Plusarg
+     - Unit
+     - Default
+     - Meaning
+     - Source of the default
+   * - ``step_ns``
+     - ns
+     - 10
+     - Time step, at most 100 ns
+     -
+   * - ``vout_v``
+     - V
+     - 1.2
+     - Output level at VREF = 0.6 V
+     - nominal
+   * - ``t_bias_us``
+     - us
+     - 0.08
+     - Bias start-up after BIAS_EN rises
+     - bias_startup at tt, 0.082 us
+   * - ``tau_bypass_us``
+     - us
+     - 0.3
+     - Filter time constant with the bypass closed
+     - about 15 kOhm times 20 pF
+   * - ``tau_filter_us``
+     - us
+     - 160
+     - Filter time constant with the bypass open
+     - R_f C_f, 8 MOhm times 20 pF
+   * - ``t_rise_us``
+     - us
+     - 3.2
+     - Loop on to 90% of the target
+     - LDO_EN step of the core with the bias on, 3.23 us
+   * - ``tau_settle_us``
+     - us
+     - 0.38
+     - Settling and tracking time constant
+     - the same step, 90% to 97% and 90% to 99%
+   * - ``tau_discharge_us``
+     - us
+     - 0.4
+     - Discharge time constant
+     - about 3 kOhm into 100 pF with the load
+   * - ``vn_uvrms``
+     - uVrms
+     - 69
+     - Output noise from 10 kHz to 1 MHz
+     - noise at tt on the schematic, 68.9 uVrms
+   * - ``f_noise_hz``
+     - Hz
+     - 500e3
+     - Corner of the one-pole noise shape
+     - one-pole fit of the same spectrum
+   * - ``seed``
+     - 
+     - 1
+     - Seed of the noise sequence (an integer)
+     -
+
+The step of the core is the block testbench ``benches/blocks/core_wakeup.sp`` at tt and 450 uA, with
+measures of the 90%, 97% and 99% times added, and gives 4.23, 4.68 and 5.09 us for LDO_EN at 1 us. The
+noise figures come from ``signoff sim signoff/tildo.toml noise --corner tt --schematic``, and the bias
+start-up from the bias_startup testbench at tt.
+
+Note that with these defaults the model wakes up in 5.22 us, while the system testbench gave 4.80 us at tt
+(Corner crossings, Results). The model bench that compares the two will take its parameters from its
+own block runs at each corner.
+
+Running one packet
+------------------
+
+``model/tildo_packet.sv`` runs the model over one 368 us packet. CLK runs at 16 MHz, VIN is 1.8 V and VREF
+0.6 V throughout. EN is driven low at 1 ns, so that its fall from X resets the sequencer, and rises at
+2.015 us, 15 ns after a clock fall. It stays high for 368 us, and the run ends 3 us after it falls. You run
+it with the defaults, or with any parameters, as follows::
+
+   python3 scripts/logic.py --packet
+   python3 scripts/logic.py --packet +t_rise_us=2.5 +vn_uvrms=80 +seed=3
+   make packet PACKET_ARGS="+t_rise_us=2.5 +seed=3"
+
+The output is sampled at every step of the model. The figures are printed as ``name = number`` lines,
+and none is printed when one cannot be measured.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Measured as
+     - Defaults
+   * - ``t_wake_us``
+     - EN rise to the output's last exit from its final value +-1%, interpolated between samples. The final
+       value is the mean over the 10 us before EN falls.
+     - 5.217
+   * - ``vout_v``
+     - Mean from READY to EN falling
+     - 1.19999
+   * - ``vn_uvrms``
+     - Rms from 10 kHz to 1 MHz from READY to EN falling, band-limited to match the parameter. The mean is
+       removed from the longest power-of-two record that ends at EN falling (32,768 samples, 327.68 us), a
+       Hann window is applied, and the FFT bins in the band are summed and scaled by the window's mean
+       square.
+     - 71.06
+   * - ``t_ready_us``
+     - EN rise to READY rise
+     - 11.141
+   * - ``vout_off_v``
+     - Output 3 us after EN falls
+     - 0.000664
+
+Note that vn_uvrms scatters by about 5% from seed to seed, because the record holds only about 320 bins in
+the band.
+
+Logic testbench
+---------------
+
+``tests/logic/tildo_logic_tb.sv`` drives the model and counts every failed check in ``failures``. It sets
+the model to the slowest edge that the specification allows. When LDO_EN rises it sets t_rise_us so that
+the output first enters its window of 1.164 to 1.236 V exactly 10 us after EN rose, whatever the sequencer
+did before. It then checks the following at every clock rise and every step of the model:
+
+* BIAS_EN, LDO_EN, BYPASS and READY against the state table in every state, and no unused state code.
+* BIAS 3 clock rises after EN, 16 cycles of BIAS, 144 of SETTLE, 16 of RELEASE, and READY 179 clock rises
+  after EN.
+* READY only with the output in its window, and the output in its window for as long as READY is high.
+* The output's window entry 10 us after EN (within 20 ns) at every READY.
+* No gated clock edge while EN is low or in READY.
+* At every EN fall, READY, LDO_EN and BIAS_EN low, BYPASS high and the state OFF 0.5 ns later, and the output
+  below 10 mV 3 us later.
+
+EN is dropped in READY and in each earlier state (OFF after the synchroniser has released, BIAS, SETTLE and
+RELEASE), and each time the next EN rise must run the whole sequence again. A 3 ns low glitch in READY, a
+3 ns high pulse in OFF with the clock low, and a 4 ns high pulse across a clock rise must each leave every
+flop and the clock gate's latch known, the state OFF and READY low until a whole sequence has run.
+
+Reset test
+----------
+
+``tests/logic/tildo_reset_tb.sv`` starts with every flop and the clock gate's latch unknown, as Icarus
+leaves them, and forces nothing. EN stays unknown for 1 ns, before the first clock edge, then falls with
+the clock running for four cycles, and rises. From the EN fall on, it counts in ``unknown_outputs`` every X
+or Z on READY, BIAS_EN, LDO_EN and BYPASS, and every NaN on VOUT, at both edges of every clock cycle for
+14 us.
+
+EN is held unknown for only 1 ns because the clock gate passes X edges while EN is unknown. The flops then
+take the non-reset branch and settle to known values before any reset, which would hide a flop without a
+reset.
+
+Running the testbenches
+-----------------------
+
+``make logic`` (``python3 scripts/logic.py``) compiles and runs both testbenches with ``iverilog -g2012``
+and ``vvp``, prints their progress and then both figures. It exits with an error and prints no figure when
+a tool or a kit file is missing, a compile fails, a run stops with an error or times out, or a log lacks
+its figure line. The sign-off command bench ``logic`` runs the same script, and the rows logic_bench and
+logic_reset hold both figures at 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Result
+   * - ``failures``
+     - 0
+     - 0, in 9,337 checks
+   * - ``unknown_outputs``
+     - 0
+     - 0, over 455 clock edges
+
+The planted fault ``tests/faults/settle_count_short.patch`` casts the compare that ends SETTLE to 7 bits,
+so SETTLE ends after 16 cycles and READY rises 3.14 us after EN. On a patched copy the logic testbench
+prints ``failures = 46``.

@@ -1,0 +1,10 @@
+// Testbench that does not compile
+
+module broken_tb;
+
+    initial begin
+        $display("failures = 0")
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,10 @@
+// Testbench without a figure line
+
+module silent_tb;
+
+    initial begin
+        $display("checking nothing");
+        $finish;
+    end
+
+endmodule

@@ -38,6 +38,7 @@ release and ready, and READY rises about 11.2 us after EN.
 | tildo_discharge | cells/tildo_discharge.spice | 1.2/0.5 switch from VOUT to VSS while LDO_EN is low, at most 3 kOhm on at every corner |
 | tildo_seq | rtl/tildo_seq.sv | Sequencer, synthesised to sky130_fd_sc_hd and simulated as the kit's transistor netlists |
 | tildo_core | cells/tildo_core.spice, layout/tildo_core.py | The drawn core: tildo_ea and tildo_pass in one layout cell |
+| tildo_model | model/tildo_model.sv | Real-number model of the macro around the sequencer RTL, for Icarus (`doc/model.rst`) |
 | tildo_ldo, tildo | cells/ | Levels that wire the leaves together |
 
 The sequence is OFF (EN low, bypass closed, output discharged), BIAS for 16 cycles, SETTLE for 144 cycles
@@ -71,10 +72,13 @@ rows and discharge_time are the project's own rows in `signoff/tildo.toml`.
 | Bias start-up with mismatch, 30 samples at tt | at most 1 us | 0.094 us | tt, sample 17 | schematic | met |
 | Discharge to 10 mV at -20 and 85 C | at most 3 us | 1.84 us | ss_cold, 85 C | schematic | met |
 | Model wake-up against the transistors | at most 10% | | | | not built |
-| Logic bench failures and unknown outputs after reset | 0 | | | | not built |
+| Logic testbench failures and unknown outputs after reset | 0 | 0 and 0 | | model and RTL | met |
 | Sequencer slack at slow and fast corners, flow violations | at least 0 ns, 0 | | | | not built |
 | Supply rejection at 100 kHz, 450 uA (stretch) | at least 30 dB | 10.1 dB | ss_cold | extracted core | missed |
 | Release step (stretch) | at most 1 mV | 0.137 mV | ff_hot | extracted core | met |
+
+The logic row was not part of that CI run. Its figures come from `signoff sim signoff/tildo.toml logic
+--corner tt`, which runs the sequencer RTL and the real-number model in Icarus.
 
 Note that the output error from READY on and the release step carry about 0.6 mV peak to peak of numerical
 wander from the device bypass that the clocked testbenches use (Testbenches, below).
@@ -98,9 +102,9 @@ script that `make layout` runs.
 
 ## Using it
 
-You need the sky130A kit under `$PDK_ROOT`, ngspice, Yosys with `read_slang`, Magic, netgen, KLayout,
-Python 3 with NumPy, pytest and the klayout module (and Matplotlib for `make plots`), and `signoff`, the
-project's sign-off command. `signoff` runs every bench at every corner and holds each figure to the
+You need the sky130A kit under `$PDK_ROOT`, ngspice, Yosys with `read_slang`, Icarus Verilog 13, Magic,
+netgen, KLayout, Python 3 with NumPy, pytest and the klayout module (and Matplotlib for `make plots`), and
+`signoff`, the project's sign-off command. `signoff` runs every bench at every corner and holds each figure to the
 specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 | Command | What it does |
@@ -108,6 +112,8 @@ specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed o
 | `make sim` | Builds the sequencer netlist and runs every bench of the macro at the typical corner, printing its figures |
 | `make test` | Runs what CI runs: the unit tests, the build from source and `signoff run` on every configuration in `signoff/` |
 | `make seq` | Synthesises the sequencer and writes `build/seq/tildo_seq.spice` |
+| `make logic` | Runs the logic testbench and the reset test in Icarus and prints `failures` and `unknown_outputs` |
+| `make packet` | Runs the real-number model over one packet, with parameters in `PACKET_ARGS` (`doc/model.rst`) |
 | `make layout` | Draws the regulator core into `build/layout/tildo_core.gds` |
 | `make corners` | Runs the analog benches at the crossings of process, supply and temperature outside the locked corners (`doc/corners.rst`) |
 | `make plots` | Renews the plots in `doc/plots` from fresh runs at tt |
@@ -138,6 +144,7 @@ open. The figures of the transient and AC benches are taken from the data each r
 | bias_startup | tildo_bias loaded by the amplifier's bias diode | t_start_us, ibias_ua |
 | discharge | tildo_discharge with the output load, LDO_EN falling through a kit buffer | discharge_us (to 10 mV) |
 | core_level | tildo_core alone with a 2 uA bias sink and X tied to G2 (`signoff/tildo_core.toml`) | vout_v |
+| logic | `scripts/logic.py`: the logic testbench and the reset test in Icarus, around the sequencer RTL and the model, no corners | failures, unknown_outputs |
 
 The block testbenches in `benches/blocks` were used to size each block on its own and are not part of
 sign-off.
@@ -158,3 +165,4 @@ of numerical wander on VOUT, so the release step is good to a few tenths of a mi
 - `doc/design_review.rst`: the findings of the design review, with their fixes and the rows that cover them.
 - `doc/design_notes.rst`: failures met during design, with their causes and fixes.
 - `doc/corners.rst`: the runs at the crossings of process, supply and temperature, with their results.
+- `doc/model.rst`: the real-number model, its parameters, the packet run and the logic testbenches.
