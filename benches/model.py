@@ -12,13 +12,14 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import (MeasureError, bias_startup, crossings, half_swing, need, noise, read_table,  # noqa: E402
-                     resistor_density, settle_time, window_mean)
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+from logic import PACKET, LogicError, simulate  # noqa: E402
+from measure import (MeasureError, bias_startup, crossings, half_swing, need, noise, noise_power,  # noqa: E402
+                     read_table, settle_time, window_mean)
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-KIT_VERILOG = "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 
 # Levels above the leaf blocks, and the bench's own parts
 LEVELS = ["cells/tildo_ldo.spice", "cells/tildo.spice", "benches/include/load.spice", "benches/include/quiet.spice"]
@@ -70,25 +71,24 @@ def rise_parameters(columns):
 def noise_corner(columns, resistor, temperature):
     """Output noise in the band and the corner of the one-pole spectrum with the same power."""
     figures, _ = noise(columns, resistor, temperature)
-    frequency, density = need(columns, "frequency", "onoise_spectrum")
-    _, gain, conductance = need(resistor, "frequency", "resistor_gain", "resistor_conductance")
-    floor = float(density[0]) ** 2 + float(resistor_density(gain[0], conductance[0], temperature))
+    frequency, power, thermal = noise_power(columns, resistor, temperature)
+    floor = float(power[0] + thermal[0])
     if floor <= 0:
         raise MeasureError("the noise density at the band's start is zero")
 
     # A one-pole spectrum S0 / (1 + (f/fc)^2) holds S0 fc (atan(f2/fc) - atan(f1/fc)) from f1 to f2
-    power = (figures["vn_uvrms"] * 1e-6) ** 2
+    total = (figures["vn_uvrms"] * 1e-6) ** 2
     low, high = float(frequency[0]), float(frequency[-1])
 
     def band_power(corner):
         return floor * corner * (math.atan(high / corner) - math.atan(low / corner))
 
-    if band_power(1e9) < power:
+    if band_power(1e9) < total:
         raise MeasureError("the noise rises across the band, which a one-pole shape cannot hold")
     lower, upper = 1.0, 1e9
     for _ in range(100):
         middle = math.sqrt(lower * upper)
-        lower, upper = (middle, upper) if band_power(middle) < power else (lower, middle)
+        lower, upper = (middle, upper) if band_power(middle) < total else (lower, middle)
     return figures["vn_uvrms"], math.sqrt(lower * upper)
 
 
@@ -151,21 +151,11 @@ class Bench:
 
     def model(self, parameters):
         """Run the model over one packet in Icarus, and return its figures."""
-        verilog = self.kit / KIT_VERILOG
-        program = self.folder / "tildo_packet.vvp"
-        sources = [ROOT / "model/tildo_packet.sv", ROOT / "model/tildo_model.sv", ROOT / "rtl/tildo_seq.sv"]
-        compile_line = ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-o", str(program),
-                        "-s", "tildo_packet", str(verilog / "primitives.v"), str(verilog / "sky130_fd_sc_hd.v")]
-        print("model: iverilog tildo_packet", file=sys.stderr, flush=True)
-        result = subprocess.run(compile_line + [str(source) for source in sources], capture_output=True, text=True)
-        if result.returncode != 0:
-            raise MeasureError(f"iverilog failed: {result.stderr.strip()[:400]}")
         plusargs = [f"+{name}={value:.6g}" for name, value in parameters.items()]
-        result = subprocess.run(["vvp", "-n", str(program)] + plusargs, cwd=self.folder, capture_output=True, text=True)
-        (self.folder / "model.log").write_text(result.stdout + result.stderr)
-        if result.returncode != 0:
-            raise MeasureError(f"vvp failed ({result.returncode})")
-        return read_figures(result.stdout, ["t_wake_us", "vout_v", "vn_uvrms", "t_ready_us"])
+        try:
+            return simulate([PACKET], self.folder, plusargs, os.environ)
+        except LogicError as error:
+            raise MeasureError(f"the packet run failed: {error}") from None
 
 
 def main():

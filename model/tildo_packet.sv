@@ -260,7 +260,7 @@ module tildo_packet;
 
     real  vin = 1.8;
     real  vss = 0.0;
-    real  vref = 0.6;
+    real  vref = 0.0;
     real  vout;
     logic en;
     logic clk = 1'b0;
@@ -291,13 +291,15 @@ module tildo_packet;
     always @(model.stepped) measure.record($realtime * 1.0e-3, vout);
 
     // Run the packet
-    // EN is driven low after time zero, so that its fall from X resets the sequencer's flops.
+    // EN is driven low after time zero, so that its fall from X resets the sequencer's flops. The
+    // reference steps up with EN, as in the transistor benches, so C_f starts empty.
     initial begin
         #1;
         en = 1'b0;
         #(EN_RISE_NS - 1.0);
         $display("EN rises at %.3f us", $realtime * 1.0e-3);
         en = 1'b1;
+        vref = 0.6;
         #(PACKET_US * 1.0e3);
         $display("EN falls at %.3f us", $realtime * 1.0e-3);
         en = 1'b0;
