@@ -16,14 +16,14 @@ rref_source vref_bench vref 10k
 * clock and enable through kit buffers
 vclock clock_source 0 pulse(0 {vdd} 13n 2n 2n 29.25n 62.5n)
 xclock_buffer clock_bench 0 0 drive drive clk sky130_fd_sc_hd__buf_2
-venable enable_bench 0 pwl(0 0 1u 0 1.002u {vdd} 20u {vdd} 20.002u 0 23u 0 23.002u {vdd})
+venable enable_bench 0 pwl(0 0 1u 0 1.002u {vdd} 31.5u {vdd} 31.502u 0 34.5u 0 34.502u {vdd})
 xenable_buffer enable_bench 0 0 drive drive en sky130_fd_sc_hd__buf_2
 
-* Mark the middle of every clock edge while the sequencer counts, from EN to 0.75 us past READY. Each
+* Mark the middle of every clock edge while the sequencer counts, from EN to just past READY. Each
 * mark is a breakpoint, so ngspice takes short steps as the flops switch. Without the marks it steps
 * over the edges and the counter loses carries.
 vmark_first clock_mark clock_source pulse(0 0 1.014u 1n 1n 30.25n 62.5n 190)
-vmark_second clock_bench clock_mark pulse(0 0 23.014u 1n 1n 30.25n 62.5n 190)
+vmark_second clock_bench clock_mark pulse(0 0 34.514u 1n 1n 30.25n 62.5n 186)
 
 * macro
 xdut vin 0 vout vref en clk ready tildo
@@ -41,7 +41,7 @@ xload vout_load 0 set oscillator_load
 set wr_singlescale
 set wr_vecnames
 save vout en ready xdut.bypass vin#branch vload_sense#branch
-tran 1n 36u 0 1u
+tran 1n 47.5u 0 1u
 let bypass = v(xdut.bypass)
 let ivin = i(vin)
 let iload = i(vload_sense)
