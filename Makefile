@@ -11,7 +11,7 @@ KIT_LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__
 SIGNOFF_JOBS ?= 2
 BENCHES = system noise accuracy load_step stability power_down psrr bias_startup
 
-.PHONY: all seq layout unit sim signoff test plots corners clean
+.PHONY: all seq layout flow unit sim signoff test plots corners clean
 
 all: seq
 
@@ -23,6 +23,10 @@ build/seq/tildo_seq.json: rtl/tildo_seq.sv scripts/synth_seq.tcl
 
 build/seq/tildo_seq.spice: build/seq/tildo_seq.json scripts/seq_spice.py
 	$(PYTHON) scripts/seq_spice.py $< $(KIT_SPICE) $(KIT_LIBERTY) $@
+
+# Place and route the sequencer and time it at the slow and fast corners
+flow:
+	time $(PYTHON) scripts/flow_seq.py
 
 layout: build/layout/tildo_core.gds
 

@@ -72,7 +72,7 @@ rows and discharge_time are the project's own rows in `signoff/tildo.toml`.
 | Discharge to 10 mV at -20 and 85 C | at most 3 us | 1.84 us | ss_cold, 85 C | schematic | met |
 | Model wake-up against the transistors | at most 10% | | | | not built |
 | Logic bench failures and unknown outputs after reset | 0 | | | | not built |
-| Sequencer slack at slow and fast corners, flow violations | at least 0 ns, 0 | | | | not built |
+| Sequencer slack at slow and fast corners, flow violations | at least 0 ns, 0 | 0.226 ns, 0 | fast corner | routed sequencer | met in `signoff sim`, built after this run (Sequencer layout, below) |
 | Supply rejection at 100 kHz, 450 uA (stretch) | at least 30 dB | 10.1 dB | ss_cold | extracted core | missed |
 | Release step (stretch) | at most 1 mV | 0.137 mV | ff_hot | extracted core | met |
 
@@ -98,7 +98,8 @@ script that `make layout` runs.
 
 ## Using it
 
-You need the sky130A kit under `$PDK_ROOT`, ngspice, Yosys with `read_slang`, Magic, netgen, KLayout,
+You need the sky130A kit under `$PDK_ROOT`, ngspice, Yosys with `read_slang`, OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, netgen, KLayout,
 Python 3 with NumPy, pytest and the klayout module (and Matplotlib for `make plots`), and `signoff`, the
 project's sign-off command. `signoff` runs every bench at every corner and holds each figure to the
 specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
@@ -109,6 +110,7 @@ specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed o
 | `make test` | Runs what CI runs: the unit tests, the build from source and `signoff run` on every configuration in `signoff/` |
 | `make seq` | Synthesises the sequencer and writes `build/seq/tildo_seq.spice` |
 | `make layout` | Draws the regulator core into `build/layout/tildo_core.gds` |
+| `make flow` | Places and routes the sequencer and prints its slack and violations (Sequencer layout, below) |
 | `make corners` | Runs the analog benches at the crossings of process, supply and temperature outside the locked corners (`doc/corners.rst`) |
 | `make plots` | Renews the plots in `doc/plots` from fresh runs at tt |
 
@@ -117,6 +119,37 @@ line of passed and failed counts. `make test` runs two simulations at a time (`S
 smallest CI machine, and prints the time of each configuration's run. The two clocked testbenches take most
 of it. In two CI runs of 2026-12-20 on an 8-core machine the whole of `.ci/run` took 29 and 31 minutes and
 56 and 59 CPU-minutes, each of the four system runs 10.7 to 13.6 minutes and power_down 5.3 to 6.1.
+
+## Sequencer layout
+
+`make flow` runs `scripts/flow_seq.py`, which places and routes tildo_seq with the stock
+OpenROAD-flow-scripts flow for sky130hd, from `flow/tildo_seq/config.mk` and
+`flow/tildo_seq/constraint.sdc`. Yosys reads the RTL through slang, as `make seq` does. The flow repairs
+timing at the slow and fast Liberty corners together, with a hold margin of 0.2 ns, on one core. The
+routed block is then timed in one OpenROAD session for each corner, with only that corner's Liberty
+loaded, the flow's extraction annotated and a 5% derate (`flow/tildo_seq/corner_timing.tcl`). The
+antennas are checked on the final database in the first of these sessions. Under signoff, the bench flow
+runs the script and its output goes to `$SIGNOFF_DIR/flow`, otherwise to `build/flow`. `--reports-only`
+reads the reports of the last run again.
+
+| Figure | Limit | Value | Source |
+|---|---|---|---|
+| slack_slow_ns | at least 0 | 0.8112 | sky130_fd_sc_hd__ss_100C_1v60, worst of setup, recovery, hold and removal |
+| slack_fast_ns | at least 0 | 0.2262 | sky130_fd_sc_hd__ff_n40C_1v95, the same checks |
+| violations | 0 | 0 | the detailed router's DRC report and check_antennas |
+
+The values are from `signoff sim signoff/tildo.toml flow --corner tt`. One run took 2.2 CPU-minutes, and
+two runs gave the same databases at every stage. The block has 16 flops, because synthesis merges the
+LDO_EN flop with the state bit that always equals it, and is placed in a 52.4 by 52.4 um die.
+
+| Constraint | Value | Reason |
+|---|---|---|
+| Clock on CLK | 62.5 ns | 16 MHz |
+| Clock uncertainty | 0.2 ns setup, 0.05 ns hold | margin for the jitter of the clock source |
+| Input drive | sky130_fd_sc_hd__buf_4 | CLK and EN come from outside the macro |
+| Output load | 10 fF | the analog inputs take a few fF of gate each, plus wiring |
+| EN | false path | asynchronous to CLK, released through the synchroniser |
+| Outputs | output delay 0 on CLK | the analog blocks have no clock, so one cycle is a loose bound that still catches a broken route |
 
 ## Testbenches
 
