@@ -153,6 +153,13 @@ Clocked testbenches too slow for CI
    same 31,015 points, took 10.3 CPU-minutes in one run and 14.3 in another with almost nothing else
    running.
 
+A shorter packet in the system testbench
+   To make room in the 60 CPU-minute budget for the model bench and the flow, the first packet of the
+   system testbench was cut from 20 us after release to 8 us (EN falling at 20 us). The run at tt and
+   450 uA took 6.2 CPU-minutes instead of 7.7, but the release step is defined over 20 us after release,
+   so the cut was undone. Only the tail after the second READY was shortened, from 5.4 to 1.9 us, which
+   leaves 3,500 fewer points in each run.
+
 Constructs Icarus cannot read
    ``inside`` and a ternary between enum values stopped Icarus, which the logic testbench needs. The
    sequencer uses plain comparisons and ``if`` statements instead.

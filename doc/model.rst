@@ -102,16 +102,16 @@ measures of the 90%, 97% and 99% times added, and gives 4.23, 4.68 and 5.09 us f
 noise figures come from ``signoff sim signoff/tildo.toml noise --corner tt --schematic``, and the bias
 start-up from the bias_startup testbench at tt.
 
-Note that with these defaults the model wakes up in 5.22 us, while the system testbench gave 4.80 us at tt
-(Corner crossings, Results). The model bench that compares the two will take its parameters from its
-own block runs at each corner.
+The model bench (below) does not use these defaults. It sets every parameter from its own block runs at
+the corner.
 
 Running one packet
 ------------------
 
-``model/tildo_packet.sv`` runs the model over one 368 us packet. CLK runs at 16 MHz, VIN is 1.8 V and VREF
-0.6 V throughout. EN is driven low at 1 ns, so that its fall from X resets the sequencer, and rises at
-2.015 us, 15 ns after a clock fall. It stays high for 368 us, and the run ends 3 us after it falls. You run
+``model/tildo_packet.sv`` runs the model over one 368 us packet. CLK runs at 16 MHz and VIN is 1.8 V. EN
+is driven low at 1 ns, so that its fall from X resets the sequencer, and rises at 2.015 us, 15 ns after a
+clock fall. VREF is held at 0 V until EN rises and then steps to 0.6 V, as in the transistor testbenches,
+so C_f starts empty. It stays high for 368 us, and the run ends 3 us after it falls. You run
 it with the defaults, or with any parameters, as follows::
 
    python3 scripts/logic.py --packet
@@ -210,3 +210,41 @@ logic_reset hold both figures at 0.
 The planted fault ``tests/faults/settle_count_short.patch`` casts the compare that ends SETTLE to 7 bits,
 so SETTLE ends after 16 cycles and READY rises 3.14 us after EN. On a patched copy the logic testbench
 prints ``failures = 46``.
+
+Model bench
+-----------
+
+The sign-off bench ``model`` (``benches/model.py``) sets the model's parameters from block runs at the
+corner, runs the model over one packet, and compares its wake-up time with its own transistor run of the
+whole macro. The blocks come from the sign-off netlist, so the core is its C-only extraction and the
+other blocks are schematics. Each run is a deck in ``benches/model``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Circuit
+     - Parameters
+   * - ``level.sp``
+     - tildo_ldo in quiet mode at 450 uA, operating point
+     - vout_v
+   * - ``noise.sp``
+     - the leaves wired as tildo_ldo, quiet mode, 450 uA, .noise with the filter resistor's noise added as
+       in the noise testbench
+     - vn_uvrms, and f_noise_hz as the corner of the one-pole spectrum with the same power from 10 kHz to
+       1 MHz and the same density at 10 kHz
+   * - ``bias.sp``
+     - tildo_bias into the amplifier's bias diode
+     - t_bias_us (to within 10%)
+   * - ``rise.sp``
+     - tildo_ldo at 450 uA with the bias on and the bypass closed, VREF stepped at the start, LDO_EN high
+       from 2 to 12 us
+     - tau_bypass_us (VREF_F to 63%), t_rise_us (LDO_EN to 90% of the final output), tau_settle_us (the
+       time from 90% to 1% over ln 10), tau_discharge_us (LDO_EN low to 10%, over ln 10)
+   * - ``wakeup.sp``
+     - tildo with the sequencer, EN and VREF stepped at 1 us as in the system testbench, to READY
+     - none. The transistors' own wake-up time, EN to within 1% of the output at READY
+
+The model's wake-up time is held to the transistors' as ``wakeup_error_pct``, the difference over the
+transistors' time, at most 10% at tt (the row model_wakeup). tau_filter_us keeps its default, R_f C_f,
+because no row depends on the packet's slow drift. No parameter is taken from the wake-up run.
