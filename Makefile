@@ -68,7 +68,7 @@ plots: seq
 	$(PLOT_SIM) noise
 	$(PLOT_SIM) psrr
 	$(PLOT_SIM) system --at iload=450u
-	$(PYTHON) scripts/plot_figures.py --label "signoff sim at tt, extracted core, $(shell date +%F)" \
+	$(PYTHON) scripts/plot_figures.py --label "signoff sim at tt, extracted core, commit $(shell git rev-parse --short HEAD), $(shell date +%F)" \
 		--system $(RUNS).system/spec/system/tt_iload_450u \
 		--load-step $(RUNS).load_step/spec/load_step/tt_iload_10u_iload_high_450u_t_edge_1u \
 		--noise $(RUNS).noise/spec/noise/tt_iload_450u \

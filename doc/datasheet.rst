@@ -162,7 +162,140 @@ about 5 us after EN at tt (7.2 us at ss_cold), so the release of the bypass find
 packets, EN must stay low for at least 3 us, which is the time that the discharge has been shown to take
 at every corner.
 
-@RESULTS@
+Electrical characteristics
+--------------------------
+
+Every figure below comes from ``make signoff`` on a clean clone of commit 88a9ee7 (2026-12-20), whose
+verdict was ``SIGNOFF PASS``. Typical is the tt corner. Worst is the worst over the corners that the row
+names, with the corner in parentheses. The Source column says what was simulated. "Extracted core" means
+the drawn core (error amplifier, pass device and divider) as its C-only extraction and every other block
+as its schematic. The last two rows are stretch goals, which gate nothing. The output level of the core
+alone comes from the core's own configuration in the same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 18 20 14
+
+   * - Row
+     - Limit
+     - Typical
+     - Worst
+     - Source
+   * - Output noise, 10 kHz to 1 MHz, quiet mode, 450 uA
+     - at most 120 uVrms
+     - 68.9 uVrms
+     - 76.0 uVrms (ff_hot)
+     - extracted core
+   * - Enable to within 1% of final, bypass closed, 450 uA
+     - at most 10 us
+     - 4.96 us
+     - 7.21 us (ss_cold)
+     - extracted core
+   * - Highest output from enable on, 450 uA
+     - at most 1.26 V
+     - 1.1999 V
+     - 1.2002 V (ff_hot)
+     - extracted core
+   * - Output level, quiet mode, 10 and 450 uA, 1.62 and 1.98 V
+     - 1.164 to 1.236 V
+     - 1.1993 to 1.2003 V
+     - 1.1990 to 1.2013 V (ff_hot)
+     - extracted core
+   * - Output level with mismatch, mean and 3 sigma of 30 samples
+     - 1.164 to 1.236 V
+     - 1.1887 to 1.2111 V
+     - 1.1875 to 1.2113 V (ss_cold)
+     - extracted core
+   * - Undershoot, 10 to 450 uA in 1 us
+     - at most 100 mV
+     - 51.8 mV
+     - 58.3 mV (ss_cold)
+     - extracted core
+   * - Phase margin at 10, 70 and 450 uA
+     - at least 45 deg
+     - 57.4, 58.2 and 70.0 deg
+     - 57.4 deg (tt, 10 uA)
+     - extracted core
+   * - Phase margin at 10 uA with mismatch, 30 samples
+     - at least 45 deg
+     - 54.8 deg (worst sample)
+     - 54.8 deg (tt, sample 20)
+     - extracted core
+   * - Quiescent current in READY
+     - at most 100 uA
+     - 70.9 uA (10 uA), 75.4 uA (450 uA)
+     - tt only
+     - extracted core
+   * - Power-down current, clock running
+     - at most 2 uA
+     -
+     - 0.39 uA (ff_hot only)
+     - extracted core
+   * - Output error from READY on
+     - at most 1%
+     - 0.043%
+     - 0.045% (ff_hot)
+     - extracted core
+   * - Bias start-up to within 10%
+     - at most 1 us
+     - 0.082 us
+     - 0.169 us (ss_cold)
+     - schematic
+   * - Bias start-up with mismatch, 30 samples
+     - at most 1 us
+     - 0.094 us (worst sample)
+     - 0.094 us (tt, sample 17)
+     - schematic
+   * - Discharge to 10 mV into 100 pF, -20 and 85 C
+     - at most 3 us
+     - 0.87 and 1.30 us
+     - 1.84 us (ss_cold, 85 C)
+     - schematic
+   * - Model wake-up time against the transistors
+     - at most 10%
+     - 0.26% (4.974 against 4.962 us)
+     - tt only
+     - model against extracted core
+   * - Logic testbench failures
+     - 0
+     - 0
+     - no corners
+     - model and RTL
+   * - Unknown outputs after reset
+     - 0
+     - 0
+     - no corners
+     - RTL
+   * - Sequencer slack, slow corner, 5% derate
+     - at least 0 ns
+     -
+     - 0.811 ns (ss, 100 C, 1.60 V)
+     - routed sequencer
+   * - Sequencer slack, fast corner, 5% derate
+     - at least 0 ns
+     -
+     - 0.226 ns (ff, -40 C, 1.95 V)
+     - routed sequencer
+   * - Routing, DRC and antenna violations of the sequencer
+     - 0
+     -
+     - 0
+     - routed sequencer
+   * - Output level of the core alone, 450 uA
+     - 1.164 to 1.236 V
+     - 1.1995 V
+     - 1.1992 V (ff_hot)
+     - extracted core
+   * - Supply rejection at 100 kHz, 450 uA (stretch)
+     - at least 30 dB
+     - 12.9 dB
+     - 10.1 dB (ss_cold), missed
+     - extracted core
+   * - Release step over 20 us after release (stretch)
+     - at most 1 mV
+     - 0.110 mV
+     - 0.137 mV (ff_hot)
+     - extracted core
 
 Power modes
 -----------
@@ -175,16 +308,16 @@ Power modes
      - VIN current
    * - Off
      - EN low, clock running
-     - @IPD@
+     - 0.39 uA at ff_hot
    * - Wake-up
      - EN high, before READY
      - the quiescent current plus the charge of the output (120 pC into 100 pF)
    * - Ready
      - EN high, READY high, load 10 uA
-     - @IQ10@ plus the load
+     - 70.9 uA at tt plus the load
    * - Ready
      - EN high, READY high, load 450 uA
-     - @IQ450@ plus the load
+     - 75.4 uA at tt plus the load
 
 Curves
 ------

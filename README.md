@@ -47,8 +47,8 @@ resets every flop at once. The clock passes a kit clock-gate cell and stops whil
 
 ## Results
 
-The figures below come from `signoff run signoff/tildo.toml` in the CI run (`.ci/run` on a clean clone,
-2026-12-20). The verdict was `SIGNOFF OPEN`. Each is the worst over the corners that the row names: tt
+The figures below come from `signoff run signoff/tildo.toml` in `make signoff` on a clean clone of commit
+88a9ee7 (2026-12-20). The verdict was `SIGNOFF PASS`. Each is the worst over the corners that the row names: tt
 (1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low). The
 Netlist column says where a figure comes from. "Extracted core" means that tildo_core was simulated as its
 C-only extraction and the other blocks (filter, bias, discharge, sequencer) as schematics. The two mismatch
@@ -71,14 +71,11 @@ rows and discharge_time are the project's own rows in `signoff/tildo.toml`.
 | Bias start-up to within 10% | at most 1 us | 0.169 us | ss_cold | schematic | met |
 | Bias start-up with mismatch, 30 samples at tt | at most 1 us | 0.094 us | tt, sample 17 | schematic | met |
 | Discharge to 10 mV at -20 and 85 C | at most 3 us | 1.84 us | ss_cold, 85 C | schematic | met |
-| Model wake-up against the transistors | at most 10% | | | | not built |
-| Logic testbench failures and unknown outputs after reset | 0 | 0 and 0 | | model and RTL | met |
-| Sequencer slack at slow and fast corners, flow violations | at least 0 ns, 0 | 0.226 ns, 0 | fast corner | routed sequencer | met in `signoff sim`, built after this run (Sequencer layout, below) |
+| Model wake-up time against the transistors, tt | at most 10% | 0.26% (model 4.974 us, transistors 4.962 us) | tt | model against the extracted core | met |
+| Logic testbench failures and unknown outputs after reset | 0 | 0 and 0 | | model and RTL in Icarus | met |
+| Sequencer slack at slow and fast corners, 5% derate, and flow violations | at least 0 ns, 0 | 0.811 ns slow, 0.226 ns fast, 0 violations | fast corner | routed sequencer | met |
 | Supply rejection at 100 kHz, 450 uA (stretch) | at least 30 dB | 10.1 dB | ss_cold | extracted core | missed |
 | Release step (stretch) | at most 1 mV | 0.137 mV | ff_hot | extracted core | met |
-
-The logic row was not part of that CI run. Its figures come from `signoff sim signoff/tildo.toml logic
---corner tt`, which runs the sequencer RTL and the real-number model in Icarus.
 
 Note that the output error from READY on and the release step carry about 0.6 mV peak to peak of numerical
 wander from the device bypass that the clocked testbenches use (Testbenches, below).
@@ -90,7 +87,15 @@ wiring), and the row core_level, the output of the core alone with a 2 uA bias s
 
 ![Layout of tildo_core](doc/plots/core_layout.png)
 
-Rows still open, with their reasons, are listed in `signoff/pending`.
+The three planted faults of this configuration were each caught in that run: a grounded start-up gate in
+the bias (bias_startup printed no start-up time), a feedback tap one unit low in both the schematic and the
+layout (output_level read 1.441 V), and a SETTLE count one bit short (the logic testbench counted 46
+failures). The layout fault of the core's configuration (a misplaced tap, caught by LVS) was caught too.
+
+The one open item is the stretch row psrr, which is listed in `signoff/pending` with its figures.
+
+The datasheet (`doc/datasheet.rst`) gives the ports, the operating conditions, the sequence, every row with
+its typical and worst value, and the main curves.
 
 ![Two wake-ups at tt and 450 uA](doc/plots/wake_up.png)
 
@@ -123,8 +128,11 @@ specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed o
 CI runs `.ci/run`, which checks for every tool, calls `make test`, prints `signoff/pending` and ends with a
 line of passed and failed counts. `make test` runs two simulations at a time (`SIGNOFF_JOBS`), as on the
 smallest CI machine, and prints the time of each configuration's run. The two clocked testbenches take most
-of it. In two CI runs of 2026-12-20 on an 8-core machine the whole of `.ci/run` took 29 and 31 minutes and
-56 and 59 CPU-minutes, each of the four system runs 10.7 to 13.6 minutes and power_down 5.3 to 6.1.
+of it. In `make signoff` on a clean clone of commit 88a9ee7 (2026-12-20, an 8-core machine with other work
+on it) `signoff run signoff/tildo.toml` took 17 minutes 20 seconds and 34.0 CPU-minutes (33.2 user and 0.8
+system), and `signoff run signoff/tildo_core.toml` 9 seconds and 0.3 CPU-minutes. Note that CPU time on
+these machines moves by up to 40% with their load. Earlier CI runs of the same clocked testbenches took
+56 and 59 CPU-minutes in all.
 
 ## Sequencer layout
 
@@ -144,8 +152,8 @@ reads the reports of the last run again.
 | slack_fast_ns | at least 0 | 0.2262 | sky130_fd_sc_hd__ff_n40C_1v95, the same checks |
 | violations | 0 | 0 | the detailed router's DRC report and check_antennas |
 
-The values are from `signoff sim signoff/tildo.toml flow --corner tt`. One run took 2.2 CPU-minutes, and
-two runs gave the same databases at every stage. The block has 16 flops, because synthesis merges the
+The values are from the bench flow in `make signoff` on a clean clone of commit 88a9ee7. One run of
+the script took 2.2 CPU-minutes, and two runs gave the same databases at every stage. The block has 16 flops, because synthesis merges the
 LDO_EN flop with the state bit that always equals it, and is placed in a 52.4 by 52.4 um die.
 
 | Constraint | Value | Reason |
