@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design by reviewers who had no part in it, each working concrete cases through
 it by hand. A second review of the plan added one more case. The table keeps each finding with its failing
 case, its severity, the fix that the design carries, and the testbench and row that cover it. The figures
-are the worst over the row's corners and loads in the CI run of 2026-12-20 (``signoff run
-signoff/tildo.toml``), with the core simulated as its extraction. A row that is not built yet is on the pending list.
+are the worst over the row's corners and loads in ``make signoff`` on a clean clone of commit 88a9ee7
+(2026-12-20), with the core simulated as its extraction.
 
 .. list-table::
    :header-rows: 1
@@ -32,7 +32,7 @@ signoff/tildo.toml``), with the core simulated as its extraction. A row that is 
      - Symmetric OTA first stage whose output swings close to both rails, and a PMOS common-source second
        stage.
      - system at every corner (wakeup_time, function)
-     - wake-up 7.22 us (ss_cold); output error from READY on 0.045% (ff_hot)
+     - wake-up 7.21 us (ss_cold); output error from READY on 0.045% (ff_hot)
    * - 3
      - Undershoot near 120 mV at a 20 uA minimum pass current, and a fixed bleed large enough to cure it
        would use up the quiescent budget.
@@ -56,16 +56,18 @@ signoff/tildo.toml``), with the core simulated as its extraction. A row that is 
        model built on the slew rate is 25% slow and a second wake-up can differ from the first.
      - serious
      - X and VG are held at VIN while LDO_EN is low, so every wake-up starts alike. The system bench runs
-       two wake-ups and reports the worse. The model bench, once built, takes its rise from an LDO_EN step
-       of tildo_ldo.
-     - system (wakeup_time, function); the model bench (model_wakeup) is not built yet
-     - worse of two wake-ups 7.22 us (ss_cold); READY 11.14 us after EN in both
+       two wake-ups and reports the worse. The model bench takes its rise and settling from an LDO_EN step
+       of tildo_ldo with the bias on, as a ramp to 90% followed by an exponential.
+     - system (wakeup_time, function); model bench (model_wakeup)
+     - worse of two wake-ups 7.21 us (ss_cold); READY 11.14 us after EN in both; model 4.974 us against
+       4.962 us on the transistors at tt (0.26%)
    * - 6
      - The model bench had no transistor wake-up to compare with, because benches share no results.
      - minor
-     - The model bench runs its own transistor wake-up of tildo.
-     - model bench (model_wakeup), not built yet
-     - pending
+     - The model bench runs its own transistor wake-up of tildo, from EN to READY.
+     - model bench (model_wakeup). The planted fault ``divider_ratio`` moves the model's output level and
+       must fail output_level.
+     - 0.26% at tt; the fault gives 1.441 V
    * - 7
      - The power-down deck had no value for its sink at ff_hot, so ngspice would stop.
      - minor
@@ -80,7 +82,7 @@ signoff/tildo.toml``), with the core simulated as its extraction. A row that is 
        from unknown flops and an unknown clock-gate latch.
      - logic testbench and reset test (logic_bench, logic_reset); the planted fault ``settle_count_short``
        must fail logic_bench
-     - 0 failures and 0 unknown outputs (``signoff sim``, not the CI run); 46 failures with the fault
+     - 0 failures and 0 unknown outputs; 46 failures with the fault
    * - 9
      - The wake-up rows pass with a bypass that never closes, because the operating point charges C_f to
        0.6 V before EN rises and nothing discharges it in the 3 us off time.
@@ -90,7 +92,7 @@ signoff/tildo.toml``), with the core simulated as its extraction. A row that is 
        bypass held open, the filter testbench ``filter_stuck_open_tt`` gives VREF_F = 36 mV 10 us after the
        step, so a stuck bypass now fails the wake-up rows.
      - system at every corner (wakeup_time, function)
-     - wake-up 7.22 us (ss_cold) with C_f starting empty
+     - wake-up 7.21 us (ss_cold) with C_f starting empty
    * - 10
      - A whole sign-off run took 232 CPU-minutes, nearly all of it in the clocked testbenches, so CI would
        not finish within 120 minutes on a 2-core machine.

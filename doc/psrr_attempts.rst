@@ -1,0 +1,292 @@
+Supply rejection attempts
+=========================
+
+The stretch row psrr asks for at least 30 dB of rejection from VIN to VOUT at 100 kHz in quiet mode with a
+450 uA load, at tt, ss_cold and ff_hot. The regulator as built reads 13.3, 10.6 and 13.6 dB on the
+schematic. This page gives the cause and the three design changes that were tried against it. The third
+meets the row on the schematic, but it is not in the drawn core, so the row stays open (see the end of
+this page).
+
+Every figure on this page was taken on the schematic. You can rerun the signoff figures with these
+commands, with CORNER replaced by tt, ss_cold or ff_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figures
+     - Command
+   * - psrr_db
+     - ``signoff sim signoff/tildo.toml psrr --corner CORNER --schematic``
+   * - pm_deg, gm_db, ugf_khz at 10, 70 and 450 uA
+     - ``signoff sim signoff/tildo.toml stability --corner CORNER --schematic --samples 0 -j 1``
+   * - undershoot_mv
+     - ``signoff sim signoff/tildo.toml load_step --corner CORNER --schematic --samples 0 -j 1``
+   * - vout_v at 10 and 450 uA, 1.62 and 1.98 V
+     - ``signoff sim signoff/tildo.toml accuracy --corner CORNER --schematic --samples 0 -j 1``
+   * - vn_uvrms
+     - ``signoff sim signoff/tildo.toml noise --corner CORNER --schematic --samples 0 -j 1``
+   * - Phase margin and output level with mismatch
+     - ``signoff sim signoff/tildo.toml stability --corner tt --schematic -j 1`` and
+       ``signoff sim signoff/tildo.toml accuracy --corner CORNER --schematic -j 1``
+
+The system and power_down testbenches were not run. The other figures come from ngspice decks built on the
+same cells and the kit models of each corner, which are not kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - How it was taken
+   * - Supply paths
+     - The psrr circuit with the VIN pins of the amplifier's device groups, the pass device, its gate
+       diode, the bias, the filter and the discharge switch split onto sources of their own. Each source
+       carries 1 V AC in turn, and the contributions at VOUT add up to the whole figure.
+   * - Quiescent current
+     - Operating point of the accuracy circuit at tt, VIN current less the load current. On the first
+       design it reads 70.5 and 75.0 uA at 10 and 450 uA, against 70.9 and 75.4 uA in the system
+       testbench, so 0.4 uA is added to each estimate.
+   * - Wake-up
+     - Transient of tildo_ldo with BIAS_EN rising at 1 us, LDO_EN at 2 us, the bypass closed and a 450 uA
+       load. The figure is the time from LDO_EN to within 1% of the final output.
+   * - Noise of a new res_xhigh_po
+     - Its thermal current noise (4kT/R) times its current-to-output gain from an AC run, integrated from
+       10 kHz to 1 MHz, because .noise treats the kit's res_xhigh_po as noiseless.
+
+Where the supply reaches the output
+-----------------------------------
+
+At 100 kHz on the first design, X (the second-stage gate, tied to G2) follows VIN to within 3% (+0.3 dB)
+and VG to within 2% (+0.2 dB). The pass device keeps 0.018 V/V (-34.8 dB) between gate and source and the
+drive device xdrive 0.032 V/V (-29.8 dB), while VOUT carries 0.215 V/V (-13.3 dB). The split-supply run
+shows which VIN pin sets this.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path from VIN
+     - tt (dB)
+     - ss_cold (dB)
+     - ff_hot (dB)
+   * - Source of xdrive
+     - -13.5
+     - -10.8
+     - -13.8
+   * - Gate diode and pass device together
+     - -46.4
+     - -42.1
+     - -47.2
+   * - First stage and its bias diode
+     - -47.1
+     - -46.5
+     - -43.1
+   * - Bias block
+     - -66.0
+     - -65.1
+     - -63.4
+   * - All
+     - -13.3
+     - -10.6
+     - -13.6
+
+The gate diode alone gives -12.6 dB and the pass device alone -12.4 dB at tt, but in opposite phase, so
+the diode does its job and VG tracks VIN. The whole figure comes from xdrive, whose source is on VIN.
+
+xdrive only keeps its current if X moves with VIN. At 100 kHz the 16 pF Miller capacitor ties X to VOUT,
+which is quiet, so the first stage must push 2 pi f Cc = 10 uA into X for every volt of ripple. It does so
+only in answer to an error at FB, which gives::
+
+   VOUT / VIN = 2 pi f Cc / (gm1 beta) = f / f1, with f1 = gm1 beta / (2 pi Cc)
+
+where gm1 is the transconductance of one side of the input pair and beta = 0.5 is the divider ratio. f1 is
+497, 394 and 581 kHz at tt, ss_cold and ff_hot, which predicts 13.9, 11.9 and 15.3 dB against 13.3, 10.6
+and 13.6 dB. The rejection falls at 19.8 dB a decade from -33.1 dB at 10 kHz to -13.3 dB at 100 kHz, as the
+formula expects.
+
+The loop gain at 100 kHz is 48.1 dB at 450 uA and 36.4 dB at 10 uA (tt), but it does not enter the figure,
+because the ripple enters at the second-stage input, where the stability testbench breaks the loop. Only
+gm1 / Cc does. For 30 dB, f1 would have to reach about 3.2 MHz, 6.8 times its value at tt and 9.4 times
+at ss_cold, which puts it among the loop's unity-gain frequencies of 1.9 to 8.6 MHz. More first-stage
+gain is therefore not a route to 30 dB, and each attempt below instead takes VIN out of the second stage's
+input.
+
+Attempt 1: filtered supply for xdrive
+-------------------------------------
+
+xdrive was moved from VIN onto a rail made by a native follower (nfet_03v3_nvt, 10/0.5) whose gate sits on
+VIN through 4 MOhm of res_xhigh_po and 8 pF to VSS, which filters above 5 kHz. The rail was expected to
+carry about -26 dB of the ripple.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss_cold
+     - ff_hot
+     - First design
+   * - psrr_db
+     - 16.7
+     - 23.2
+     - 14.1
+     - 13.3, 10.6, 13.6
+   * - Worst phase margin (deg)
+     - 62.3
+     - 67.2
+     - 62.9
+     - 62.1, 65.2, 62.8
+   * - Undershoot (mV)
+     - 55.8
+     - 81.3
+     - 54.8
+     - 50.0, 56.2, 53.1
+   * - Output noise (uVrms)
+     - 71.9
+     - 71.5
+     - 77.0
+     - 68.9, 64.9, 76.1
+
+The output level stayed within 1.1985 to 1.2013 V and the quiescent current did not change. The native
+device runs at only 7 to 79 mV gate to source at a few microamperes, so its drain-source voltage is as small
+and it sits in triode. The rail then follows VIN (-3.5 dB at tt, -13.4 dB at ss_cold, -0.5 dB at ff_hot).
+A regular or low-threshold follower would drop 0.6 to 0.8 V, which leaves xdrive no headroom at ss_cold.
+The attempt was dropped.
+
+Attempt 2: second-stage pair against VREF_F
+-------------------------------------------
+
+xdrive was replaced by a pfet_01v8_lvt pair in its own well on a tail copied from IBIAS. One side has its
+gate on X and its drain on the drive diode, as before. The other has its gate on VREF_F and its drain on VSS.
+The drive current then depends on X against VREF_F and on the tail current, and not on VIN. With 8/1 devices
+and a 12 uA tail the figures were 31.4, 24.1 and 32.1 dB. At ss_cold the pair needs 0.71 V from gate to
+source, which left the tail 0.31 V and out of saturation. A 24 uA tail and 64/1 devices give the figures
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss_cold
+     - ff_hot
+   * - psrr_db
+     - 36.9
+     - 31.7
+     - 36.1
+   * - Worst phase margin (deg)
+     - 60.1
+     - 64.0
+     - 60.3
+   * - Undershoot (mV)
+     - 50.9
+     - 62.3
+     - 51.2
+   * - Output level (V)
+     - 1.1984 to 1.2008
+     - 1.1985 to 1.2009
+     - 1.1975 to 1.2012
+   * - Output noise (uVrms)
+     - 141.8
+     - 156.7
+     - 154.8
+
+The quiescent current rises to about 94.5 uA at 10 uA and 94.0 uA at 450 uA (operating point), and the wake-up
+takes 3.73, 5.36 and 4.73 us after LDO_EN against 3.63, 5.72 and 4.18 us. The noise row fails. Of the
+134 uVrms that .noise finds at tt, the devices of the bias block give 87 (xpair_unit), 45 and 44 (the two
+mirror devices) and 42 uVrms (the output sink). The tail copies the bias current twelve times, and the pair hands the
+drive branch its share of the bias noise, which the symmetric first stage had rejected as common mode. The
+same path carries the bias current's supply sensitivity of 0.65 uA/V. The attempt was not kept.
+
+Attempt 3: second-stage pair with a filtered tail gate
+------------------------------------------------------
+
+Attempt 3 keeps the pair of attempt 2 and feeds the tail gate from IBIAS through 8 MOhm of res_xhigh_po,
+with 0.5 pF to VIN beside the tail's own gate capacitance. Above about 20 kHz the tail gate holds its
+source-gate voltage and no longer follows the bias current. A pfet_01v8 switch shorts the resistor while
+LDO_EN is low. The bias is enabled 1 us before LDO_EN, so the tail gate has settled when the regulator
+starts.
+
+Two sizings came first. With 4 MOhm and 8 pF the rejection was 42.4, 36.4 and 39.5 dB, but the 8 pF hung
+on IBIAS while LDO_EN was low, the 2 uA bias could not charge it in 1 us, and VOUT stayed below 35 mV for
+12 us after LDO_EN at tt and ss_cold. With 0.5 pF and the resistor legs over the substrate, the tail gate
+still carried 55% of the IBIAS ripple at 100 kHz, because the legs couple it to VSS (33.4 dB at ss_cold).
+The legs now sit in an n-well on VIN, which gives the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - psrr_db
+     - 42.5
+     - 36.3
+     - 40.0
+     - at least 30
+   * - Phase margin at 10, 70, 450 uA (deg)
+     - 60.1, 61.6, 73.3
+     - 64.0, 64.9, 76.8
+     - 60.3, 61.9, 72.9
+     - at least 45
+   * - Gain margin, worst (dB)
+     - 17.4
+     - 18.4
+     - 17.3
+     -
+   * - Undershoot (mV)
+     - 50.9
+     - 62.3
+     - 51.2
+     - at most 100
+   * - Output level (V)
+     - 1.1984 to 1.2008
+     - 1.1985 to 1.2009
+     - 1.1975 to 1.2012
+     - 1.164 to 1.236
+   * - Output level with mismatch, 3 sigma (V)
+     - 1.1865 to 1.2119
+     - 1.1868 to 1.2135
+     - 1.1848 to 1.2104
+     - 1.164 to 1.236
+   * - Output noise, testbench (uVrms)
+     - 70.4
+     - 68.2
+     - 78.2
+     - at most 120
+   * - Output noise with the tail filter resistor (uVrms)
+     - 71.1
+     - 69.4
+     - 78.8
+     - at most 120
+   * - Wake-up from LDO_EN to 1% (us)
+     - 3.73
+     - 5.41
+     - 4.73
+     -
+
+The worst phase margin with mismatch at tt and 10 uA is 56.8 deg (58.8 deg on the first design). The
+quiescent current at tt is about 94.5 uA at 10 uA and 94.0 uA at 450 uA, against at most 100 uA. The first
+design's gain margin was 21 to 22 dB. The tail filter resistor adds 9.8, 13.0 and 10.2 uVrms, which the
+noise testbench does not see because the kit's res_xhigh_po is noiseless in .noise. In power-down the
+analog blocks draw 61 nA from VIN at ff_hot against 36 nA before.
+
+At ss_cold the rest of the ripple now comes from the gate diode and pass device together (-40.4 dB) and
+from the first stage with the tail (-43.9 dB). A load step from 10 to 450 uA moves X by 0.15 V, and the
+pair's gate capacitance on VREF_F carries 0.16 mV of that onto the filtered reference, which then decays
+with the reference filter's time constant.
+
+Attempt 3 meets 30 dB at every corner on the schematic and holds every row that was run there. It is
+not in the product. Adopting it needs three things that were not done:
+
+* The core must be redrawn with the pair, its tail, the 8 MOhm resistor in an n-well on VIN, the 0.5 pF
+  capacitor and the switch, and the core's LVS must match again.
+* The noise testbench must add the new resistor's thermal noise, as it does for R_f, because .noise
+  treats the kit's res_xhigh_po as noiseless. The figures above add it by hand.
+* The system and power_down testbenches must be run on the new core, because wake-up, quiescent current
+  and power-down current were only estimated here. The quiescent current rises by about 19 uA to about
+  94.5 uA at tt, which leaves 5.5 uA under the 100 uA limit.
+
+The schematic of attempt 3 is not kept in the cells. The error amplifier and every figure of the
+datasheet describe the first design, whose rejection is 12.9 dB at tt and 10.1 dB at ss_cold on the
+extracted core.

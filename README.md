@@ -57,7 +57,7 @@ rows and discharge_time are the project's own rows in `signoff/tildo.toml`.
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
 | Output noise, 10 kHz to 1 MHz, quiet mode, 450 uA | at most 120 uVrms | 76.0 uVrms | ff_hot | extracted core | met |
-| Enable to within 1% of final, 450 uA | at most 10 us | 7.22 us | ss_cold | extracted core | met |
+| Enable to within 1% of final, 450 uA | at most 10 us | 7.21 us | ss_cold | extracted core | met |
 | Highest output from enable on, 450 uA | at most 1.26 V | 1.2002 V | ff_hot | extracted core | met |
 | Output level over load and supply | 1.164 to 1.236 V | 1.1990 to 1.2013 V | ff_hot, 10 uA, 1.98 V | extracted core | met |
 | Output level with mismatch, mean and 3 sigma of 30 samples | 1.164 to 1.236 V | 1.1875 to 1.2115 V | ss_cold, 450 uA | extracted core | met |
@@ -92,7 +92,9 @@ the bias (bias_startup printed no start-up time), a feedback tap one unit low in
 layout (output_level read 1.441 V), and a SETTLE count one bit short (the logic testbench counted 46
 failures). The layout fault of the core's configuration (a misplaced tap, caught by LVS) was caught too.
 
-The one open item is the stretch row psrr, which is listed in `signoff/pending` with its figures.
+The one open item is the stretch row psrr, which is listed in `signoff/pending` with its figures and three
+recorded attempts (Supply rejection attempts). The third meets 30 dB on the schematic at every corner, but
+is not in the drawn core.
 
 The datasheet (`doc/datasheet.rst`) gives the ports, the operating conditions, the sequence, every row with
 its typical and worst value, and the main curves.
@@ -109,7 +111,7 @@ script that `make layout` runs.
 
 You need the sky130A kit under `$PDK_ROOT`, ngspice, Yosys with `read_slang`, Icarus Verilog 13, OpenROAD
 with OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, netgen, KLayout, Python 3 with NumPy, pytest and the
-klayout module (and Matplotlib for `make plots`), and `signoff`, the project's sign-off command. `signoff`
+klayout module, Matplotlib (for `make plots` and its tests), and `signoff`, the project's sign-off command. `signoff`
 runs every bench at every corner and holds each figure to the
 specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
@@ -203,7 +205,9 @@ of numerical wander on VOUT, so the release step is good to a few tenths of a mi
 
 ## Documents
 
+- `doc/datasheet.rst`: the datasheet, for integrating the macro.
 - `doc/design_review.rst`: the findings of the design review, with their fixes and the rows that cover them.
 - `doc/design_notes.rst`: failures met during design, with their causes and fixes.
 - `doc/corners.rst`: the runs at the crossings of process, supply and temperature, with their results.
 - `doc/model.rst`: the real-number model, its parameters, the packet run and the logic testbenches.
+- `doc/psrr_attempts.rst`: where the supply reaches the output, and three attempts at the stretch row psrr.
