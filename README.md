@@ -177,7 +177,7 @@ open. The figures of the transient and AC benches are taken from the data each r
 
 | Bench | Circuit | Figures |
 |---|---|---|
-| system | tildo with the sequencer, VREF held at 0 V until EN first rises, two wake-ups | t_settle_us, vout_peak_v, ready_error_pct, release_step_mv, iq_ua, t_ready_us |
+| system | tildo with the sequencer, VREF held at 0 V until EN first rises, two wake-ups with EN low from 31.5 to 34.5 us, to 1.9 us past the second READY | t_settle_us, vout_peak_v, ready_error_pct, release_step_mv, iq_ua, t_ready_us |
 | noise | leaves wired as tildo_ldo, quiet mode, .noise | vn_uvrms (10 kHz to 1 MHz) |
 | accuracy | tildo_ldo, quiet mode, operating point | vout_v |
 | load_step | tildo_ldo, quiet mode, 10 to 450 uA with 1 us edges | undershoot_mv, overshoot_mv, ring_cycles |
@@ -187,7 +187,9 @@ open. The figures of the transient and AC benches are taken from the data each r
 | bias_startup | tildo_bias loaded by the amplifier's bias diode | t_start_us, ibias_ua |
 | discharge | tildo_discharge with the output load, LDO_EN falling through a kit buffer | discharge_us (to 10 mV) |
 | core_level | tildo_core alone with a 2 uA bias sink and X tied to G2 (`signoff/tildo_core.toml`) | vout_v |
+| model | `benches/model.py`: block runs at the corner set the real-number model's parameters, the model runs over a 368 us packet in Icarus, and its own transistor run of tildo from EN to READY judges the model's wake-up (tt only) | wakeup_error_pct, t_wake_us, vout_v, vn_uvrms, t_wake_transistor_us |
 | logic | `scripts/logic.py`: the logic testbench and the reset test in Icarus, around the sequencer RTL and the model, no corners | failures, unknown_outputs |
+| flow | `scripts/flow_seq.py`: the stock OpenROAD flow on tildo_seq, timed at the slow and fast Liberty corners with a 5% derate, no corners | slack_slow_ns, slack_fast_ns, violations |
 
 The block testbenches in `benches/blocks` were used to size each block on its own and are not part of
 sign-off.
