@@ -360,5 +360,7 @@ Integration notes
 - The supply rejection is low above a few kHz (about 13 dB at 100 kHz), so feed VIN from a quiet rail
   during the packet.
 - Release of the bypass moves the output by about 0.1 mV. Start the ADPLL lock on READY.
+- When the load falls from 450 to 10 uA in 1 us, the output overshoots by 65.5 mV at tt (to 1.266 V) and
+  settles within about 1 us. No row of the specification holds this overshoot.
 - The real-number model in ``model/tildo_model.sv`` stands in for the macro in a digital simulation.
   Its parameters and their sources are given in Real-number model and logic testbenches, Parameters.

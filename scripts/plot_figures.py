@@ -4,6 +4,7 @@
 import argparse
 import re
 import sys
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -18,7 +19,7 @@ import measure  # noqa: E402
 
 def finish(figure, output, title, folders):
     runs = f"{folders[0].parent}/{', '.join(folder.name for folder in folders)}"
-    figure.suptitle(title, fontsize=10)
+    figure.suptitle("\n".join(textwrap.wrap(title, 80)), fontsize=10)
     figure.text(0.01, 0.005, f"made by scripts/plot_figures.py from {runs}", fontsize=6, color="gray")
     figure.tight_layout()
     figure.savefig(output, dpi=90)
