@@ -4,7 +4,6 @@
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -13,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
-from logic import PACKET, LogicError, simulate  # noqa: E402
+from logic import PACKET, LogicError, need_tool, read_figures, simulate  # noqa: E402
 from measure import (MeasureError, bias_startup, crossings, half_swing, need, noise, noise_power,  # noqa: E402
                      read_table, settle_time, window_mean)
 
@@ -111,22 +110,6 @@ def error_pct(model, transistors):
     return abs(model - transistors) / transistors * 100
 
 
-def read_figures(text, names):
-    """Figures printed as 'name = number', each exactly once."""
-    figures = {}
-    for name in names:
-        found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
-        if len(found) != 1:
-            raise MeasureError(f"the output holds {len(found)} values of {name}")
-        try:
-            figures[name] = float(found[0])
-        except ValueError:
-            raise MeasureError(f"{name} = {found[0]} is no number") from None
-        if not math.isfinite(figures[name]):
-            raise MeasureError(f"{name} is {found[0]}")
-    return figures
-
-
 class Bench:
     def __init__(self, folder, header, netlist, kit):
         self.folder, self.header, self.netlist, self.kit = folder, header, netlist, kit
@@ -152,17 +135,16 @@ class Bench:
     def model(self, parameters):
         """Run the model over one packet in Icarus, and return its figures."""
         plusargs = [f"+{name}={value:.6g}" for name, value in parameters.items()]
-        try:
-            return simulate([PACKET], self.folder, plusargs, os.environ)
-        except LogicError as error:
-            raise MeasureError(f"the packet run failed: {error}") from None
+        return simulate([PACKET], self.folder, plusargs, os.environ)
 
 
 def main():
-    for tool in ("ngspice", "iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            print(f"model: {tool} is missing", file=sys.stderr)
-            return 1
+    try:
+        for tool in ("ngspice", "iverilog", "vvp"):
+            need_tool(tool)
+    except LogicError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
@@ -195,7 +177,7 @@ def main():
         # The transistors from EN to READY
         bench.spice("wakeup")
         t_wake, t_ready = wakeup_time(read_table(folder / "wakeup.dat"))
-    except (MeasureError, OSError) as error:
+    except (MeasureError, LogicError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 

@@ -160,6 +160,19 @@ A shorter packet in the system testbench
    so the cut was undone. Only the tail after the second READY was shortened, from 5.4 to 1.9 us, which
    leaves 3,500 fewer points in each run.
 
+Supply rejection far below the stretch row
+   The psrr row reads 10 to 13 dB at 100 kHz against 30 dB. The second-stage drive device has its source on
+   VIN while the Miller capacitor holds its gate to VOUT, so the first stage must cancel the ripple through
+   the loop's error, and VOUT/VIN rises as f / (gm1 beta / 2 pi Cc). Three fixes were tried on the
+   schematic and are recorded in Supply rejection attempts. The third, a second-stage pair against VREF_F
+   on a filtered tail, reaches 36 dB at the worst corner but is not in the drawn core, so the row stays
+   open.
+
+Removal slack of the routed sequencer
+   With the flow's hold margin at 0.1 ns, the routed sequencer's derated removal slack at the fast corner
+   came out at 0.097 ns, just above zero. HOLD_SLACK_MARGIN is now 0.2 ns, which leaves at least 0.2 ns at
+   both corners.
+
 Constructs Icarus cannot read
    ``inside`` and a ternary between enum values stopped Icarus, which the logic testbench needs. The
    sequencer uses plain comparisons and ``if`` statements instead.

@@ -97,8 +97,8 @@ the run. The defaults are typical figures at tt and 450 uA.
      - Seed of the noise sequence (an integer)
      -
 
-The step of the core is the block testbench ``benches/blocks/core_wakeup.sp`` at tt and 450 uA, with
-measures of the 90%, 97% and 99% times added, and gives 4.23, 4.68 and 5.09 us for LDO_EN at 1 us. The
+The step of the core is a scratch copy (not kept) of the block testbench ``benches/blocks/core_wakeup.sp``
+at tt and 450 uA on the schematic, with measures of the 90%, 97% and 99% times added, and gives 4.23, 4.68 and 5.09 us for LDO_EN at 1 us. The
 noise figures come from ``signoff sim signoff/tildo.toml noise --corner tt --schematic``, and the bias
 start-up from the bias_startup testbench at tt.
 
@@ -119,14 +119,15 @@ it with the defaults, or with any parameters, as follows::
    make packet PACKET_ARGS="+t_rise_us=2.5 +seed=3"
 
 The output is sampled at every step of the model. The figures are printed as ``name = number`` lines,
-and none is printed when one cannot be measured.
+and none is printed when one cannot be measured. The values in the last column come from
+``python3 scripts/logic.py --packet`` on commit dc071de.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Measured as
-     - Defaults
+     - With the defaults
    * - ``t_wake_us``
      - EN rise to the output's last exit from its final value +-1%, interpolated between samples. The final
        value is the mean over the 10 us before EN falls.
@@ -199,7 +200,7 @@ logic_reset hold both figures at 0.
 
    * - Figure
      - Limit
-     - Result
+     - Result in ``make signoff`` on commit 88a9ee7
    * - ``failures``
      - 0
      - 0, in 9,337 checks
@@ -208,8 +209,8 @@ logic_reset hold both figures at 0.
      - 0, over 455 clock edges
 
 The planted fault ``tests/faults/settle_count_short.patch`` casts the compare that ends SETTLE to 7 bits,
-so SETTLE ends after 16 cycles and READY rises 3.14 us after EN. On a patched copy the logic testbench
-prints ``failures = 46``.
+so SETTLE ends after 16 cycles and READY rises 3.14 us after EN. In the fault check of the same run, the
+logic testbench printed ``failures = 46`` on the patched copy.
 
 Model bench
 -----------
@@ -248,3 +249,8 @@ other blocks are schematics. Each run is a deck in ``benches/model``.
 The model's wake-up time is held to the transistors' as ``wakeup_error_pct``, the difference over the
 transistors' time, at most 10% at tt (the row model_wakeup). tau_filter_us keeps its default, R_f C_f,
 because no row depends on the packet's slow drift. No parameter is taken from the wake-up run.
+
+In ``make signoff`` on a clean clone of commit 88a9ee7 the block runs at tt gave vout_v = 1.1994 V,
+vn_uvrms = 68.87 with f_noise_hz = 188 kHz, t_bias_us = 0.082, tau_bypass_us = 0.226, t_rise_us = 3.044,
+tau_settle_us = 0.342 and tau_discharge_us = 0.092. The model then settled 4.974 us after EN, against
+4.962 us on the transistors, an error of 0.26%. The model's own noise over the packet read 70.78 uVrms.

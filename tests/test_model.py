@@ -118,18 +118,6 @@ def test_error_is_taken_against_the_transistors():
         model.error_pct(5.0, 0.0)
 
 
-def test_read_figures():
-    text = "note: x\nt_wake_us = 5.25\nvout_v = 1.2\n"
-    assert model.read_figures(text, ["t_wake_us", "vout_v"]) == {"t_wake_us": 5.25, "vout_v": 1.2}
-
-
-@pytest.mark.parametrize("text", ["vout_v = 1.2\n", "t_wake_us = nan\n", "t_wake_us = fast\n",
-                                  "t_wake_us = 5\nt_wake_us = 6\n"])
-def test_read_figures_refuses_missing_or_garbled_lines(text):
-    with pytest.raises(MeasureError):
-        model.read_figures(text, ["t_wake_us"])
-
-
 def test_missing_data_file_fails(tmp_path):
     with pytest.raises(MeasureError):
         model.read_table(tmp_path / "rise.dat")

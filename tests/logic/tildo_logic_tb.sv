@@ -245,6 +245,21 @@ module tildo_logic_tb;
         #(2000.0);
     endtask
 
+    // Pulse EN high in OFF, and check that no sequence starts
+    task automatic pulse_en_in_off(input real width_ns, input string what);
+        en = 1'b1;
+        #(width_ns);
+        en = 1'b0;
+        #1;
+        check_defined({"after the ", what});
+        repeat (32) @(posedge clk);
+        #2;
+        check(model.sequencer.state === OFF && ready === 1'b0 && model.bias_en === 1'b0,
+            {"the ", what, " started the sequence"});
+        wake_up();
+        power_down();
+    endtask
+
     initial begin
         logic [2:0] cut_states [0:3];
         cut_states = '{OFF, BIAS, SETTLE, RELEASE};
@@ -292,32 +307,12 @@ module tildo_logic_tb;
         $display("checking a 3 ns high pulse on EN in OFF, clock low");
         @(negedge clk);
         #(EN_PHASE_NS);
-        en = 1'b1;
-        #3;
-        en = 1'b0;
-        #1;
-        check_defined("after the high pulse with the clock low");
-        repeat (32) @(posedge clk);
-        #2;
-        check(model.sequencer.state === OFF && ready === 1'b0 && model.bias_en === 1'b0,
-            "the high pulse with the clock low started the sequence");
-        wake_up();
-        power_down();
+        pulse_en_in_off(3.0, "high pulse with the clock low");
 
         $display("checking a 4 ns high pulse on EN in OFF, across a clock rise");
         @(posedge clk);
         #(2.0 * CLOCK_HALF_NS - 2.0);
-        en = 1'b1;
-        #4;
-        en = 1'b0;
-        #1;
-        check_defined("after the high pulse across a clock rise");
-        repeat (32) @(posedge clk);
-        #2;
-        check(model.sequencer.state === OFF && ready === 1'b0 && model.bias_en === 1'b0,
-            "the high pulse across a clock rise started the sequence");
-        wake_up();
-        power_down();
+        pulse_en_in_off(4.0, "high pulse across a clock rise");
 
         $display("ran %0d checks", checks);
         $display("failures = %0d", failures);
