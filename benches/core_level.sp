@@ -22,8 +22,8 @@ iset_bias drive bias_set 2u
 xbias_diode bias_set bias_set 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbias_sink ibias bias_set 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* core with X and G2 joined, and the load
-xdut vin 0 vout vref_f x x ibias ldo_en tildo_core
+* core with X and G2 joined, the tail filter open, and the load
+xdut vin 0 vout vref_f x x ibias ldo_en 0 tildo_core
 iset 0 set {iload}
 xload vout 0 set oscillator_load
 

@@ -1,5 +1,5 @@
 * Tildo error amplifier
-.subckt tildo_ea VIN VSS VOUT VREF_F FB X G2 VG IBIAS LDO_EN
+.subckt tildo_ea VIN VSS VOUT VREF_F FB X G2 VG IBIAS QUIET_BIAS LDO_EN BYPASS
 
 * bias input and tail
 xbias IBIAS IBIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same load as in the bias start-up bench
@@ -28,11 +28,29 @@ xdiode_up up up VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16
 xpull_up X up VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 copy
 
 * second stage
-* The sink is four times the drive branch, which keeps the drive branch at
-* a quarter of the gate diode current.
-xdrive drive G2 VIN VIN sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ a quarter of the gate diode current, X near mid-rail
-xdiode_drive drive drive VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L 2 for noise, still a fast node at 0.6 uA
+* The pair compares G2 with the quiet VREF_F, so VIN ripple reaches the drive
+* branch only through the tail, whose gate is filtered.
+xstage_tail stage_tail QUIET_BIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48 $ ten bias units, 20 uA, for the pair's transconductance
+xstage_g2 drive G2 stage_tail stage_tail sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ low source-gate voltage leaves the tail saturated at ss_cold
+xstage_ref VSS VREF_F stage_tail stage_tail sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ matches xstage_g2
+xdiode_drive drive drive VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L 2 for noise
 xsink VG drive VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four diode units, saturated down to VG 0.45 V
+
+* tail gate filter
+* Short the filter while BYPASS is high, so that the tail follows IBIAS through
+* the whole wake-up and goes quiet at release with the reference filter.
+xquiet_res1 IBIAS quiet1 VIN sky130_fd_pr__res_xhigh_po w=0.35 l=135 $ eight 1 MOhm legs in an n-well on VIN, 8 MOhm
+xquiet_res2 quiet1 quiet2 VIN sky130_fd_pr__res_xhigh_po w=0.35 l=135 $ same leg
+xquiet_res3 quiet2 quiet3 VIN sky130_fd_pr__res_xhigh_po w=0.35 l=135 $ same leg
+xquiet_res4 quiet3 quiet4 VIN sky130_fd_pr__res_xhigh_po w=0.35 l=135 $ same leg
+xquiet_res5 quiet4 quiet5 VIN sky130_fd_pr__res_xhigh_po w=0.35 l=135 $ same leg
+xquiet_res6 quiet5 quiet6 VIN sky130_fd_pr__res_xhigh_po w=0.35 l=135 $ same leg
+xquiet_res7 quiet6 quiet7 VIN sky130_fd_pr__res_xhigh_po w=0.35 l=135 $ same leg
+xquiet_res8 quiet7 QUIET_BIAS VIN sky130_fd_pr__res_xhigh_po w=0.35 l=135 $ same leg
+xquiet_cap QUIET_BIAS VIN sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF to VIN holds the tail's source-gate voltage
+xquiet_switch QUIET_BIAS bypass_b IBIAS VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 100 kOhm on, short against 8 MOhm; L 0.5 for low leakage
+xbypass_n bypass_b BYPASS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, drives one small gate
+xbypass_p bypass_b BYPASS VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, drives one small gate
 
 * Miller compensation
 * Keep the capacitor on X. On a low-impedance mirror node the inner loop
