@@ -12,12 +12,28 @@ LAYERS = {
     "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44),
     "met4": (71, 20), "capm": (89, 44), "met3_label": (70, 5),
 }
-PORTS = ["VIN", "VSS", "VOUT", "VREF_F", "X", "G2", "IBIAS", "LDO_EN"]
+PORTS = ["VIN", "VSS", "VOUT", "VREF_F", "X", "G2", "IBIAS", "LDO_EN", "BYPASS"]
 
-# Source and drain strip width, device gap, track pitch (um)
+# Source and drain strip width, device gap, space between tracks (um)
 SD = 0.29
 GAP = 1.0
-PITCH = 0.6
+SPACE = 0.3
+
+# Power straps (um), sized for 1 mA each. The LEF's figure needs only
+# 0.36 um of metal 2, but 1.6 um also covers the 0.65 mA/um that the kit's
+# maintainers estimate for metals 1 and 2, and keeps each path under 8 ohm.
+POWER = ("VIN", "VOUT", "VSS")
+STRAP = 1.6
+
+# The divider's top runs on its own line and joins VOUT only at the pin, so
+# that the drop along the output strap stays inside the loop.
+SENSE = {"vout_sense": "VOUT"}
+
+# Average current limits at Tj = 90 C (mA/um, mA per cut) and sheet and cut
+# resistance (ohm/sq, ohm), from the kit's technology LEF. It gives no
+# figure at 85 C, so the lower ones at 90 C are used.
+RATING = {"met2": 2.8, "met3": 6.8, "via2": 0.48}
+RESISTANCE = {"met2": 0.125, "met3": 0.047, "via2": 3.41}
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -54,7 +70,7 @@ class Device:
 
 
 def mos(name, kind, w, l, fingers, drain, gate, source, lvt=False):
-    """Fingers of width w side by side, sources down, drains and gate up."""
+    """Fingers of width w side by side, sources down, drains and gate up, under lvtn if lvt, n or p."""
     device = Device(name)
     cell = device.cell
     total = (fingers + 1) * SD + fingers * l
@@ -84,7 +100,8 @@ def mos(name, kind, w, l, fingers, drain, gate, source, lvt=False):
         licons = centred(0.06, w - 0.06, 0.17, 0.17)
         for y in licons:
             rect(cell, "licon", centre - 0.085, y, centre + 0.085, y + 0.17)
-        li = (licons[0] - 0.08, licons[-1] + 0.25)
+        # Stop the strip short of the gate contact on a device under 0.6 um wide.
+        li = (licons[0] - 0.08, min(licons[-1] + 0.25, w + 0.045))
         rect(cell, "li", centre - 0.085, li[0], centre + 0.085, li[1])
         mcons = centred(li[0], li[1], 0.17, 0.19)
         for y in mcons:
@@ -175,9 +192,18 @@ def tap_strip(cell, kind, x1, x2, y):
 
 
 class Row:
-    def __init__(self, devices, tap=None):
+    def __init__(self, name, devices, tap=None):
+        self.name = name
         self.devices = devices
         self.tap = tap
+
+
+def track_width(net):
+    return STRAP if net in POWER else 0.3
+
+
+def column_width(net):
+    return STRAP if net in POWER else 0.4
 
 
 def place(rows):
@@ -205,23 +231,30 @@ def place(rows):
             nets.setdefault((number, "down"), set()).add(row.tap[1])
     spine_nets = sorted(
         {net for channel in nets.values() for net in channel
-         if net in PORTS or sum(net in other for other in nets.values()) > 1},
+         if net in PORTS or net in SENSE or sum(net in other for other in nets.values()) > 1},
         key=lambda net: (net not in PORTS, net))
+
+    # keep each sense line beside the port that it joins
+    for sense, port in SENSE.items():
+        spine_nets.remove(sense)
+        spine_nets.insert(spine_nets.index(port) + 1, sense)
 
     # stack each row between its own lower and upper channel
     y = 0.0
     tracks = {}
     for number, row in enumerate(rows):
         for net in sorted(nets.get((number, "down"), ())):
-            y += PITCH
-            tracks[(number, "down", net)] = y
-        y += 1.0 - row.bottom
+            width = track_width(net)
+            tracks[(number, "down", net)] = y + SPACE + width / 2
+            y += SPACE + width
+        y += 0.85 - row.bottom
         row.y = y
-        y += row.top + 1.0
+        y += row.top + 0.85
         for net in sorted(nets.get((number, "up"), ())):
-            tracks[(number, "up", net)] = y
-            y += PITCH
-    height = y + PITCH
+            width = track_width(net)
+            tracks[(number, "up", net)] = y + width / 2
+            y += width + SPACE
+    height = y + SPACE
 
     # copy the devices in and collect their pins
     pins = []
@@ -240,20 +273,39 @@ def place(rows):
     return pins, tracks, spine_nets, height
 
 
+def via_array(name, x1, y1, x2, y2, size, space):
+    """Cuts spread over a box, returning their count."""
+    columns = centred(x1, x2, size, space)
+    lines = centred(y1, y2, size, space)
+    for x in columns:
+        for y in lines:
+            rect(top, name, x, y, x + size, y + size)
+    return len(columns) * len(lines)
+
+
 def route(rows, pins, tracks, spine_nets, height):
     """Run every pin to its channel track, and every track of a shared net to the spine."""
-    spine_x = max(row.width for row in rows) + 3.0
-    column = {net: spine_x + index * 1.0 for index, net in enumerate(spine_nets)}
+    column = {}
+    edge = max(row.width for row in rows) + 2.8
+    for net in spine_nets:
+        column[net] = edge + column_width(net) / 2
+        edge += column_width(net) + 0.6
     ends = {}
     for number, net, x, y, direction, width, metal in pins:
         track = tracks[(number, direction, net)]
+        half = track_width(net) / 2
         ends.setdefault((number, direction, net), []).append(x)
-        reach = track - 0.16 if direction == "down" else track + 0.16
-        low, high = sorted((y, reach))
         if metal == "met1":
+            # fill the track's width with via1 cuts under the pin
+            cuts = centred(track - half + 0.06, track + half - 0.06, 0.15, 0.17)
+            reach = cuts[0] - 0.085 if direction == "down" else cuts[-1] + 0.235
+            low, high = sorted((y, reach))
             rect(top, "met1", x - width / 2, low, x + width / 2, high)
-            rect(top, "via1", x - 0.075, track - 0.075, x + 0.075, track + 0.075)
+            for cut in cuts:
+                rect(top, "via1", x - 0.075, cut, x + 0.075, cut + 0.15)
         elif metal == "met3":
+            reach = track - 0.16 if direction == "down" else track + 0.16
+            low, high = sorted((y, reach))
             rect(top, "met3", x - width / 2, low - 0.05, x + width / 2, high + 0.05)
             rect(top, "via2", x - 0.1, track - 0.1, x + 0.1, track + 0.1)
         else:
@@ -265,24 +317,47 @@ def route(rows, pins, tracks, spine_nets, height):
 
     # draw the tracks, out to the spine where the net is shared
     spans = {}
-    for (number, direction, net), xs in ends.items():
+    straps = []
+    for (number, direction, net), xs in sorted(ends.items()):
         track = tracks[(number, direction, net)]
-        right = max(xs)
+        half = track_width(net) / 2
+        left, right = min(xs) - 0.3, max(xs) + 0.3
+        cuts = 0
         if net in column:
-            right = column[net]
-            spans.setdefault(net, []).append(track)
-        rect(top, "met2", min(xs) - 0.3, track - 0.15, right + 0.3, track + 0.15)
-        if net in column:
-            rect(top, "via2", right - 0.1, track - 0.1, right + 0.1, track + 0.1)
+            side = column_width(net) / 2
+            right = column[net] + side + 0.1
+            spans.setdefault(net, []).append((track - half, track + half))
+            cuts = via_array("via2", column[net] - side + 0.1, track - half + 0.1,
+                             column[net] + side - 0.1, track + half - 0.1, 0.2, 0.2)
+        rect(top, "met2", left, track - half, right, track + half)
+        if net in POWER:
+            channel = "lower" if direction == "down" else "upper"
+            straps.append(dict(net=net, metal="met2", where=f"{rows[number].name} row, {channel} channel",
+                               width=2 * half, length=right - left, cuts=cuts, y=track, end=right))
 
     # draw the spine and label the ports at its top
     for net, x in column.items():
-        low, high = min(spans[net]), max(spans[net])
+        side = column_width(net) / 2
+        low = min(span[0] for span in spans[net]) - 0.05
+        high = max(span[1] for span in spans[net]) + 0.05
+        if net in PORTS or net in SENSE:
+            high = height + 0.2
+        rect(top, "met3", x - side, low, x + side, high)
         if net in PORTS:
-            high = height
-        rect(top, "met3", x - 0.2, low - 0.2, x + 0.2, high + 0.2)
-        if net in PORTS:
-            top.shapes(layer["met3_label"]).insert(db.Text(net, db.Trans(um(x), um(high))))
+            top.shapes(layer["met3_label"]).insert(db.Text(net, db.Trans(um(x), um(height))))
+        if net in POWER:
+            straps.append(dict(net=net, metal="met3", where="spine", width=2 * side, length=high - low,
+                               cuts=0, y=height))
+
+    # join each sense line to its port at the pin
+    for sense, port in SENSE.items():
+        rect(top, "met3", column[port], height - 0.2, column[sense], height + 0.2)
+
+    # Label the tail-gate filter node, because testbenches probe xcore.quiet_bias
+    # and the extraction keeps a net's name only where it is labelled.
+    high = max(span[1] for span in spans["quiet_bias"])
+    top.shapes(layer["met3_label"]).insert(db.Text("quiet_bias", db.Trans(um(column["quiet_bias"]), um(high))))
+    return straps
 
 
 def pair_unit(name, side):
@@ -293,7 +368,7 @@ def pair_unit(name, side):
 
 def divider():
     """Twelve 10 kOhm units, upper and lower halves interleaved, ends folded so neighbours share a channel."""
-    chain = ["VOUT", "top1", "top2", "top3", "top4", "top5", "fb",
+    chain = ["vout_sense", "top1", "top2", "top3", "top4", "top5", "fb",
              "bottom1", "bottom2", "bottom3", "bottom4", "bottom5", "VSS"]
     units = []
     for index in range(12):
@@ -326,14 +401,43 @@ def pass_array():
     return array
 
 
+def quiet_filter():
+    """Tail-gate filter legs lying in one folded chain, from IBIAS to quiet_bias, bridged at alternate ends."""
+    width, length, count = 0.35, 135, 8
+    chain = ["IBIAS"] + [f"quiet{index}" for index in range(1, count)] + ["quiet_bias"]
+    units = [(chain[index], chain[index + 1]) if index % 2 == 0 else (chain[index + 1], chain[index])
+             for index in range(count)]
+    legs = resistors("quiet_legs", width, length, units, xhigh=True)
+
+    # join each pair of neighbours that share a node
+    pitch = width + 0.6
+    for index in range(count - 1):
+        low, high = (-2.05, -1.45) if index % 2 == 0 else (length + 1.45, length + 2.05)
+        rect(legs.cell, "met1", index * pitch + 0.05, low, (index + 1) * pitch + width - 0.05, high)
+
+    # Lay the legs down, upper ends to the left, and bring out the chain's two
+    # ends. The legs sit 0.2 um up so that the marker stays 0.525 um clear of
+    # the row's n-tap (rpm.3).
+    device = Device("quiet_filter")
+    lift = 0.2
+    device.cell.insert(db.CellInstArray(legs.cell.cell_index(), db.Trans(db.Trans.R90, 0, um(lift))))
+    device.pin("IBIAS", -(length + 1.0), lift + 0.3, "down", 0.32)
+    device.pin("quiet_bias", -(length + 1.0), lift + (count - 1) * pitch + 0.05, "up", 0.32)
+    return device
+
+
 def build():
-    passives = Row([
+    passives = Row("passives", [
         capacitor("miller", 89.3, "comp", "X"),
         resistors("zero", 1.41, 10, [("comp", "VOUT")]),
         divider(),
         resistors("set", 0.35, 80, [("VOUT", "bleed_gate")], xhigh=True),
+        capacitor("quiet_cap", 16, "quiet_bias", "VIN"),
     ])
-    nmos = Row([
+
+    # keep the filter legs over an n-well on VIN, clear of substrate noise
+    quiet = Row("filter", [quiet_filter()], tap=("n", "VIN"))
+    nmos = Row("nmos", [
         mos("mirror_dummy_left", "n", 12, 12, 1, "VSS", "VSS", "VSS"),
         mos("diode_ref", "n", 12, 12, 1, "down_ref", "down_ref", "VSS"),
         mos("copy_ref", "n", 12, 12, 1, "up", "down_ref", "VSS"),
@@ -342,34 +446,66 @@ def build():
         mos("mirror_dummy_right", "n", 12, 12, 1, "VSS", "VSS", "VSS"),
         mos("diode_drive", "n", 1, 2, 1, "drive", "drive", "VSS"),
         mos("sink", "n", 4, 2, 1, "vg", "drive", "VSS"),
+        mos("bypass_n", "n", 0.42, 0.15, 1, "bypass_b", "BYPASS", "VSS"),
         mos("replica_diode", "n", 1, 1, 1, "replica", "replica", "VSS"),
         mos("replica_sink", "n", 1, 1, 1, "bleed_gate", "replica", "VSS"),
         mos("bleed_diode", "n", 1, 0.5, 1, "bleed_gate", "bleed_gate", "VSS"),
         mos("bleed", "n", 9, 0.5, 4, "VOUT", "bleed_gate", "VSS"),
     ], tap=("p", "VSS"))
-    pmos = Row([
+    stage = Row("stage", [
+        mos("stage_g2", "p", 8, 1, 8, "drive", "G2", "stage_tail", lvt=True),
+        mos("stage_ref", "p", 8, 1, 8, "VSS", "VREF_F", "stage_tail", lvt=True),
+    ], tap=("n", "stage_tail"))
+    pmos = Row("pmos", [
         mos("bias", "p", 4, 2, 1, "IBIAS", "IBIAS", "VIN", lvt=True),
         mos("tail", "p", 4, 2, 6, "tail", "IBIAS", "VIN", lvt=True),
         mos("diode_up", "p", 4, 4, 1, "up", "up", "VIN", lvt=True),
         mos("pull_up", "p", 4, 4, 1, "X", "up", "VIN", lvt=True),
-        mos("drive", "p", 5, 0.5, 1, "drive", "G2", "VIN"),
+        mos("stage_tail", "p", 4, 2, 10, "stage_tail", "quiet_bias", "VIN", lvt=True),
         mos("hold_x", "p", 1, 0.15, 1, "X", "LDO_EN", "VIN"),
         mos("hold_vg", "p", 1, 0.15, 1, "vg", "LDO_EN", "VIN"),
+        mos("quiet_switch", "p", 0.42, 0.5, 1, "quiet_bias", "bypass_b", "IBIAS"),
+        mos("bypass_p", "p", 0.42, 0.15, 1, "bypass_b", "BYPASS", "VIN"),
     ] + pass_array(), tap=("n", "VIN"))
 
     # place the input pair common-centroid, ABBA over BAAB, in the tail well
-    pair_lower = Row([pair_unit(f"pair_{index}", side) for index, side in
+    pair_lower = Row("pair lower", [pair_unit(f"pair_{index}", side) for index, side in
                       enumerate(["dummy", "ref", "fb", "fb", "ref", "dummy"])], tap=("n", "tail"))
-    pair_upper = Row([pair_unit(f"pair_{index + 6}", side) for index, side in
+    pair_upper = Row("pair upper", [pair_unit(f"pair_{index + 6}", side) for index, side in
                       enumerate(["dummy", "fb", "ref", "ref", "fb", "dummy"])], tap=("n", "tail"))
 
-    rows = [passives, nmos, pmos, pair_lower, pair_upper]
+    # Put the pass row on top, so that the output strap runs straight from
+    # the pass array to the pins along the top edge.
+    rows = [passives, quiet, nmos, stage, pair_lower, pair_upper, pmos]
     pins, tracks, spine_nets, height = place(rows)
-    route(rows, pins, tracks, spine_nets, height)
+    straps = route(rows, pins, tracks, spine_nets, height)
 
     # join the two pair rows into one well
     rect(top, "nwell", -0.1, pair_lower.y - 1.3, pair_lower.width + 0.3, pair_upper.y)
+    start = min(x for device, x in pmos.placed if device.cell.name.startswith("pass"))
     top.flatten(True)
+    return straps, start
+
+
+def report(straps, start):
+    """Print every power strap's size, cuts, current rating and end-to-end resistance, and each supply's path."""
+    for strap in straps:
+        rating = strap["width"] * RATING[strap["metal"]]
+        strap["ohm"] = strap["length"] / strap["width"] * RESISTANCE[strap["metal"]]
+        line = f"strap {strap['net']} ({strap['where']}): {strap['metal']} {strap['width']:.2f} x {strap['length']:.1f} um"
+        if strap["cuts"]:
+            rating = min(rating, strap["cuts"] * RATING["via2"])
+            strap["ohm"] += RESISTANCE["via2"] / strap["cuts"]
+            line += f", {strap['cuts']} via2"
+        print(f"{line}, rated {rating:.2f} mA, {strap['ohm']:.2f} ohm")
+
+    # sum the pass row's strap from the array's far end and the spine above it
+    for net in ("VIN", "VOUT"):
+        track = [strap for strap in straps if strap["net"] == net and strap["where"].startswith("pmos")][0]
+        spine = [strap for strap in straps if strap["net"] == net and strap["metal"] == "met3"][0]
+        along = (track["end"] - start) / track["width"] * RESISTANCE["met2"] + RESISTANCE["via2"] / track["cuts"]
+        rise = (spine["y"] - track["y"]) / spine["width"] * RESISTANCE["met3"]
+        print(f"path {net}: pass array to pin at most {along + rise:.2f} ohm")
 
 
 def snapshot(path, png):
@@ -391,7 +527,8 @@ if __name__ == "__main__":
     picture = sys.argv[2] if len(sys.argv) > 2 else None
     os.makedirs(os.path.dirname(output), exist_ok=True)
     print("drawing tildo_core")
-    build()
+    straps, start = build()
+    report(straps, start)
     box = top.bbox()
     print(f"tildo_core: {box.width() / 1000:.1f} x {box.height() / 1000:.1f} um")
     layout.write(output)
