@@ -225,6 +225,152 @@ Input pair as units
    common-centroid array, so that each unit draws its own mismatch. Note that the light-load phase margin at
    tt falls from 61.3 deg on the schematic to 57.4 deg on the extracted core, which adds the wiring.
 
+Filter legs beside their n-tap
+   Magic flagged rpm.3, rpm.6 and nsd.5a (a precision resistor under 0.525 um from N+ diffusion) where the
+   marker of the tail-gate filter legs lay 0.39 um from the n-tap strip of their row. The legs now sit
+   0.2 um higher in their cell.
+
+Power straps
+   VIN and VOUT ran as 0.3 um metal 2 tracks, each joined to the spine through a single 0.2 um via2.
+   At 0.5 mA of full load that via2 carried more than its average rating, and the drop along VOUT lay outside the
+   loop. Every track of VIN, VOUT and VSS is now a 1.6 um metal 2 strap that joins a 1.6 um metal 3 spine
+   column through 16 via2 cuts, and each pin drops up to five via1 cuts across its strap. The PMOS row,
+   which holds the pass array, was moved to the top of the core, so that VOUT runs from the pass array along
+   its channel and straight up the spine to the pin. The divider's top has its own 0.4 um line, which joins
+   VOUT only at the pin, so the drop along the strap is inside the loop.
+
+   The ratings are the average current limits of the kit's technology LEF for sky130_fd_sc_hd (layers met2,
+   met3 and via2), which are given at a junction temperature of 90 C and not at 85 C: 2.8 mA/um of metal 2,
+   6.8 mA/um of metal 3 and 0.48 mA a via2 cut. By that figure 0.5 mA is 104% of one via2. The LEF needs
+   only 0.36 um of metal 2 for 1 mA, but the open_pdks maintainers estimate 0.65 mA/um for metals 1 and 2
+   (their layer resistance and capacitance sheet, Electromigration rules (estimated)), and the 1.6 um strap
+   still carries 1.04 mA at that figure. Extraction is capacitance only, so the table below, as printed by
+   ``python3 layout/tildo_core.py``, is the record of the straps. From the far end of the pass array to the
+   pin, the VIN path is at most 7.87 ohm and the VOUT path at most 7.17 ohm.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Net
+        - Place
+        - Layer
+        - Width (um)
+        - Length (um)
+        - Via2 cuts
+        - Rating (mA)
+      * - VIN
+        - passives row, lower channel
+        - metal 2
+        - 1.60
+        - 17.0
+        - 16
+        - 4.48
+      * - VOUT
+        - passives row, lower channel
+        - metal 2
+        - 1.60
+        - 60.5
+        - 16
+        - 4.48
+      * - VSS
+        - passives row, lower channel
+        - metal 2
+        - 1.60
+        - 61.9
+        - 16
+        - 4.48
+      * - VOUT
+        - passives row, upper channel
+        - metal 2
+        - 1.60
+        - 29.0
+        - 16
+        - 4.48
+      * - VSS
+        - passives row, upper channel
+        - metal 2
+        - 1.60
+        - 61.9
+        - 16
+        - 4.48
+      * - VIN
+        - filter row, lower channel
+        - metal 2
+        - 1.60
+        - 149.5
+        - 16
+        - 4.48
+      * - VSS
+        - nmos row, lower channel
+        - metal 2
+        - 1.60
+        - 155.9
+        - 16
+        - 4.48
+      * - VOUT
+        - nmos row, upper channel
+        - metal 2
+        - 1.60
+        - 49.5
+        - 16
+        - 4.48
+      * - VSS
+        - nmos row, upper channel
+        - metal 2
+        - 1.60
+        - 155.1
+        - 16
+        - 4.48
+      * - VSS
+        - stage row, upper channel
+        - metal 2
+        - 1.60
+        - 141.7
+        - 16
+        - 4.48
+      * - VIN
+        - pmos row, lower channel
+        - metal 2
+        - 1.60
+        - 149.5
+        - 16
+        - 4.48
+      * - VIN
+        - pmos row, upper channel
+        - metal 2
+        - 1.60
+        - 83.0
+        - 16
+        - 4.48
+      * - VOUT
+        - pmos row, upper channel
+        - metal 2
+        - 1.60
+        - 80.7
+        - 16
+        - 4.48
+      * - VIN
+        - spine
+        - metal 3
+        - 1.60
+        - 243.4
+        - at each track
+        - 10.88
+      * - VOUT
+        - spine
+        - metal 3
+        - 1.60
+        - 241.5
+        - at each track
+        - 10.88
+      * - VSS
+        - spine
+        - metal 3
+        - 1.60
+        - 239.6
+        - at each track
+        - 10.88
+
 Testbenches
 -----------
 
