@@ -401,9 +401,8 @@ def pass_array():
     return array
 
 
-def quiet_filter():
+def quiet_filter(width, length, count):
     """Tail-gate filter legs lying in one folded chain, from IBIAS to quiet_bias, bridged at alternate ends."""
-    width, length, count = 0.35, 135, 8
     chain = ["IBIAS"] + [f"quiet{index}" for index in range(1, count)] + ["quiet_bias"]
     units = [(chain[index], chain[index + 1]) if index % 2 == 0 else (chain[index + 1], chain[index])
              for index in range(count)]
@@ -436,7 +435,7 @@ def build():
     ])
 
     # keep the filter legs over an n-well on VIN, clear of substrate noise
-    quiet = Row("filter", [quiet_filter()], tap=("n", "VIN"))
+    quiet = Row("filter", [quiet_filter(0.35, 135, 8)], tap=("n", "VIN"))
     nmos = Row("nmos", [
         mos("mirror_dummy_left", "n", 12, 12, 1, "VSS", "VSS", "VSS"),
         mos("diode_ref", "n", 12, 12, 1, "down_ref", "down_ref", "VSS"),
