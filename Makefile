@@ -9,7 +9,7 @@ KIT_LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__
 # Two simulations at a time, as on the smallest CI machine. More at once made each clocked run take
 # more CPU time on these machines.
 SIGNOFF_JOBS ?= 2
-BENCHES = system noise accuracy load_step stability power_down psrr bias_startup
+BENCHES = system noise accuracy load_step stability power_down psrr bias_startup line pushing
 
 .PHONY: all seq layout flow unit sim logic packet signoff test plots corners clean
 

@@ -15,6 +15,15 @@ BOLTZMANN = 1.380649e-23
 VOUT_LOW = 1.164
 VOUT_HIGH = 1.236
 
+# Bounds of a working oscillator load
+OSCILLATOR_BAND = (2.0e9, 2.8e9)
+OSCILLATOR_SWING = 0.05
+SETTLED_SHARE = 0.02
+SETTLED_CYCLES = 20
+
+# Offset of the carrier noise figure
+CARRIER_OFFSET = 1e6
+
 
 class MeasureError(Exception):
     """The data cannot give the figure."""
@@ -262,11 +271,100 @@ def noise(columns, resistor, temperature):
 
 
 def psrr(columns):
+    """Supply rejection at 100 kHz and at 1 MHz."""
     frequency, vout = need(columns, "frequency", "vout")
-    if not frequency[0] <= 100e3 <= frequency[-1]:
-        raise MeasureError("the supply run must reach 100 kHz")
-    gain_db = float(np.interp(math.log10(100e3), np.log10(frequency), 20 * np.log10(np.abs(vout))))
-    return {"psrr_db": -gain_db}, []
+    if not (frequency[0] <= 100e3 and 1e6 <= frequency[-1]):
+        raise MeasureError("the supply run must span 100 kHz to 1 MHz")
+    gain_db = 20 * np.log10(np.abs(vout))
+    figures = {}
+    for name, point in (("psrr_db", 100e3), ("psrr_1mhz_db", 1e6)):
+        figures[name] = -float(np.interp(math.log10(point), np.log10(frequency), gain_db))
+    return figures, []
+
+
+def line(columns):
+    """Largest output excursion from its value before a supply step up and back down."""
+    time, vout, supply = need(columns, "time", "vout", "vin")
+    low, high = float(np.min(supply)), float(np.max(supply))
+    if high - low < 0.01:
+        raise MeasureError("the supply never steps")
+
+    # Find the four corners of the step
+    rises = crossings(time, supply, low + 0.01 * (high - low), True)
+    tops = crossings(time, supply, high - 0.01 * (high - low), True)
+    falls = crossings(time, supply, high - 0.01 * (high - low), False)
+    bottoms = crossings(time, supply, low + 0.01 * (high - low), False)
+    if not (len(rises) == len(tops) == len(falls) == len(bottoms) == 1 and rises[0] < tops[0] < falls[0] < bottoms[0]):
+        raise MeasureError("the supply must step up once and back down once")
+
+    # Judge the excursion against the output before the first edge
+    before = window_mean(time, vout, max(float(time[0]), rises[0] - 1e-6), rises[0])
+    if not VOUT_LOW <= before <= VOUT_HIGH:
+        return {}, [f"VOUT before the step is {before:.4f} V, outside {VOUT_LOW} to {VOUT_HIGH} V"]
+    rising = np.abs(window(time, vout, rises[0], falls[0]) - before)
+    falling = np.abs(window(time, vout, falls[0], float(time[-1])) - before)
+    figures = {"vout_step_mv": max(float(np.max(rising)), float(np.max(falling))) * 1e3}
+    notes = [f"VOUT {before:.5f} V before a {(high - low) * 1e3:.4g} mV step, moves {np.max(rising) * 1e3:.4g} mV "
+             f"on the way up and {np.max(falling) * 1e3:.4g} mV on the way down"]
+    return figures, notes
+
+
+def oscillation(columns):
+    """Frequency, swing and supply current of an oscillator once its swing has settled.
+
+    Returns None, with the reason among the notes, when the run shows no settled oscillation.
+    """
+    time, positive, negative, current = need(columns, "time", "outp", "outn", "isupply")
+    swing = positive - negative
+    edges = np.array(crossings(time, swing, 0.0, True))
+    if len(edges) < SETTLED_CYCLES + 2:
+        return None, [f"the oscillator crossed zero upward {len(edges)} times"]
+
+    # Take the peak of each cycle, and start where every later peak lies near the last
+    peaks = np.array([float(np.max(np.abs(window(time, swing, start, stop)))) for start, stop in zip(edges[:-1], edges[1:])])
+    final = float(np.median(peaks[-5:]))
+    astray = np.nonzero(np.abs(peaks - final) > SETTLED_SHARE * final)[0]
+    first = 0 if len(astray) == 0 else int(astray[-1]) + 1
+    settled = edges[first:]
+    if len(settled) < SETTLED_CYCLES + 1:
+        return None, [f"the oscillator swing settles only {len(settled) - 1} cycles before the end of the run"]
+
+    # Fit the period over the settled cycles
+    period = float(np.polyfit(np.arange(len(settled)), settled, 1)[0])
+    result = {"frequency_hz": 1 / period, "swing_v": final,
+              "current_a": window_mean(time, current, float(settled[0]), float(settled[-1])),
+              "settled_s": float(settled[0])}
+    low, high = OSCILLATOR_BAND
+    if final < OSCILLATOR_SWING or not low <= result["frequency_hz"] <= high:
+        return None, [f"the oscillator runs at {result['frequency_hz'] / 1e9:.4g} GHz with {final * 1e3:.4g} mV peak, "
+                      f"outside {low / 1e9:.3g} to {high / 1e9:.3g} GHz or below {OSCILLATOR_SWING * 1e3:.3g} mV"]
+    return result, []
+
+
+def pushing(supplies, frequencies):
+    """Slope of frequency against supply by a straight-line fit, in Hz/V."""
+    supplies, frequencies = np.asarray(supplies, dtype=float), np.asarray(frequencies, dtype=float)
+    if supplies.shape != frequencies.shape or supplies.ndim != 1:
+        raise MeasureError("each supply needs exactly one frequency")
+    if len(np.unique(supplies)) < 2 or not np.all(np.isfinite(supplies)) or not np.all(np.isfinite(frequencies)):
+        raise MeasureError("the fit needs finite frequencies at two supplies or more")
+    return float(np.polyfit(supplies, frequencies, 1)[0])
+
+
+def density_at(columns, resistor, temperature, point):
+    """Output noise density (V/sqrt(Hz)) at one frequency, with the resistor that .noise leaves out."""
+    frequency, power, thermal = noise_power(columns, resistor, temperature)
+    if not frequency[0] * (1 - 1e-9) <= point <= frequency[-1] * (1 + 1e-9):
+        raise MeasureError(f"the noise run must reach {point:.4g} Hz")
+    total = np.interp(math.log10(point), np.log10(frequency), np.log10(power + thermal))
+    return math.sqrt(10 ** total)
+
+
+def carrier_noise(slope, density, offset):
+    """Phase noise (dBc/Hz) at an offset from a supply noise density (V/sqrt(Hz)) through a pushing slope (Hz/V)."""
+    if not slope or density <= 0 or offset <= 0:
+        raise MeasureError("the carrier noise needs a pushing slope, a noise density and an offset")
+    return 10 * math.log10((slope * density) ** 2 / (2 * offset ** 2))
 
 
 def power_down(columns):
@@ -304,7 +402,7 @@ def from_folder(bench, folder, temperature):
 
 
 BENCHES = {"bias_startup": bias_startup, "system": system, "stability": stability, "load_step": load_step, "noise": noise,
-           "psrr": psrr, "power_down": power_down}
+           "psrr": psrr, "power_down": power_down, "line": line}
 
 
 def main(argv=None):

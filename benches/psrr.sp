@@ -6,7 +6,7 @@
 
 .param vdd=1.8 vref=0.6 iload=450u
 
-* supplies and reference, with the ripple on VIN alone
+* supplies and reference, with the ripple on VIN alone, read at 100 kHz and 1 MHz
 vin vin 0 dc {vdd} ac 1
 vdrive drive 0 {vdd}
 vref_source vref_bench 0 {vref}
@@ -19,6 +19,7 @@ iset 0 set {iload}
 xload vout 0 set oscillator_load
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save vout

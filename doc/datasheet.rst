@@ -357,8 +357,8 @@ Integration notes
   sequencer would only recover at the next EN fall.
 - Place the 100 pF decoupling of the load next to VOUT. The loop is compensated for it, and its phase
   margin was shown for 100 pF only.
-- The supply rejection is low above a few kHz (about 13 dB at 100 kHz), so feed VIN from a quiet rail
-  during the packet.
+- The supply rejection is low above a few kHz (about 13 dB at 100 kHz and 0.2 dB at 1 MHz at tt), so
+  feed VIN from a quiet rail during the packet.
 - Release of the bypass moves the output by about 0.1 mV. Start the ADPLL lock on READY.
 - When the load falls from 450 to 10 uA in 1 us, the output overshoots by 65.5 mV at tt (to 1.266 V) and
   settles within about 1 us. No row of the specification holds this overshoot.

@@ -323,3 +323,197 @@ def test_bias_without_an_enable_edge_fails():
     data["enable"] = np.zeros_like(data["time"])
     with pytest.raises(measure.MeasureError):
         measure.bias_startup(data)
+
+
+def test_psrr_reads_both_frequencies_from_a_falling_rejection():
+    frequency = np.logspace(3, 7, 81)
+    # 40 dB up to 10 kHz, then 20 dB a decade less
+    vout = 0.01 * np.maximum(frequency / 1e4, 1.0) + 0j
+    figures, _ = measure.psrr({"frequency": frequency, "vout": vout})
+    assert figures["psrr_db"] == pytest.approx(20.0, abs=1e-6)
+    assert figures["psrr_1mhz_db"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_psrr_run_short_of_1mhz_fails():
+    frequency = np.logspace(3, 5.5, 51)
+    with pytest.raises(measure.MeasureError):
+        measure.psrr({"frequency": frequency, "vout": np.full(frequency.shape, 0.1 + 0j)})
+
+
+# Line step
+
+def line_data(up, down, level=1.2, base=1.8):
+    """A 100 mV supply step at 5 and 45 us, with the output moving by up and down (V) on its edges."""
+    time = np.linspace(0, 85e-6, 85001)
+    supply = np.interp(time, [0, 5e-6, 6e-6, 45e-6, 46e-6, 85e-6], [base, base, base + 0.1, base + 0.1, base, base])
+    vout = np.full_like(time, level)
+    vout += np.where(time > 6e-6, up * np.exp(-(time - 6e-6) / 1e-6), 0.0)
+    vout += np.where(time > 46e-6, -down * np.exp(-(time - 46e-6) / 1e-6), 0.0)
+    vout += np.where((time > 5e-6) & (time <= 6e-6), up * (time - 5e-6) / 1e-6, 0.0)
+    vout += np.where((time > 45e-6) & (time <= 46e-6), -down * (time - 45e-6) / 1e-6, 0.0)
+    return {"time": time, "vout": vout, "vin": supply}
+
+
+@pytest.mark.parametrize("up, down", [(0.03, 0.012), (0.012, 0.03)])
+def test_line_takes_the_larger_excursion(up, down):
+    print(f"line step: {up * 1e3:.3g} mV up, {down * 1e3:.3g} mV down")
+    figures, notes = measure.line(line_data(up, down))
+    assert figures["vout_step_mv"] == pytest.approx(30.0, rel=1e-3)
+    assert notes
+
+
+def test_line_sees_a_dip_on_the_rising_edge():
+    figures, _ = measure.line(line_data(-0.02, 0.005))
+    assert figures["vout_step_mv"] == pytest.approx(20.0, rel=1e-3)
+
+
+def test_line_dead_output_prints_no_step():
+    figures, notes = measure.line(line_data(0.03, 0.03, level=0.02))
+    assert "vout_step_mv" not in figures
+    assert any("outside" in note for note in notes)
+
+
+def test_line_without_a_step_fails():
+    data = line_data(0.01, 0.01)
+    data["vin"] = np.full_like(data["time"], 1.8)
+    with pytest.raises(measure.MeasureError):
+        measure.line(data)
+
+
+def test_line_step_that_never_returns_fails():
+    data = line_data(0.01, 0.01)
+    data["vin"] = np.where(data["time"] > 45e-6, 1.9, data["vin"])
+    with pytest.raises(measure.MeasureError):
+        measure.line(data)
+
+
+def test_line_without_a_supply_column_fails():
+    data = line_data(0.01, 0.01)
+    del data["vin"]
+    with pytest.raises(measure.MeasureError):
+        measure.line(data)
+
+
+def test_line_short_row_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.line(measure.read_table(CASES / "line_short_row.dat"))
+
+
+def test_main_runs_the_line_step(tmp_path):
+    write_table(tmp_path / "line.dat", line_data(0.02, 0.01))
+    assert measure.main(["line", "--folder", str(tmp_path)]) == 0
+
+
+# Oscillator
+
+def oscillator_data(frequency, swing, current=450e-6, rise=2e-9, stop=40e-9, step=0.5e-12):
+    """A sine across the tank whose swing grows from 5 mV and settles after about 10 ns."""
+    time = np.arange(0, stop, step)
+    envelope = swing / (1 + (swing / 5e-3 - 1) * np.exp(-time / rise))
+    across = envelope * np.sin(2 * math.pi * frequency * time)
+    return {"time": time, "outp": 1.2 + across / 2, "outn": 1.2 - across / 2, "isupply": np.full_like(time, current)}
+
+
+def test_oscillation_frequency_of_a_sine():
+    result, notes = measure.oscillation(oscillator_data(2.4015e9, 0.44))
+    print(f"oscillation: {result['frequency_hz'] / 1e9:.7f} GHz, settled from {result['settled_s'] * 1e9:.3g} ns")
+    assert not notes
+    assert result["frequency_hz"] == pytest.approx(2.4015e9, rel=1e-7)
+    assert result["swing_v"] == pytest.approx(0.44, rel=1e-3)
+    assert result["current_a"] == pytest.approx(450e-6, rel=1e-9)
+    assert 8e-9 < result["settled_s"] < 20e-9
+
+
+def test_oscillation_current_is_taken_after_start_up():
+    data = oscillator_data(2.4e9, 0.44)
+    data["isupply"] = np.where(data["time"] < 5e-9, 300e-6, 450e-6)
+    result, _ = measure.oscillation(data)
+    assert result["current_a"] == pytest.approx(450e-6, rel=1e-9)
+
+
+@pytest.mark.parametrize("swing", [0.0, 1e-6])
+def test_dead_oscillator_gives_no_frequency(swing):
+    data = oscillator_data(2.4e9, 0.44)
+    data["outp"] = 1.2 + swing * np.sin(2 * math.pi * 2.4e9 * data["time"])
+    data["outn"] = np.full_like(data["time"], 1.2)
+    result, notes = measure.oscillation(data)
+    assert result is None
+    assert notes
+
+
+def test_oscillator_that_dies_away_gives_no_frequency():
+    data = oscillator_data(2.4e9, 0.44)
+    across = 0.3 * np.exp(-data["time"] / 5e-9) * np.sin(2 * math.pi * 2.4e9 * data["time"])
+    data["outp"], data["outn"] = 1.2 + across / 2, 1.2 - across / 2
+    result, notes = measure.oscillation(data)
+    assert result is None
+    assert notes
+
+
+def test_oscillator_far_from_its_band_gives_no_frequency():
+    result, notes = measure.oscillation(oscillator_data(1.2e9, 0.44))
+    assert result is None
+    assert any("GHz" in note for note in notes)
+
+
+def test_oscillation_without_a_current_fails():
+    data = oscillator_data(2.4e9, 0.44)
+    del data["isupply"]
+    with pytest.raises(measure.MeasureError):
+        measure.oscillation(data)
+
+
+def test_oscillation_garbled_data_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.oscillation(measure.read_table(CASES / "oscillator_garbled.dat"))
+
+
+# Pushing and carrier noise
+
+@pytest.mark.parametrize("order", [[0, 1, 2], [2, 0, 1]])
+def test_pushing_of_known_frequencies(order):
+    supplies = np.array([1.18, 1.20, 1.22])[order]
+    assert measure.pushing(supplies, 2.4e9 + 18e6 * (supplies - 1.2)) == pytest.approx(18e6, rel=1e-9)
+    assert measure.pushing(supplies, 2.4e9 - 36e6 * (supplies - 1.2)) == pytest.approx(-36e6, rel=1e-9)
+
+
+def test_pushing_fits_a_straight_line():
+    supplies = [1.18, 1.20, 1.22]
+    # 10 kHz of bow about a 20 MHz/V line leaves the slope alone
+    frequencies = [2.4e9 - 0.4e6 + 10e3, 2.4e9 - 20e3, 2.4e9 + 0.4e6 + 10e3]
+    assert measure.pushing(supplies, frequencies) == pytest.approx(20e6, rel=1e-9)
+
+
+@pytest.mark.parametrize("supplies, frequencies", [([1.2, 1.2], [2.4e9, 2.401e9]), ([1.18, 1.2], [2.4e9]),
+                                                   ([1.18, 1.2, 1.22], [2.4e9, math.nan, 2.401e9])])
+def test_pushing_without_a_slope_fails(supplies, frequencies):
+    with pytest.raises(measure.MeasureError):
+        measure.pushing(supplies, frequencies)
+
+
+def test_carrier_noise_against_a_hand_value():
+    # (18 MHz/V x 47 nV)^2 / (2 x (1 MHz)^2) is 3.58e-13 per Hz
+    assert measure.carrier_noise(18e6, 47e-9, 1e6) == pytest.approx(-124.46, abs=0.01)
+    assert measure.carrier_noise(-36e6, 47e-9, 1e6) == pytest.approx(-124.46 + 20 * math.log10(2), abs=0.01)
+    assert measure.carrier_noise(18e6, 47e-9, 2e6) == pytest.approx(-124.46 - 20 * math.log10(2), abs=0.01)
+
+
+def test_carrier_noise_without_a_density_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.carrier_noise(18e6, 0.0, 1e6)
+
+
+def test_density_at_adds_the_resistor():
+    frequency = np.logspace(5, 7, 101)
+    density = np.where(frequency < 5e5, 100e-9, 40e-9)
+    circuit = {"frequency": frequency, "onoise_spectrum": density}
+    # 1 MOhm through 1 Ohm at 300 K adds 4kT/R, 1.657e-26 V2/Hz
+    value = measure.density_at(circuit, resistor_run(frequency, 1e6, 1e-6), 300 - 273.15, 1e6)
+    assert value == pytest.approx(math.sqrt(40e-9 ** 2 + 4 * 1.380649e-23 * 300 * 1e-6 * 1e12), rel=1e-6)
+
+
+def test_density_at_outside_the_run_fails():
+    frequency = np.logspace(4, 5.5, 31)
+    circuit = {"frequency": frequency, "onoise_spectrum": np.full_like(frequency, 40e-9)}
+    with pytest.raises(measure.MeasureError):
+        measure.density_at(circuit, resistor_run(frequency, 1.0, 1e-7), 27.0, 1e6)

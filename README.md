@@ -183,7 +183,9 @@ open. The figures of the transient and AC benches are taken from the data each r
 | load_step | tildo_ldo, quiet mode, 10 to 450 uA with 1 us edges | undershoot_mv, overshoot_mv, ring_cycles |
 | stability | leaves wired as tildo_ldo, loop broken between X and G2 | pm_deg, gm_db, ugf_khz |
 | power_down | tildo, EN high from 1 to 14 us, clock running, 10 uA sink | ipd_ua (18 to 20 us) |
-| psrr | tildo_ldo, quiet mode, AC on VIN | psrr_db at 100 kHz |
+| psrr | tildo_ldo, quiet mode, AC on VIN | psrr_db at 100 kHz, psrr_1mhz_db at 1 MHz |
+| line | tildo_ldo, quiet mode, VIN stepped up by 100 mV at 5 us and back at 45 us with 1 us edges | vout_step_mv (both edges, against VOUT before the first) |
+| pushing | `benches/pushing.py`: the oscillator load at three supplies, then tildo_ldo at its current for a line step and .noise (below) | pushing_mhz_per_v, f_osc_ghz, iosc_ua, vout_step_mv, vn_1mhz_nv, carrier_line_khz, carrier_noise_dbc |
 | bias_startup | tildo_bias loaded by the amplifier's bias diode | t_start_us, ibias_ua |
 | discharge | tildo_discharge with the output load, LDO_EN falling through a kit buffer | discharge_us (to 10 mV) |
 | core_level | tildo_core alone with a 2 uA bias sink and X tied to G2 (`signoff/tildo_core.toml`) | vout_v |
@@ -196,6 +198,32 @@ sign-off.
 
 Note that the kit's res_xhigh_po is noiseless in ngspice's .noise, so the noise testbench adds the thermal
 noise of the filter resistor from its conductance and its gain to the output.
+
+### Oscillator pushing
+
+The pushing testbench carries the output's supply noise and line steps over to the carrier. Its load is a
+lumped 2.4 GHz power oscillator in `benches/include/oscillator.spice`, which is a testbench part and not part
+of the macro. It contains a cross-coupled nfet_01v8 pair (30/0.15 um, 6 fingers) whose current is set by
+the supply through a 1.06 kOhm tail resistor, an ideal tank (3.3 nH from the supply to each drain, 0.636 pF
+and 1.5 kOhm across, a Q of 15) and the 100 pF cap_mim_m3_1 decoupling. A 50 uA pulse of 50 ps starts it.
+
+The script runs the oscillator from an ideal source at 1.18, 1.20 and 1.22 V for 40 ns with a 0.5 ps step.
+The frequency is fitted to the upward zero crossings across the tank once every cycle's peak lies within 2%
+of the last, and the pushing K is the slope of a straight line through the three frequencies. K is only
+printed when every run settles for at least 20 cycles at 2.0 to 2.8 GHz and 50 mV peak or more. The
+regulator is then run at the oscillator's average current at 1.2 V, as in the line testbench from the
+corner's supply, and with .noise as in the noise testbench. The carrier figures are defined below, with vn
+the output noise density at f = 1 MHz, the filter resistor's thermal noise included. They are only printed
+when VOUT lies within 1.164 to 1.236 V.
+
+| Figure | Value |
+|---|---|
+| carrier_line_khz | abs(K) times vout_step_mv |
+| carrier_noise_dbc | 10 log10((K vn)^2 / (2 f^2)) |
+
+Note that at ff_hot the line step of this testbench goes from 1.98 to 2.08 V, above the VIN range. Each
+oscillator run takes about 2 CPU-seconds and the whole testbench about 30. At tt, a 0.25 ps step moved K
+by 0.03% and the frequency by 2 ppm.
 
 The clocked testbenches (system, power_down) simulate the sequencer as the netlist that `make seq` writes.
 It holds its own copy of each kit cell, with junction areas, perimeters and estimated wire loads added,
