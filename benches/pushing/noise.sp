@@ -12,7 +12,7 @@ xcontrols drive 0 bias_en ldo_en bypass quiet_controls
 
 xfilter vin 0 vref vref_f bypass tildo_filter
 xbias vin 0 bias_en ibias tildo_bias
-xcore vin 0 vout vref_f x x ibias ldo_en tildo_core
+xcore vin 0 vout vref_f x x ibias ldo_en bypass tildo_core
 xdischarge vin 0 vout ldo_en tildo_discharge
 cwire_vref_f vref_f 0 15f
 cwire_ibias ibias 0 10f
