@@ -385,7 +385,7 @@ def pass_array():
     devices = [
         mos("pass_dummy_left", "p", 20, 0.35, 1, "VIN", "VIN", "VIN"),
         mos("pass_left", "p", 20, 0.35, 10, "VOUT", "vg", "VIN"),
-        mos("gate", "p", 20, 0.35, 1, "vg", "vg", "VIN"),
+        mos("gate", "p", 16, 0.35, 1, "vg", "vg", "VIN"),
         mos("replica", "p", 2, 0.35, 1, "replica", "vg", "VIN"),
         mos("pass_right", "p", 20, 0.35, 10, "VOUT", "vg", "VIN"),
         mos("pass_dummy_right", "p", 20, 0.35, 1, "VIN", "VIN", "VIN"),
@@ -427,29 +427,32 @@ def quiet_filter(width, length, count):
 
 def build():
     passives = Row("passives", [
-        capacitor("miller", 89.3, "comp", "X"),
+        capacitor("miller", 100, "comp", "X"),
         resistors("zero", 1.41, 10, [("comp", "VOUT")]),
         divider(),
         resistors("set", 0.35, 80, [("VOUT", "bleed_gate")], xhigh=True),
-        capacitor("quiet_cap", 16, "quiet_bias", "VIN"),
+        capacitor("quiet_cap", 22.4, "quiet_bias", "VIN"),
     ])
 
     # keep the filter legs over an n-well on VIN, clear of substrate noise
     quiet = Row("filter", [quiet_filter(0.35, 135, 8)], tap=("n", "VIN"))
     nmos = Row("nmos", [
-        mos("mirror_dummy_left", "n", 12, 12, 1, "VSS", "VSS", "VSS"),
-        mos("diode_ref", "n", 12, 12, 1, "down_ref", "down_ref", "VSS"),
-        mos("copy_ref", "n", 12, 12, 1, "up", "down_ref", "VSS"),
-        mos("diode_fb", "n", 12, 12, 1, "down_fb", "down_fb", "VSS"),
-        mos("pull_down", "n", 12, 12, 1, "X", "down_fb", "VSS"),
-        mos("mirror_dummy_right", "n", 12, 12, 1, "VSS", "VSS", "VSS"),
-        mos("diode_drive", "n", 1, 2, 1, "drive", "drive", "VSS"),
-        mos("sink", "n", 4, 2, 1, "vg", "drive", "VSS"),
+        mos("mirror_dummy_left", "n", 12, 12, 1, "VSS", "VSS", "VSS", lvt=True),
+        mos("diode_ref", "n", 12, 12, 1, "down_ref", "down_ref", "VSS", lvt=True),
+        mos("copy_ref", "n", 12, 12, 1, "up", "down_ref", "VSS", lvt=True),
+        mos("diode_fb", "n", 12, 12, 1, "down_fb", "down_fb", "VSS", lvt=True),
+        mos("pull_down", "n", 12, 12, 1, "X", "down_fb", "VSS", lvt=True),
+        mos("mirror_dummy_right", "n", 12, 12, 1, "VSS", "VSS", "VSS", lvt=True),
+        mos("diode_drive", "n", 1, 2, 1, "drive", "drive", "VSS", lvt=True),
+        mos("sink", "n", 4, 2, 1, "vg", "drive", "VSS", lvt=True),
         mos("bypass_n", "n", 0.42, 0.15, 1, "bypass_b", "BYPASS", "VSS"),
         mos("replica_diode", "n", 1, 1, 1, "replica", "replica", "VSS"),
         mos("replica_sink", "n", 1, 1, 1, "bleed_gate", "replica", "VSS"),
         mos("bleed_diode", "n", 1, 0.5, 1, "bleed_gate", "bleed_gate", "VSS"),
-        mos("bleed", "n", 9, 0.5, 4, "VOUT", "bleed_gate", "VSS"),
+        mos("bleed", "n", 6, 0.5, 4, "VOUT", "bleed_gate", "VSS"),
+        mos("catch_down", "n", 7.5, 12, 1, "catch", "down_fb", "VSS", lvt=True),
+        mos("catch_diode", "n", 0.5, 0.5, 1, "catch", "catch", "VSS"),
+        mos("catch", "n", 10, 0.5, 5, "VOUT", "catch", "VSS"),
     ], tap=("p", "VSS"))
     stage = Row("stage", [
         mos("stage_g2", "p", 8, 1, 8, "drive", "G2", "stage_tail", lvt=True),
@@ -460,8 +463,9 @@ def build():
         mos("tail", "p", 4, 2, 6, "tail", "IBIAS", "VIN", lvt=True),
         mos("diode_up", "p", 4, 4, 1, "up", "up", "VIN", lvt=True),
         mos("pull_up", "p", 4, 4, 1, "X", "up", "VIN", lvt=True),
+        mos("catch_up", "p", 2, 4, 1, "catch", "up", "VIN", lvt=True),
         mos("stage_tail", "p", 4, 2, 10, "stage_tail", "quiet_bias", "VIN", lvt=True),
-        mos("hold_x", "p", 1, 0.15, 1, "X", "LDO_EN", "VIN"),
+        mos("hold_x", "p", 0.42, 0.15, 1, "X", "LDO_EN", "VIN"),
         mos("hold_vg", "p", 1, 0.15, 1, "vg", "LDO_EN", "VIN"),
         mos("quiet_switch", "p", 0.42, 0.5, 1, "quiet_bias", "bypass_b", "IBIAS"),
         mos("bypass_p", "p", 0.42, 0.15, 1, "bypass_b", "BYPASS", "VIN"),
