@@ -2,28 +2,41 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../cells/tildo_bias.spice
+.include ../cells/tildo_ea.spice
+.include ../cells/tildo_pass.spice
+.include ../cells/tildo_core.spice
+.include ../cells/tildo_discharge.spice
+.include include/load.spice
 
-.param vdd=1.8
+.param vdd=1.8 vref=0.6
 * design output current of tildo_bias
 .param ibias_design=2u
 .csparam ibias_design={ibias_design}
 
-* supplies
+* supplies and reference
 vvin vin 0 {vdd}
 vlogic logic 0 {vdd}
+vref_source vref_bench 0 {vref}
+rref_source vref_bench vref_f 10k
 
-* enable through a kit buffer, rising at 1 us
+* bias enable rising at 1 us, the regulator off and the bypass closed, as in the BIAS state
 ven en_in 0 pulse(0 {vdd} 1u 1n 1n 10u 20u)
 xbuf en_in 0 0 logic logic bias_en sky130_fd_sc_hd__buf_2
+xldo_buffer 0 0 0 logic logic ldo_en sky130_fd_sc_hd__buf_2
+xbypass_buffer logic 0 0 logic logic bypass sky130_fd_sc_hd__buf_2
 
-* bias block with the error amplifier's input diode
+* bias block loaded by the core, so IBIAS carries the input diode, both tail gates and the shorted tail filter
 xbias vin 0 bias_en ibias tildo_bias
-xdiode diode diode vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-vprobe diode ibias 0
+vprobe core_ibias ibias 0
+xcore vin 0 vout vref_f x x core_ibias ldo_en bypass tildo_core
+xdischarge vin 0 vout ldo_en tildo_discharge
+iset 0 set 0
+xload vout 0 set oscillator_load
 
 .option method=gear
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save bias_en vprobe#branch
