@@ -19,6 +19,7 @@ iset 0 set {iload}
 xload vout 0 set oscillator_load
 
 .control
+set num_threads=1
 op
 let vout_v = v(vout)
 print vout_v

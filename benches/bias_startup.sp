@@ -24,6 +24,7 @@ vprobe diode ibias 0
 .option method=gear
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save bias_en vprobe#branch

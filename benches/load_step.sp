@@ -22,6 +22,7 @@ vset_sense set_probe set 0
 xload vout 0 set oscillator_load
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save vout vset_sense#branch

@@ -11,13 +11,21 @@ import numpy as np
 
 BOLTZMANN = 1.380649e-23
 
-# Output window for a figure that rests on the end value
+# Output window of a working circuit
 VOUT_LOW = 1.164
 VOUT_HIGH = 1.236
+
+# Final value of a wake-up and the band that it settles into
+FINAL_SPAN = 1e-6
+SETTLE_BAND = 0.01
 
 
 class MeasureError(Exception):
     """The data cannot give the figure."""
+
+
+class NeverSettles(MeasureError):
+    """The output is still outside its band at the end of the search."""
 
 
 def read_table(path):
@@ -91,12 +99,14 @@ def settle_time(time, value, start, stop, final, tolerance):
     band = tolerance * abs(final)
     chosen = (time >= start) & (time <= stop)
     times, values = time[chosen], value[chosen]
+    if len(times) < 2:
+        raise MeasureError(f"too few samples from {start:.4g} to {stop:.4g} s to settle in")
     outside = np.nonzero(np.abs(values - final) > band)[0]
     if len(outside) == 0:
         return 0.0
     k = outside[-1]
     if k == len(values) - 1:
-        raise MeasureError("the output never settles within the window")
+        raise NeverSettles(f"the output never settles within {tolerance:.0%} of {final:.4g} by {stop:.4g} s")
     edge = final + band if values[k] > final else final - band
     share = (edge - values[k]) / (values[k + 1] - values[k])
     return float(times[k] + share * (times[k + 1] - times[k]) - start)
@@ -106,56 +116,109 @@ def half_swing(value):
     return 0.5 * (float(np.min(value)) + float(np.max(value)))
 
 
+def wake_final(time, vout, ready, stop):
+    """Final value of a wake-up, the mean output over the 1 us after READY rises.
+
+    stop is the end of the wake-up's record (EN falling, or the end of the run).
+    """
+    if ready + FINAL_SPAN > stop:
+        raise MeasureError(f"the wake-up's record ends {(stop - ready) * 1e6:.3g} us after READY, "
+                           f"short of the {FINAL_SPAN * 1e6:g} us final window")
+    return window_mean(time, vout, ready, ready + FINAL_SPAN)
+
+
+def window_note(levels):
+    """A note naming each output level (label: volts) outside the window, or None when all lie inside."""
+    outside = [f"{label} {value:.4f} V" for label, value in levels.items() if not VOUT_LOW <= value <= VOUT_HIGH]
+    if not outside:
+        return None
+    return f"{' and '.join(outside)} outside {VOUT_LOW} to {VOUT_HIGH} V, so no figure is printed"
+
+
+def guarded(figures, notes, levels):
+    """The figures, or none of them and a note when an output level lies outside the window."""
+    note = window_note(levels)
+    if note:
+        return {}, notes + [note]
+    return figures, notes
+
+
+def operating_output(columns):
+    """Operating point of VOUT, which an AC or noise deck writes as a constant column."""
+    level, = need(columns, "vout_op")
+    if np.iscomplexobj(level) or float(np.ptp(level)) > 1e-9:
+        raise MeasureError("vout_op must hold the one operating point of VOUT")
+    return float(level[0])
+
+
 def system(columns):
-    """Two wake-ups of the whole macro."""
+    """Two wake-ups of the whole macro, both judged against the final value of the first."""
     time, vout, enable, ready, bypass, supply, load = need(columns, "time", "vout", "en", "ready", "bypass", "ivin", "iload")
     level = half_swing(enable)
     rises, falls = crossings(time, enable, level, True), crossings(time, enable, level, False)
     if len(rises) != 2 or len(falls) != 1 or not rises[0] < falls[0] < rises[1]:
         raise MeasureError(f"EN must rise, fall and rise again; it rose at {rises} and fell at {falls}")
     cycles = [(rises[0], falls[0]), (rises[1], float(time[-1]))]
-    figures, notes = {}, []
+    notes = []
 
-    # End values, one a wake-up
-    ends = [window_mean(time, vout, stop - 1e-6, stop) for _, stop in cycles]
-    inside = all(VOUT_LOW <= end <= VOUT_HIGH for end in ends)
-    if not inside:
-        notes.append(f"end values {ends[0]:.4f} V and {ends[1]:.4f} V lie outside {VOUT_LOW} to {VOUT_HIGH} V")
-
-    # Settling, the worse wake-up
-    if inside:
-        figures["t_settle_us"] = max(settle_time(time, vout, start, stop, end, 0.01) for (start, stop), end in zip(cycles, ends)) * 1e6
-
-    # Error from READY on, the worse wake-up
+    # READY in each wake-up, with room for the final value after it
     ready_level = 0.5 * float(np.max(enable))
-    ready_times, errors = [], []
-    for (start, stop), end in zip(cycles, ends):
+    readies = []
+    for start, stop in cycles:
         edges = [moment for moment in crossings(time, ready, ready_level, True) if start < moment < stop]
         if not edges:
             notes.append(f"READY never rose between {start * 1e6:.3f} and {stop * 1e6:.3f} us")
-            continue
-        ready_times.append(edges[0] - start)
-        errors.append(float(np.max(np.abs(window(time, vout, edges[0], stop) - end))) / end * 100)
-    if inside and len(errors) == 2:
-        figures["ready_error_pct"] = max(errors)
-    if len(ready_times) == 2:
-        figures["t_ready_us"] = max(ready_times) * 1e6
+        elif edges[0] + FINAL_SPAN > stop:
+            notes.append(f"READY rose at {edges[0] * 1e6:.3f} us, less than {FINAL_SPAN * 1e6:g} us before "
+                         f"the wake-up's record ends at {stop * 1e6:.3f} us")
+        else:
+            readies.append(edges[0])
+    if len(readies) != 2:
+        return {}, notes
+    wakes = [(start, moment, stop) for (start, stop), moment in zip(cycles, readies)]
+
+    # Final values, both inside the window
+    finals = [wake_final(time, vout, moment, stop) for _, moment, stop in wakes]
+    note = window_note({"the first wake-up's final value": finals[0], "the second's": finals[1]})
+    if note:
+        return {}, notes + [note]
+    final = finals[0]
+    figures = {"vout_final_v": final}
+
+    # Settling, the worse wake-up
+    times = []
+    for number, (start, _, stop) in enumerate(wakes, 1):
+        try:
+            times.append(settle_time(time, vout, start, stop, final, SETTLE_BAND))
+        except NeverSettles:
+            notes.append(f"wake-up {number} never settles within {SETTLE_BAND:.0%} of {final:.4f} V before {stop * 1e6:.3f} us")
+    if len(times) == 2:
+        figures["t_settle_us"] = max(times) * 1e6
+
+    # Error from READY on, the worse wake-up
+    figures["ready_error_pct"] = max(float(np.max(np.abs(window(time, vout, moment, stop) - final)))
+                                     for _, moment, stop in wakes) / final * 100
+
+    # EN to READY, the later and the earlier wake-up
+    delays = [moment - start for start, moment, _ in wakes]
+    figures["t_ready_us"] = max(delays) * 1e6
+    figures["t_ready_early_us"] = min(delays) * 1e6
 
     # Peak from the first enable on
     figures["vout_peak_v"] = float(np.max(window(time, vout, rises[0], time[-1])))
 
-    # Release step of the first wake-up
+    # Release step of the first wake-up, against its last 1 us
     releases = [moment for moment in crossings(time, bypass, half_swing(bypass), False) if cycles[0][0] < moment < cycles[0][1]]
     if releases:
+        settled = window_mean(time, vout, cycles[0][1] - 1e-6, cycles[0][1])
         before = window_mean(time, vout, releases[0] - 1e-6, releases[0])
-        figures["release_step_mv"] = abs(ends[0] - before) * 1e3
+        figures["release_step_mv"] = abs(settled - before) * 1e3
     else:
         notes.append("the bypass never opened in the first wake-up")
 
     # Quiescent current over the last 2 us of the first wake-up
     stop = cycles[0][1]
     figures["iq_ua"] = (window_mean(time, -supply, stop - 2e-6, stop) - window_mean(time, load, stop - 2e-6, stop)) * 1e6
-    figures["vout_end_v"] = ends[0]
     return figures, notes
 
 
@@ -191,9 +254,10 @@ def loop_margins(frequency, loop):
 
 def stability(columns):
     frequency, loop = need(columns, "frequency", "loop")
+    level = operating_output(columns)
     if not np.iscomplexobj(loop):
         raise MeasureError("the loop gain must be complex")
-    return loop_margins(frequency, loop)
+    return guarded(*loop_margins(frequency, loop), {"the operating output": level})
 
 
 def schmitt_cycles(value, band):
@@ -208,7 +272,7 @@ def schmitt_cycles(value, band):
 
 
 def load_step(columns):
-    """Undershoot, overshoot and ringing for a load step up and back down."""
+    """Undershoot, overshoot, ringing and the highest output for a load step up and back down."""
     time, vout, command = need(columns, "time", "vout", "iset")
     low, high = float(np.min(command)), float(np.max(command))
     if high - low <= 0.1 * high:
@@ -223,9 +287,14 @@ def load_step(columns):
     before = window_mean(time, vout, max(start, rises[0] - 1e-6), rises[0])
     held = window_mean(time, vout, falls[0] - 1e-6, falls[0])
     after = window_mean(time, vout, stop - 1e-6, stop)
+    note = window_note({"the output before the step": before, "the output at the end": after})
+    if note:
+        return {}, [note]
+    highest = float(np.max(window(time, vout, falls[0], stop)))
     figures = {
         "undershoot_mv": (before - float(np.min(window(time, vout, rises[0], falls[0])))) * 1e3,
-        "overshoot_mv": (float(np.max(window(time, vout, falls[0], stop))) - after) * 1e3,
+        "overshoot_mv": (highest - after) * 1e3,
+        "vout_max_v": highest,
     }
     band = max(0.5e-3, 0.02 * figures["undershoot_mv"] * 1e-3)
     figures["ring_cycles"] = max(schmitt_cycles(window(time, vout, tops[0], falls[0]) - held, band),
@@ -251,6 +320,7 @@ def noise_power(columns, resistor, temperature):
 def noise(columns, resistor, temperature):
     """Output noise from 10 kHz to 1 MHz, with the thermal noise of the filter resistor added."""
     frequency, power, thermal = noise_power(columns, resistor, temperature)
+    level = operating_output(columns)
     conductance = resistor["resistor_conductance"]
     if frequency[0] > 10e3 * (1 + 1e-9) or frequency[-1] < 1e6 * (1 - 1e-9):
         raise MeasureError("the noise run must span 10 kHz to 1 MHz")
@@ -258,20 +328,50 @@ def noise(columns, resistor, temperature):
     circuit = np.trapezoid(power[chosen], frequency[chosen])
     added = np.trapezoid(thermal[chosen], frequency[chosen])
     figures = {"vn_uvrms": math.sqrt(circuit + added) * 1e6, "vn_resistor_uvrms": math.sqrt(added) * 1e6}
-    return figures, [f"R_f of {1 / float(np.mean(conductance)) / 1e6:.3g} MOhm adds {math.sqrt(added) * 1e6:.3g} uVrms"]
+    notes = [f"R_f of {1 / float(np.mean(conductance)) / 1e6:.3g} MOhm adds {math.sqrt(added) * 1e6:.3g} uVrms"]
+    return guarded(figures, notes, {"the operating output": level})
 
 
 def psrr(columns):
     frequency, vout = need(columns, "frequency", "vout")
+    level = operating_output(columns)
     if not frequency[0] <= 100e3 <= frequency[-1]:
         raise MeasureError("the supply run must reach 100 kHz")
     gain_db = float(np.interp(math.log10(100e3), np.log10(frequency), 20 * np.log10(np.abs(vout))))
-    return {"psrr_db": -gain_db}, []
+    return guarded({"psrr_db": -gain_db}, [], {"the operating output": level})
 
 
 def power_down(columns):
-    time, supply = need(columns, "time", "ivin")
-    return {"ipd_ua": window_mean(time, -supply, 18e-6, 20e-6) * 1e6}, []
+    """Input current from 18 to 20 us, printed only after a wake-up that reached READY and the window."""
+    time, supply, vout, enable, ready = need(columns, "time", "ivin", "vout", "en", "ready")
+    level = half_swing(enable)
+    rises, falls = crossings(time, enable, level, True), crossings(time, enable, level, False)
+    if len(rises) != 1 or len(falls) != 1 or not rises[0] < falls[0] < 18e-6:
+        raise MeasureError(f"EN must rise once and fall once before 18 us; it rose at {rises} and fell at {falls}")
+
+    # Wake-up before the power-down
+    readies = [moment for moment in crossings(time, ready, 0.5 * float(np.max(enable)), True) if rises[0] < moment < falls[0]]
+    if not readies:
+        return {}, ["READY never rose while EN was high, so no power-down current is printed"]
+    before = window_mean(time, vout, falls[0] - 1e-6, falls[0])
+    return guarded({"ipd_ua": window_mean(time, -supply, 18e-6, 20e-6) * 1e6}, [],
+                   {"the output over the 1 us before EN fell": before})
+
+
+def discharge(columns):
+    """LDO_EN falling to VOUT below 10 mV, printed only when VOUT lay in its window before the edge."""
+    time, vout, enable = need(columns, "time", "vout", "ldo_en")
+    falls = crossings(time, enable, half_swing(enable), False)
+    if len(falls) != 1:
+        raise MeasureError(f"LDO_EN must fall once; it fell at {falls}")
+    before = window_mean(time, vout, falls[0] - 1e-6, falls[0])
+    note = window_note({"the output over the 1 us before LDO_EN fell": before})
+    if note:
+        return {}, [note]
+    emptied = [moment for moment in crossings(time, vout, 0.01, False) if moment > falls[0]]
+    if not emptied:
+        return {}, [f"the output never fell below 10 mV after LDO_EN fell at {falls[0] * 1e6:.3f} us"]
+    return {"discharge_us": (emptied[0] - falls[0]) * 1e6}, []
 
 
 def bias_startup(columns):
@@ -304,7 +404,7 @@ def from_folder(bench, folder, temperature):
 
 
 BENCHES = {"bias_startup": bias_startup, "system": system, "stability": stability, "load_step": load_step, "noise": noise,
-           "psrr": psrr, "power_down": power_down}
+           "psrr": psrr, "power_down": power_down, "discharge": discharge}
 
 
 def main(argv=None):

@@ -12,9 +12,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
-from logic import PACKET, LogicError, need_tool, read_figures, simulate  # noqa: E402
-from measure import (MeasureError, bias_startup, crossings, half_swing, need, noise, noise_power,  # noqa: E402
-                     read_table, settle_time, window_mean)
+from logic import LogicError, need_tool, read_figures, run_packet  # noqa: E402
+from measure import (SETTLE_BAND, MeasureError, bias_startup, crossings, half_swing, need, noise,  # noqa: E402
+                     noise_power, read_table, settle_time, wake_final, window_mean)
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
@@ -69,7 +69,9 @@ def rise_parameters(columns):
 
 def noise_corner(columns, resistor, temperature):
     """Output noise in the band and the corner of the one-pole spectrum with the same power."""
-    figures, _ = noise(columns, resistor, temperature)
+    figures, notes = noise(columns, resistor, temperature)
+    if "vn_uvrms" not in figures:
+        raise MeasureError("; ".join(notes))
     frequency, power, thermal = noise_power(columns, resistor, temperature)
     floor = float(power[0] + thermal[0])
     if floor <= 0:
@@ -92,7 +94,7 @@ def noise_corner(columns, resistor, temperature):
 
 
 def wakeup_time(columns):
-    """EN to the output staying within 1% of its value at READY, from a transistor run."""
+    """EN to the output's last exit from its final value +-1%, searched to the end of a transistor run."""
     time, vout, enable, ready = need(columns, "time", "vout", "en", "ready")
     rises = crossings(time, enable, half_swing(enable), True)
     if len(rises) != 1:
@@ -100,8 +102,9 @@ def wakeup_time(columns):
     readies = [moment for moment in crossings(time, ready, 0.5 * float(np.max(enable)), True) if moment > rises[0]]
     if not readies:
         raise MeasureError("READY never rose")
-    final = window_mean(time, vout, readies[0] - 1e-6, readies[0])
-    return settle_time(time, vout, rises[0], readies[0], final, 0.01) * 1e6, (readies[0] - rises[0]) * 1e6
+    stop = float(time[-1])
+    final = wake_final(time, vout, readies[0], stop)
+    return settle_time(time, vout, rises[0], stop, final, SETTLE_BAND) * 1e6, (readies[0] - rises[0]) * 1e6
 
 
 def error_pct(model, transistors):
@@ -135,7 +138,7 @@ class Bench:
     def model(self, parameters):
         """Run the model over one packet in Icarus, and return its figures."""
         plusargs = [f"+{name}={value:.6g}" for name, value in parameters.items()]
-        return simulate([PACKET], self.folder, plusargs, os.environ)
+        return run_packet(self.folder, plusargs, os.environ)
 
 
 def main():

@@ -30,11 +30,12 @@ xload vout 0 set oscillator_load
 .options klu bypass=1
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save vin#branch
+save vin#branch vout en ready
 tran 1n 20u 0 1u
 let ivin = i(vin)
-wrdata power_down.dat ivin
+wrdata power_down.dat ivin vout en ready
 .endc
 .end

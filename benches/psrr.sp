@@ -19,10 +19,14 @@ iset 0 set {iload}
 xload vout 0 set oscillator_load
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save vout
+op
+let vout_op = v(vout)
 ac dec 20 1k 10meg
-wrdata psrr.dat vout
+let vout_op = abs(vout) * 0 + op1.vout_op
+wrdata psrr.dat vout vout_op
 .endc
 .end

@@ -27,12 +27,16 @@ iset 0 set {iload}
 xload vout 0 set oscillator_load
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save x g2
+save x g2 vout
+op
+let vout_op = v(vout)
 * Stop at 100 MHz. Above it the gate capacitance at G2 loads X, and the ratio is no longer the loop gain.
 ac dec 40 1 100meg
 let loop = -v(x)/v(g2)
-wrdata stability.dat loop
+let vout_op = abs(loop) * 0 + op1.vout_op
+wrdata stability.dat loop vout_op
 .endc
 .end

@@ -38,6 +38,7 @@ xload vout_load 0 set oscillator_load
 .options klu bypass=1
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save vout en ready xdut.bypass vin#branch vload_sense#branch

@@ -45,8 +45,11 @@ are the worst over the row's corners and loads in ``make signoff`` on a clean cl
        start-up time of 0, and an output stuck at 0 V a settling time of 0.
      - serious
      - bias_startup prints t_start_us only when the final current lies within half and twice the 2 uA
-       design value. system prints t_settle_us and ready_error_pct only when both end values lie within
-       1.164 to 1.236 V. Unit tests of ``benches/measure.py`` hold both guards.
+       design value. system prints its figures only when the final values of both wake-ups lie within
+       1.164 to 1.236 V. noise, stability and psrr print theirs only when the operating point of VOUT
+       lies in that window, load_step only when VOUT does before the step and at the end, power_down
+       only after READY rose with VOUT in the window, and discharge only when VOUT was in the window
+       before LDO_EN fell. Unit tests of ``benches/measure.py`` hold every guard with a dead output.
      - bias_startup (bias_startup, bias_startup_mismatch); system (wakeup_time, function). The planted
        start-up fault ``startup_gate_grounded`` wires the injector's gate to VSS and must fail
        bias_startup.

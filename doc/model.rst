@@ -118,9 +118,14 @@ it with the defaults, or with any parameters, as follows::
    python3 scripts/logic.py --packet +t_rise_us=2.5 +vn_uvrms=80 +seed=3
    make packet PACKET_ARGS="+t_rise_us=2.5 +seed=3"
 
-The output is sampled at every step of the model. The figures are printed as ``name = number`` lines,
-and none is printed when one cannot be measured. The values in the last column come from
-``python3 scripts/logic.py --packet`` on commit dc071de.
+The output is sampled at every step of the model. From EN's rise to its fall, the packet also writes
+each sample with the levels of EN and READY to ``tildo_packet_wake.dat`` in the run folder (the plusarg
+``+wake_file`` names another path). A row is added at each edge with the new level, so that the edges are
+exact. ``scripts/logic.py`` reads this record and takes ``t_wake_us`` from it with the wake-up rule of
+``benches/measure.py``, which the system and model benches use too. The figures are printed as
+``name = number`` lines, and none is printed when one cannot be measured. The values in the last column
+come from ``python3 scripts/logic.py --packet`` on commit dc071de, except t_wake_us, which was taken again
+with the present rule.
 
 .. list-table::
    :header-rows: 1
@@ -129,9 +134,9 @@ and none is printed when one cannot be measured. The values in the last column c
      - Measured as
      - With the defaults
    * - ``t_wake_us``
-     - EN rise to the output's last exit from its final value +-1%, interpolated between samples. The final
-       value is the mean over the 10 us before EN falls.
-     - 5.217
+     - EN rise to the output's last exit from its final value +-1%, interpolated between samples and
+       searched up to EN's fall. The final value is the mean over the 1 us after READY rises.
+     - 5.218
    * - ``vout_v``
      - Mean from READY to EN falling
      - 1.19999
@@ -243,8 +248,10 @@ other blocks are schematics. Each run is a deck in ``benches/model``.
      - tau_bypass_us (VREF_F to 63%), t_rise_us (LDO_EN to 90% of the final output), tau_settle_us (the
        time from 90% to 1% over ln 10), tau_discharge_us (LDO_EN low to 10%, over ln 10)
    * - ``wakeup.sp``
-     - tildo with the sequencer, EN and VREF stepped at 1 us as in the system testbench, to READY
-     - none. The transistors' own wake-up time, EN to within 1% of the output at READY
+     - tildo with the sequencer, EN and VREF stepped at 1 us as in the system testbench, to 13.3 us, which
+       is 1.16 us past READY and enough for the final value. The run is kept this short because the clocked
+       transient is costly.
+     - none. The transistors' own wake-up time by the packet's rule, searched to the end of the run
 
 The model's wake-up time is held to the transistors' as ``wakeup_error_pct``, the difference over the
 transistors' time, at most 10% at tt (the row model_wakeup). tau_filter_us keeps its default, R_f C_f,

@@ -7,8 +7,6 @@ module tildo_packet_measure;
     localparam int MAX_SAMPLES = 1 << 18;
     localparam real BAND_LOW_HZ = 10.0e3;
     localparam real BAND_HIGH_HZ = 1.0e6;
-    localparam real FINAL_WINDOW_US = 10.0;
-    localparam real SETTLE_BAND = 0.01;
     localparam int MIN_NOISE_SAMPLES = 1024;
     localparam real PI = 3.141592653589793;
 
@@ -21,8 +19,15 @@ module tildo_packet_measure;
     real    en_fall_us = -1.0;
     real    ready_rise_us = -1.0;
     logic   failed = 1'b0;
+    integer wake_file = 0;
+    integer en_level = 0;
+    integer ready_level = 0;
 
     // Record the output and the edges
+    //
+    // From EN's rise to its fall every sample also goes to the wake-up file, which the Python side
+    // reads for t_wake_us. Each edge adds a row at its own time with the new level, so that the edges
+    // in the file are exact.
     task automatic record(input real time_us, input real value);
         if (count >= MAX_SAMPLES) begin
             fail("more samples than the record holds");
@@ -31,18 +36,44 @@ module tildo_packet_measure;
         times_us[count] = time_us;
         volts[count] = value;
         count = count + 1;
+        write_row(time_us);
+    endtask
+
+    task automatic write_row(input real time_us);
+        if (wake_file != 0)
+            $fwrite(wake_file, "%.9e %.9e %0d %0d\n", time_us * 1.0e-6, count > 0 ? volts[count - 1] : 0.0,
+                    en_level, ready_level);
     endtask
 
     task automatic enable_rose(input real time_us);
-        if (en_rise_us < 0.0) en_rise_us = time_us;
+        string path;
+        if (en_rise_us >= 0.0) return;
+        en_rise_us = time_us;
+        en_level = 1;
+        if (!$value$plusargs("wake_file=%s", path)) path = "tildo_packet_wake.dat";
+        wake_file = $fopen(path, "w");
+        if (wake_file == 0) begin
+            fail({"cannot write ", path});
+            return;
+        end
+        $fwrite(wake_file, "time vout en ready\n");
+        write_row(time_us);
     endtask
 
     task automatic enable_fell(input real time_us);
-        if (en_rise_us >= 0.0 && en_fall_us < 0.0) en_fall_us = time_us;
+        if (en_rise_us < 0.0 || en_fall_us >= 0.0) return;
+        en_fall_us = time_us;
+        en_level = 0;
+        write_row(time_us);
+        if (wake_file != 0) $fclose(wake_file);
+        wake_file = 0;
     endtask
 
     task automatic ready_rose(input real time_us);
-        if (en_rise_us >= 0.0 && en_fall_us < 0.0 && ready_rise_us < 0.0) ready_rise_us = time_us;
+        if (en_rise_us < 0.0 || en_fall_us >= 0.0 || ready_rise_us >= 0.0) return;
+        ready_rise_us = time_us;
+        ready_level = 1;
+        write_row(time_us);
     endtask
 
     task automatic fail(input string reason);
@@ -63,26 +94,6 @@ module tildo_packet_measure;
         end
         mean = used > 0 ? total / used : 0.0;
     endtask
-
-    // EN rise to the last exit from final +- 1%, interpolated between samples
-    function automatic real wake_time(input real final_v);
-        real band;
-        real level;
-        real exit_us;
-        integer last_out;
-        band = SETTLE_BAND * (final_v < 0.0 ? -final_v : final_v);
-        last_out = -1;
-        for (int index = 0; index < count && times_us[index] < en_fall_us; index++) begin
-            if (times_us[index] >= en_rise_us && (volts[index] > final_v + band || volts[index] < final_v - band))
-                last_out = index;
-        end
-        if (last_out < 0) return 0.0;
-        if (last_out + 1 >= count) return -1.0;
-        level = volts[last_out] > final_v ? final_v + band : final_v - band;
-        exit_us = times_us[last_out] + (level - volts[last_out]) / (volts[last_out + 1] - volts[last_out])
-            * (times_us[last_out + 1] - times_us[last_out]);
-        return exit_us - en_rise_us;
-    endfunction
 
     // Output at a time, interpolated between samples
     task automatic value_at(input real time_us, output real value, output logic found);
@@ -201,9 +212,7 @@ module tildo_packet_measure;
 
     // Print every figure, or only the reasons when one cannot be measured
     task automatic report(input real off_delay_us);
-        real final_v;
         real mean_v;
-        real wake_us;
         real noise_v;
         real off_v;
         integer used;
@@ -216,17 +225,10 @@ module tildo_packet_measure;
         if (en_fall_us < 0.0) fail("EN never fell after it rose");
         if (ready_rise_us < 0.0) fail("READY never rose while EN was high");
         if (failed) $fatal(1, "the packet gave no figures");
-        if (en_fall_us - ready_rise_us < FINAL_WINDOW_US) fail("READY rose less than 10 us before EN fell");
 
-        // Final value and level
-        window_mean(en_fall_us - FINAL_WINDOW_US, en_fall_us, final_v, used);
-        if (used == 0) fail("no samples in the 10 us before EN fell");
+        // Level
         window_mean(ready_rise_us, en_fall_us, mean_v, used);
         if (used == 0) fail("no samples between READY and EN falling");
-
-        // Wake-up
-        wake_us = wake_time(final_v);
-        if (wake_us < 0.0) fail("the output never settled within 1% before EN fell");
 
         // Noise in the band
         first = 0;
@@ -241,7 +243,6 @@ module tildo_packet_measure;
         if (!found) fail("the record ends before the output was to be read after EN fell");
 
         if (failed) $fatal(1, "the packet gave no figures");
-        $display("t_wake_us = %.6g", wake_us);
         $display("vout_v = %.6g", mean_v);
         $display("vn_uvrms = %.6g", noise_v * 1.0e6);
         $display("t_ready_us = %.6g", ready_rise_us - en_rise_us);

@@ -10,7 +10,12 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
+
 DESIGN = ["model/tildo_model.sv", "rtl/tildo_seq.sv"]
 KIT_FILES = ["primitives.v", "sky130_fd_sc_hd.v"]
 # The kit's cells are read as functional models, and no cell that uses UNIT_DELAY is instantiated.
@@ -19,8 +24,9 @@ BENCHES = [
     (["tests/logic/tildo_logic_tb.sv"], "tildo_logic_tb", ["failures"]),
     (["tests/logic/tildo_reset_tb.sv"], "tildo_reset_tb", ["unknown_outputs"]),
 ]
-PACKET_FIGURES = ["t_wake_us", "vout_v", "vn_uvrms", "t_ready_us", "vout_off_v"]
+PACKET_FIGURES = ["vout_v", "vn_uvrms", "t_ready_us", "vout_off_v"]
 PACKET = (["model/tildo_packet.sv"], "tildo_packet", PACKET_FIGURES)
+WAKE_FILE = "tildo_packet_wake.dat"
 COMPILE_SECONDS = 300
 RUN_SECONDS = 600
 
@@ -117,6 +123,52 @@ def simulate(jobs, work, plusargs, environ):
     return figures
 
 
+def first_row(time, chosen, what):
+    rows = np.nonzero(chosen)[0]
+    if len(rows) == 0:
+        raise measure.MeasureError(f"the wake-up record has no {what}")
+    return float(time[rows[0]])
+
+
+def wake_time(path):
+    """EN to the last exit from the final value +-1%, from the wake-up record that the packet writes.
+
+    The record runs from EN's rise to its fall and holds a row at each edge with the new level.
+    """
+    columns = measure.read_table(path)
+    time, vout, enable, ready = measure.need(columns, "time", "vout", "en", "ready")
+    if not (np.all(np.isin(enable, (0, 1))) and np.all(np.isin(ready, (0, 1)))):
+        raise measure.MeasureError("en and ready must hold 0 or 1")
+    if np.any(np.diff(time) < 0):
+        raise measure.MeasureError("the times must not fall")
+    rise = first_row(time, enable == 1, "row with EN high")
+    fall = first_row(time, (enable == 0) & (time > rise), "fall of EN")
+    ready_at = first_row(time, (ready == 1) & (time >= rise) & (time < fall), "rise of READY while EN is high")
+    final = measure.wake_final(time, vout, ready_at, fall)
+    return measure.settle_time(time, vout, rise, fall, final, measure.SETTLE_BAND) * 1e6
+
+
+def packet_figures(text, wake):
+    """The packet's figures from its log, with t_wake_us from its wake-up record."""
+    figures = read_figures(text, PACKET_FIGURES)
+    try:
+        return {"t_wake_us": wake_time(wake), **figures}
+    except measure.MeasureError as error:
+        raise LogicError(f"{wake}: {error}") from None
+
+
+def run_packet(work, plusargs, environ):
+    """The model over one packet in Icarus."""
+    bench, top, names = PACKET
+    program = work / f"{top}.vvp"
+    wake = work / WAKE_FILE
+    wake.unlink(missing_ok=True)
+    compile_bench(bench, top, program, environ)
+    text = run_bench(program, top, [*plusargs, f"+wake_file={wake}"], work / f"{top}.log")
+    echo(text, names)
+    return packet_figures(text, wake)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the logic testbenches, or the model over one packet.")
     parser.add_argument("--packet", action="store_true", help="run the model over one packet")
@@ -130,9 +182,11 @@ def main(argv=None):
 
     work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
     work.mkdir(parents=True, exist_ok=True)
-    jobs = [PACKET] if arguments.packet else BENCHES
     try:
-        figures = simulate(jobs, work, arguments.plusargs, os.environ)
+        if arguments.packet:
+            figures = run_packet(work, arguments.plusargs, os.environ)
+        else:
+            figures = simulate(BENCHES, work, [], os.environ)
     except LogicError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -36,6 +36,15 @@ def read(path, *names):
     return columns
 
 
+def printed(measured, path, *names):
+    """The figures of a measurement, which must include every one of names."""
+    figures, notes = measured
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise measure.MeasureError(f"{path}: no {', '.join(missing)} ({'; '.join(notes)})")
+    return figures
+
+
 def load_name(folder):
     found = re.search(r"iload_([0-9.]+)u", folder.name)
     return f"{found.group(1)} uA" if found else folder.name.replace("_", " ")
@@ -73,7 +82,7 @@ def wake_up(folder, output, label):
 
 def load_step(folder, output, label):
     columns = read(folder / "load_step.dat", "time", "vout", "iset")
-    figures, _ = measure.load_step(columns)
+    figures = printed(measure.load_step(columns), folder / "load_step.dat", "undershoot_mv", "overshoot_mv")
     time, vout, command = columns["time"] * 1e6, columns["vout"], columns["iset"]
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(7, 4.5), sharex=True, height_ratios=[3, 1.4])
     upper.plot(time, vout, color="tab:blue",
@@ -94,11 +103,11 @@ def load_step(folder, output, label):
 
 
 def noise_density(folder, output, label):
-    columns = read(folder / "noise.dat", "frequency", "onoise_spectrum")
+    columns = read(folder / "noise.dat", "frequency", "onoise_spectrum", "vout_op")
     resistor = read(folder / "noise_resistor.dat", "frequency", "resistor_gain", "resistor_conductance")
     temperature = run_temperature(folder)
     frequency, circuit, thermal = measure.noise_power(columns, resistor, temperature)
-    figures, _ = measure.noise(columns, resistor, temperature)
+    figures = printed(measure.noise(columns, resistor, temperature), folder / "noise.dat", "vn_uvrms", "vn_resistor_uvrms")
     total = np.sqrt(circuit + thermal) * 1e9
     figure, axis = plt.subplots(figsize=(7, 4.5))
     axis.loglog(frequency, total, color="tab:blue", label=f"total, {figures['vn_uvrms']:.1f} uVrms from 10 kHz to 1 MHz")
@@ -122,8 +131,8 @@ def noise_density(folder, output, label):
 def loop_gain(folders, output, label):
     figure, (gain_axis, phase_axis) = plt.subplots(2, 1, figsize=(7, 4.5), sharex=True)
     for folder in folders:
-        columns = read(folder / "stability.dat", "frequency", "loop")
-        figures, _ = measure.stability(columns)
+        columns = read(folder / "stability.dat", "frequency", "loop", "vout_op")
+        figures = printed(measure.stability(columns), folder / "stability.dat", "pm_deg")
         frequency, loop = columns["frequency"], columns["loop"]
         phase = np.degrees(np.unwrap(np.angle(loop)))
         phase = phase - 360 * round(phase[0] / 360)
@@ -148,11 +157,11 @@ def loop_gain(folders, output, label):
 
 
 def psrr(folder, output, label):
-    columns = read(folder / "psrr.dat", "frequency", "vout")
+    columns = read(folder / "psrr.dat", "frequency", "vout", "vout_op")
     frequency, vout = columns["frequency"], columns["vout"]
     if not np.iscomplexobj(vout):
         raise measure.MeasureError(f"{folder / 'psrr.dat'}: vout must be complex")
-    figures, _ = measure.psrr(columns)
+    figures = printed(measure.psrr(columns), folder / "psrr.dat", "psrr_db")
     figure, axis = plt.subplots(figsize=(7, 4.5))
     axis.semilogx(frequency, -20 * np.log10(np.abs(vout)), color="tab:blue", label="VIN to VOUT, 450 uA load")
     axis.plot(100e3, figures["psrr_db"], "o", color="tab:red", markersize=5)

@@ -5,10 +5,12 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import logic  # noqa: E402
+from measure import MeasureError  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 CASE_BENCH = (["tests/cases/packet_measure_tb.sv", "model/tildo_packet.sv"], "packet_measure_tb")
@@ -26,8 +28,10 @@ def compile_program(bench, top, folder):
 
 
 def run_program(program, top, plusargs, folder):
-    text = logic.run_bench(program, top, plusargs, folder / f"{top}.log")
-    return logic.read_figures(text, logic.PACKET_FIGURES)
+    wake = folder / f"{top}_wake.dat"
+    wake.unlink(missing_ok=True)
+    text = logic.run_bench(program, top, [*plusargs, f"+wake_file={wake}"], folder / f"{top}.log")
+    return logic.packet_figures(text, wake)
 
 
 # Figure reader
@@ -107,6 +111,58 @@ def test_plusargs_need_the_packet(capsys):
         logic.main(["--packet", "t_rise_us=2"])
 
 
+# Wake-up record of the packet
+
+def write_record(path, time, vout, enable, ready):
+    rows = [f"{moment:.9e} {value:.9e} {int(high)} {int(done)}" for moment, value, high, done in zip(time, vout, enable, ready)]
+    path.write_text("time vout en ready\n" + "\n".join(rows) + "\n")
+    return path
+
+
+def record(path, rise=2e-6, ready_at=13e-6, fall=40e-6, excursion=None):
+    """A wake-up record: a ramp to 1.2 V from 3 to 5 us, with a 1.5 V excursion from excursion to 0.2 us later."""
+    time = np.round(np.arange(rise, fall + 1e-12, 10e-9), 12)
+    vout = np.clip((time - 3e-6) / 2e-6, 0, 1) * 1.2
+    if excursion is not None:
+        vout = np.where((time >= excursion) & (time < excursion + 0.2e-6), 1.5, vout)
+    enable = time < fall
+    return write_record(path, time, vout, enable, time >= ready_at)
+
+
+def test_wake_time_of_a_ramp(tmp_path):
+    # The ramp crosses 0.99 x 1.2 V at 4.98 us, 2.98 us after EN
+    assert logic.wake_time(record(tmp_path / "wake.dat")) == pytest.approx(2.98, abs=1e-6)
+
+
+def test_wake_time_searches_to_the_fall_of_en(tmp_path):
+    # An excursion long after READY still counts: it ends at 30.2 us, 28.2 us after EN
+    wake = record(tmp_path / "wake.dat", excursion=30e-6)
+    assert logic.wake_time(wake) == pytest.approx(28.2, abs=0.011)
+
+
+def test_wake_time_takes_the_final_value_after_ready(tmp_path):
+    # An excursion over READY's first 1 us lifts the final value to 1.26 V, so the ramp never settles
+    with pytest.raises(MeasureError):
+        logic.wake_time(record(tmp_path / "wake.dat", excursion=13.4e-6))
+
+
+def test_wake_time_needs_1_us_after_ready(tmp_path):
+    with pytest.raises(MeasureError):
+        logic.wake_time(record(tmp_path / "wake.dat", ready_at=39.5e-6))
+
+
+@pytest.mark.parametrize("name", ["packet_wake_no_ready.dat", "packet_wake_garbled.dat", "absent.dat"])
+def test_bad_wake_record_fails(name):
+    with pytest.raises(MeasureError):
+        logic.wake_time(CASES / name)
+
+
+def test_packet_without_its_record_fails(tmp_path):
+    text = "vout_v = 1.2\nvn_uvrms = 70\nt_ready_us = 11.14\nvout_off_v = 0.001\n"
+    with pytest.raises(logic.LogicError):
+        logic.packet_figures(text, tmp_path / "absent.dat")
+
+
 # Packet measurements on known signals
 
 @pytest.fixture(scope="module")
@@ -135,7 +191,10 @@ def test_sine_in_band_reads_its_rms(case_program):
     assert figures["vout_v"] == pytest.approx(1.2, abs=1e-4)
     assert figures["t_ready_us"] == pytest.approx(11.0, abs=1e-9)
     assert figures["vout_off_v"] == pytest.approx(1.2 * math.exp(-3.0 / 0.4), rel=0.005)
-    assert figures["t_wake_us"] == pytest.approx(2.98, abs=1e-3)
+    # The final value is the mean over 13 to 14 us, where the 1 mV sine at 100 kHz averages 0.796 mV. The
+    # ramp of 0.6 V/us from 3 us then crosses 0.99 of it 2 us after EN plus 1.98 x final / 1.2 us.
+    final = 1.2 + 1e-3 * (math.cos(2.6 * math.pi) - math.cos(2.8 * math.pi)) / (0.2 * math.pi)
+    assert figures["t_wake_us"] == pytest.approx(1.0 + 1.98 * final / 1.2, abs=2e-4)
 
 
 def test_sines_outside_the_band_are_left_out(case_program):

@@ -82,6 +82,12 @@ def test_settle_time_of_an_exponential():
     assert measure.settle_time(time, value, 0.0, 10e-6, 1.2, 0.01) == pytest.approx(math.log(100) * 1e-6, rel=1e-3)
 
 
+def test_settle_time_without_samples_fails():
+    time = np.linspace(0, 10e-6, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, time, 3.1e-6, 3.9e-6, 1.2, 0.01)
+
+
 def test_settle_time_sees_a_late_excursion_from_above():
     time = np.linspace(0, 10e-6, 10001)
     value = np.full_like(time, 1.2)
@@ -112,8 +118,24 @@ def test_system_takes_the_slower_wake_up(first, second):
     figures, _ = measure.system(system_data(first, second))
     assert figures["t_settle_us"] == pytest.approx(math.log(100) * 1.0, rel=2e-3)
     assert figures["t_ready_us"] == pytest.approx(11.0, abs=0.01)
+    assert figures["t_ready_early_us"] == pytest.approx(11.0, abs=0.01)
     assert figures["iq_ua"] == pytest.approx(60.0, rel=1e-6)
     assert figures["vout_peak_v"] == pytest.approx(1.2, rel=1e-3)
+
+
+def move_ready(data, first, second):
+    """READY at first and second after each EN rise (1 and 34 us)."""
+    time = data["time"]
+    high = ((time > 1e-6 + first) & (time < 31e-6)) | (time > 34e-6 + second)
+    data["ready"] = np.where(high, 1.8, 0.0)
+    return data
+
+
+@pytest.mark.parametrize("first, second", [(11.2e-6, 11.0e-6), (11.0e-6, 11.2e-6)])
+def test_system_ready_times_in_both_orders(first, second):
+    figures, _ = measure.system(move_ready(system_data(0.5e-6, 0.5e-6), first, second))
+    assert figures["t_ready_us"] == pytest.approx(11.2, abs=0.002)
+    assert figures["t_ready_early_us"] == pytest.approx(11.0, abs=0.002)
 
 
 @pytest.mark.parametrize("late", [20e-6, 47e-6])
@@ -124,6 +146,25 @@ def test_system_ready_error_is_the_worse_wake_up(late):
     assert figures["ready_error_pct"] == pytest.approx(2.0, rel=1e-3)
 
 
+@pytest.mark.parametrize("late", [25e-6, 48e-6])
+def test_system_settling_is_searched_to_the_end_of_each_wake_up(late):
+    # A 2% excursion of 0.2 us ends 0.2 us after late, long after READY
+    data = system_data(0.5e-6, 0.5e-6)
+    data["vout"] = np.where((data["time"] > late) & (data["time"] < late + 0.2e-6), 1.2 * 1.02, data["vout"])
+    start = 1e-6 if late < 31e-6 else 34e-6
+    figures, _ = measure.system(data)
+    assert figures["t_settle_us"] == pytest.approx((late + 0.2e-6 - start) * 1e6, abs=0.002)
+
+
+def test_system_final_value_is_the_1_us_after_ready():
+    # The output steps up by 5 mV 3 us after the first READY, so its error against the final value is 5 mV
+    data = system_data(0.5e-6, 0.5e-6)
+    data["vout"] = np.where((data["time"] > 15e-6) & (data["time"] < 31e-6), data["vout"] + 5e-3, data["vout"])
+    figures, _ = measure.system(data)
+    assert figures["vout_final_v"] == pytest.approx(1.2, abs=1e-6)
+    assert figures["ready_error_pct"] == pytest.approx(5e-3 / 1.2 * 100, rel=1e-3)
+
+
 def test_system_release_step_against_the_end_value():
     data = system_data(0.5e-6, 0.5e-6)
     data["vout"] = np.where(data["time"] > 11e-6, data["vout"] + 0.5e-3, data["vout"])
@@ -131,10 +172,38 @@ def test_system_release_step_against_the_end_value():
     assert figures["release_step_mv"] == pytest.approx(0.5, rel=1e-2)
 
 
-def test_system_dead_output_prints_no_settling():
-    figures, notes = measure.system(system_data(0.5e-6, 0.5e-6, final=0.01))
-    assert "t_settle_us" not in figures and "ready_error_pct" not in figures
-    assert notes
+def test_system_second_wake_up_is_judged_against_the_first():
+    # The second wake-up settles at 1.17 V, inside the window but 2.5% below the first
+    data = system_data(0.5e-6, 0.5e-6)
+    data["vout"] = np.where(data["time"] > 34e-6, data["vout"] * 1.17 / 1.2, data["vout"])
+    figures, notes = measure.system(data)
+    assert "t_settle_us" not in figures
+    assert any("wake-up 2 never settles" in note for note in notes)
+    assert figures["ready_error_pct"] == pytest.approx(2.5, rel=1e-3)
+
+
+@pytest.mark.parametrize("first, second", [(0.01, 1.2), (1.2, 0.01)])
+def test_system_dead_output_prints_no_figure(first, second):
+    data = system_data(0.5e-6, 0.5e-6)
+    data["vout"] = np.where(data["time"] < 33e-6, data["vout"] * first / 1.2, data["vout"] * second / 1.2)
+    figures, notes = measure.system(data)
+    assert figures == {}
+    assert any("outside 1.164 to 1.236 V" in note for note in notes)
+
+
+def test_system_without_ready_prints_no_figure():
+    data = move_ready(system_data(0.5e-6, 0.5e-6), 11e-6, 20e-6)
+    figures, notes = measure.system(data)
+    assert figures == {}
+    assert any("READY never rose" in note for note in notes)
+
+
+def test_system_late_ready_leaves_no_final_value():
+    # The second READY rises 0.5 us before the end of the run
+    data = move_ready(system_data(0.5e-6, 0.5e-6), 11e-6, 15.5e-6)
+    figures, notes = measure.system(data)
+    assert figures == {}
+    assert any("less than 1 us" in note for note in notes)
 
 
 def test_system_needs_two_wake_ups():
@@ -151,9 +220,13 @@ def two_pole_loop(frequency, gain, first, second):
     return gain / ((1 + s / (2 * math.pi * first)) * (1 + s / (2 * math.pi * second)))
 
 
+def loop_run(frequency, loop, level=1.2):
+    return {"frequency": frequency, "loop": loop, "vout_op": np.full_like(frequency, level)}
+
+
 def test_phase_margin_of_a_two_pole_loop():
     frequency = np.logspace(0, 9, 2000)
-    figures, _ = measure.stability({"frequency": frequency, "loop": two_pole_loop(frequency, 1000, 1e3, 1e6)})
+    figures, _ = measure.stability(loop_run(frequency, two_pole_loop(frequency, 1000, 1e3, 1e6)))
     # Unity gain lies near 786 kHz, where the second pole has turned 38 deg
     ugf = 786.2e3
     assert figures["ugf_khz"] == pytest.approx(ugf / 1e3, rel=0.01)
@@ -174,7 +247,7 @@ def test_phase_margin_takes_the_worst_crossing(early, late):
     # Down through 0 dB at 100 kHz, back up at 1 MHz, down again at 10 MHz
     corners = [(1, 60), (1e4, 20), (1e5, 0), (3e5, -10), (1e6, 0), (3e6, 10), (1e7, 0), (1e9, -80)]
     phases = [(1, 0), (1e3, -90), (3e4, early), (3e5, early), (3e6, late), (1e9, late)]
-    figures, notes = measure.stability({"frequency": frequency, "loop": drawn_loop(frequency, corners, phases)})
+    figures, notes = measure.stability(loop_run(frequency, drawn_loop(frequency, corners, phases)))
     assert figures["pm_deg"] == pytest.approx(10.0, abs=0.5)
     assert figures["ugf_khz"] == pytest.approx(1e4, rel=0.01)
     assert any("crosses 0 dB" in note for note in notes)
@@ -182,8 +255,22 @@ def test_phase_margin_takes_the_worst_crossing(early, late):
 
 def test_positive_feedback_fails():
     frequency = np.logspace(0, 9, 500)
-    figures, _ = measure.stability({"frequency": frequency, "loop": -two_pole_loop(frequency, 1000, 1e3, 1e6)})
+    figures, _ = measure.stability(loop_run(frequency, -two_pole_loop(frequency, 1000, 1e3, 1e6)))
     assert figures["pm_deg"] < 0
+
+
+@pytest.mark.parametrize("level", [0.0, 1.3])
+def test_stability_of_a_dead_output_prints_no_margin(level):
+    frequency = np.logspace(0, 9, 2000)
+    figures, notes = measure.stability(loop_run(frequency, two_pole_loop(frequency, 1000, 1e3, 1e6), level))
+    assert figures == {}
+    assert notes
+
+
+def test_stability_without_the_operating_point_fails():
+    frequency = np.logspace(0, 9, 200)
+    with pytest.raises(measure.MeasureError):
+        measure.stability({"frequency": frequency, "loop": two_pole_loop(frequency, 1000, 1e3, 1e6)})
 
 
 def test_gain_margin_of_a_three_pole_loop():
@@ -191,7 +278,7 @@ def test_gain_margin_of_a_three_pole_loop():
     s = 2j * math.pi * frequency
     pole = 2 * math.pi * 1e6
     loop = 4 / (1 + s / pole) ** 3
-    figures, _ = measure.stability({"frequency": frequency, "loop": loop})
+    figures, _ = measure.stability(loop_run(frequency, loop))
     # Three equal poles turn 180 deg at sqrt(3) times the pole, where the gain is 4/8
     assert figures["gm_db"] == pytest.approx(20 * math.log10(2), abs=0.05)
 
@@ -214,6 +301,37 @@ def test_load_step_undershoot_and_ringing():
     assert figures["undershoot_mv"] == pytest.approx(50.0, rel=0.01)
     assert 2 <= figures["ring_cycles"] <= 5
     assert figures["overshoot_mv"] == pytest.approx(0.0, abs=0.1)
+    assert figures["vout_max_v"] == pytest.approx(1.2, abs=1e-4)
+
+
+def test_load_release_peak_after_the_fall():
+    # 60 mV above 1.2 V after the fall at 25 us, decaying with 0.5 us
+    data = step_data(0.02, 0.2)
+    time = data["time"]
+    data["vout"] = data["vout"] + np.where(time > 26e-6, 0.06 * np.exp(-(time - 26e-6) / 0.5e-6), 0.0)
+    figures, _ = measure.load_step(data)
+    assert figures["vout_max_v"] == pytest.approx(1.26, abs=1e-4)
+    assert figures["overshoot_mv"] == pytest.approx(60.0, abs=0.1)
+
+
+def test_load_release_peak_ignores_the_rise():
+    # A 1.3 V spike before the load falls belongs to no release
+    data = step_data(0.02, 0.2)
+    data["vout"] = np.where(np.abs(data["time"] - 10e-6) < 0.1e-6, 1.3, data["vout"])
+    figures, _ = measure.load_step(data)
+    assert figures["vout_max_v"] == pytest.approx(1.2, abs=1e-4)
+
+
+@pytest.mark.parametrize("when", ["before", "after"])
+def test_load_step_of_a_dead_output_prints_no_figure(when):
+    # The output is 0 V before the step, or falls to 0 V once the load has stepped
+    data = step_data(0.02, 0.2)
+    time = data["time"]
+    dead = time < 5e-6 if when == "before" else time > 5e-6
+    data["vout"] = np.where(dead, 0.0, data["vout"])
+    figures, notes = measure.load_step(data)
+    assert figures == {}
+    assert any("outside 1.164 to 1.236 V" in note for note in notes)
 
 
 def test_load_step_without_ringing():
@@ -231,22 +349,40 @@ def test_load_without_a_step_fails():
 
 # Spectra
 
+def noise_run(frequency, density, level=1.2):
+    return {"frequency": frequency, "onoise_spectrum": np.full_like(frequency, density), "vout_op": np.full_like(frequency, level)}
+
+
 def resistor_run(frequency, gain, conductance):
     return {"frequency": frequency, "resistor_gain": np.full_like(frequency, gain), "resistor_conductance": np.full_like(frequency, conductance)}
 
 
 def test_noise_of_a_flat_density():
     frequency = np.logspace(3, 7, 401)
-    circuit = {"frequency": frequency, "onoise_spectrum": np.full_like(frequency, 100e-9)}
-    figures, _ = measure.noise(circuit, resistor_run(frequency, 0.0, 1e-7), 27.0)
+    figures, _ = measure.noise(noise_run(frequency, 100e-9), resistor_run(frequency, 0.0, 1e-7), 27.0)
     assert figures["vn_uvrms"] == pytest.approx(100e-9 * math.sqrt(990e3) * 1e6, rel=1e-6)
+
+
+@pytest.mark.parametrize("level", [0.0, 1.24])
+def test_noise_of_a_dead_output_prints_no_figure(level):
+    # An output held at 0 V reads a few uVrms, which would pass
+    frequency = np.logspace(3, 7, 401)
+    figures, notes = measure.noise(noise_run(frequency, 2.5e-9, level), resistor_run(frequency, 0.0, 1e-7), 27.0)
+    assert figures == {}
+    assert any("outside 1.164 to 1.236 V" in note for note in notes)
+
+
+def test_noise_without_the_operating_point_fails():
+    frequency = np.logspace(3, 7, 41)
+    circuit = {"frequency": frequency, "onoise_spectrum": np.full_like(frequency, 100e-9)}
+    with pytest.raises(measure.MeasureError):
+        measure.noise(circuit, resistor_run(frequency, 0.0, 1e-7), 27.0)
 
 
 def test_noise_adds_the_resistor_in_power():
     frequency = np.logspace(4, 6, 201)
     # 1 MOhm through a gain of 1 Ohm at 300 K: 4kT/R is 1.657e-26 A2/Hz, times 990 kHz
-    circuit = {"frequency": frequency, "onoise_spectrum": np.full_like(frequency, 100e-9)}
-    figures, _ = measure.noise(circuit, resistor_run(frequency, 1e6, 1e-6), 300 - 273.15)
+    figures, _ = measure.noise(noise_run(frequency, 100e-9), resistor_run(frequency, 1e6, 1e-6), 300 - 273.15)
     added = 4 * 1.380649e-23 * 300 * 1e-6 * 1e12 * 990e3
     assert figures["vn_resistor_uvrms"] == pytest.approx(math.sqrt(added) * 1e6, rel=1e-6)
     assert figures["vn_uvrms"] == pytest.approx(math.sqrt(added + (100e-9) ** 2 * 990e3) * 1e6, rel=1e-6)
@@ -262,38 +398,108 @@ def test_noise_power_gives_both_densities():
 
 def test_noise_runs_on_other_frequencies_fail():
     frequency = np.logspace(4, 6, 201)
-    circuit = {"frequency": frequency, "onoise_spectrum": np.full_like(frequency, 1e-9)}
     with pytest.raises(measure.MeasureError):
-        measure.noise(circuit, resistor_run(frequency[:-1], 1.0, 1e-7), 27.0)
+        measure.noise(noise_run(frequency, 1e-9), resistor_run(frequency[:-1], 1.0, 1e-7), 27.0)
 
 
 def test_noise_run_too_short_fails():
     frequency = np.logspace(4, 5, 101)
-    circuit = {"frequency": frequency, "onoise_spectrum": np.full_like(frequency, 1e-9)}
     with pytest.raises(measure.MeasureError):
-        measure.noise(circuit, resistor_run(frequency, 1.0, 1e-7), 27.0)
+        measure.noise(noise_run(frequency, 1e-9), resistor_run(frequency, 1.0, 1e-7), 27.0)
 
 
 def test_noise_without_a_temperature_fails(tmp_path, monkeypatch):
     frequency = np.logspace(4, 6, 21)
-    write_table(tmp_path / "noise.dat", {"frequency": frequency, "onoise_spectrum": np.full_like(frequency, 1e-9)})
+    write_table(tmp_path / "noise.dat", noise_run(frequency, 1e-9))
     write_table(tmp_path / "noise_resistor.dat", resistor_run(frequency, 1.0, 1e-7))
     monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
     assert measure.main(["noise", "--folder", str(tmp_path)]) == 1
     assert measure.main(["noise", "--folder", str(tmp_path), "--temp", "27"]) == 0
 
 
+def supply_run(frequency, level=1.2):
+    return {"frequency": frequency, "vout": np.full(frequency.shape, 0.01 + 0j), "vout_op": np.full_like(frequency, level)}
+
+
 def test_psrr_of_a_known_gain():
-    frequency = np.logspace(1, 8, 141)
-    figures, _ = measure.psrr({"frequency": frequency, "vout": np.full(frequency.shape, 0.01 + 0j)})
+    figures, _ = measure.psrr(supply_run(np.logspace(1, 8, 141)))
     assert figures["psrr_db"] == pytest.approx(40.0, abs=1e-6)
 
 
-def test_power_down_current_is_positive_into_the_supply():
+@pytest.mark.parametrize("level", [0.0, 1.8])
+def test_psrr_of_a_dead_output_prints_no_figure(level):
+    figures, notes = measure.psrr(supply_run(np.logspace(1, 8, 141), level))
+    assert figures == {}
+    assert notes
+
+
+def test_psrr_without_the_operating_point_fails(tmp_path):
+    frequency = np.logspace(1, 8, 141)
+    write_table(tmp_path / "psrr.dat", {"frequency": frequency, "vout": np.full(frequency.shape, 0.01 + 0j)})
+    assert measure.main(["psrr", "--folder", str(tmp_path)]) == 1
+
+
+def power_down_run(level=1.2, ready_at=12.2e-6):
+    """EN from 1 to 14 us, READY at ready_at, 80 uA while on and 1.5 uA once off."""
     time = np.linspace(0, 21e-6, 2101)
+    enable = np.where((time > 1e-6) & (time < 14e-6), 1.8, 0.0)
+    ready = np.where((time > ready_at) & (time < 14e-6), 1.8, 0.0)
+    vout = np.where((time > 3e-6) & (time < 14e-6), level, 0.0)
     supply = np.where(time < 14e-6, -80e-6, -1.5e-6)
-    figures, _ = measure.power_down({"time": time, "ivin": supply})
+    return {"time": time, "ivin": supply, "vout": vout, "en": enable, "ready": ready}
+
+
+def test_power_down_current_is_positive_into_the_supply():
+    figures, _ = measure.power_down(power_down_run())
     assert figures["ipd_ua"] == pytest.approx(1.5, rel=1e-6)
+
+
+@pytest.mark.parametrize("level, ready_at", [(0.0, 12.2e-6), (1.5, 12.2e-6), (1.2, 15e-6)])
+def test_power_down_of_a_dead_circuit_prints_no_current(level, ready_at):
+    figures, notes = measure.power_down(power_down_run(level, ready_at))
+    assert figures == {}
+    assert notes
+
+
+def test_power_down_without_an_enable_pulse_fails():
+    data = power_down_run()
+    data["en"] = np.zeros_like(data["time"])
+    with pytest.raises(measure.MeasureError):
+        measure.power_down(data)
+
+
+# Discharge
+
+def discharge_run(level=1.2, tau=0.4e-6):
+    time = np.linspace(0, 8e-6, 4001)
+    enable = np.where(time < 2.001e-6, 1.8, 0.0)
+    vout = np.where(time < 2.001e-6, level, level * np.exp(-(time - 2.001e-6) / tau))
+    return {"time": time, "vout": vout, "ldo_en": enable}
+
+
+def test_discharge_time_of_an_exponential():
+    figures, _ = measure.discharge(discharge_run())
+    assert figures["discharge_us"] == pytest.approx(0.4 * math.log(120), rel=2e-3)
+
+
+@pytest.mark.parametrize("level", [0.005, 1.0])
+def test_discharge_of_a_dead_output_prints_no_time(level):
+    figures, notes = measure.discharge(discharge_run(level))
+    assert figures == {}
+    assert any("outside 1.164 to 1.236 V" in note for note in notes)
+
+
+def test_discharge_that_never_empties_prints_no_time():
+    figures, notes = measure.discharge(discharge_run(tau=5e-6))
+    assert figures == {}
+    assert notes
+
+
+def test_discharge_without_an_enable_edge_fails():
+    data = discharge_run()
+    data["ldo_en"] = np.full_like(data["time"], 1.8)
+    with pytest.raises(measure.MeasureError):
+        measure.discharge(data)
 
 
 # Bias start-up

@@ -59,12 +59,12 @@ def test_rise_parameters_refuse_a_missing_column():
         model.rise_parameters(columns)
 
 
-def noise_runs(floor, corner, gain=0.0):
+def noise_runs(floor, corner, gain=0.0, level=1.2):
     frequency = np.logspace(4, 6, 101)
     density = np.sqrt(floor / (1 + (frequency / corner) ** 2))
     resistor = {"frequency": frequency, "resistor_gain": np.full_like(frequency, gain),
                 "resistor_conductance": np.full_like(frequency, 1 / 8e6)}
-    return {"frequency": frequency, "onoise_spectrum": density}, resistor
+    return {"frequency": frequency, "onoise_spectrum": density, "vout_op": np.full_like(frequency, level)}, resistor
 
 
 def test_noise_corner_known_answer():
@@ -82,6 +82,11 @@ def test_noise_corner_counts_the_resistor():
     assert added > alone
 
 
+def test_noise_corner_refuses_a_dead_output():
+    with pytest.raises(MeasureError):
+        model.noise_corner(*noise_runs((100e-9) ** 2, 200e3, level=0.0), 27)
+
+
 def test_noise_corner_refuses_a_rising_spectrum():
     columns, resistor = noise_runs((100e-9) ** 2, 200e3)
     columns["onoise_spectrum"] = columns["onoise_spectrum"][::-1]
@@ -89,8 +94,8 @@ def test_noise_corner_refuses_a_rising_spectrum():
         model.noise_corner(columns, resistor, 27)
 
 
-def wakeup_run(settled=6e-6, ready=12e-6):
-    time = np.arange(0, 12.6e-6, 1e-9)
+def wakeup_run(settled=6e-6, ready=12e-6, end=13.3e-6):
+    time = np.arange(0, end, 1e-9)
     vout = np.where(time < 1e-6, 0.0, 1.2 * np.clip((time - 1e-6) / (settled - 1e-6), 0, 1) ** 0.25)
     vout = np.where(time >= settled, 1.2, vout)
     return {"time": time, "vout": vout, "en": step(time, 1e-6), "ready": step(time, ready)}
@@ -101,6 +106,28 @@ def test_wakeup_time_known_answer():
     expected = 5e-6 * 0.99 ** 4
     assert t_wake == pytest.approx(expected * 1e6, rel=0.01)
     assert t_ready == pytest.approx(11.0, rel=0.001)
+
+
+def test_wakeup_time_searches_past_ready():
+    columns = wakeup_run()
+    late = (columns["time"] >= 13.1e-6) & (columns["time"] < 13.2e-6)
+    columns["vout"] = np.where(late, 1.25, columns["vout"])
+    t_wake, _ = model.wakeup_time(columns)
+    assert t_wake == pytest.approx(12.2, abs=0.002)
+
+
+def test_wakeup_time_takes_the_final_value_after_ready():
+    # A final value 2% high over the 1 us after READY leaves the output outside its band at the end
+    columns = wakeup_run()
+    after = (columns["time"] >= 12e-6) & (columns["time"] < 13e-6)
+    columns["vout"] = np.where(after, 1.2 * 1.02, columns["vout"])
+    with pytest.raises(MeasureError):
+        model.wakeup_time(columns)
+
+
+def test_wakeup_time_needs_1_us_after_ready():
+    with pytest.raises(MeasureError):
+        model.wakeup_time(wakeup_run(end=12.9e-6))
 
 
 def test_wakeup_time_needs_ready():

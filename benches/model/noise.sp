@@ -31,9 +31,11 @@ set wr_singlescale
 set wr_vecnames
 op
 let filter_conductance = abs(i(vspare_vref_f)) / 0.01
+let vout_op = v(vout)
 noise v(vout) vin dec 50 10k 1meg
 setplot noise1
-wrdata noise.dat onoise_spectrum
+let vout_op = onoise_spectrum * 0 + op1.vout_op
+wrdata noise.dat onoise_spectrum vout_op
 alter vin acmag = 0
 ac dec 50 10k 1meg
 let resistor_gain = abs(v(vout))

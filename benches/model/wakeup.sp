@@ -1,4 +1,4 @@
-* Tildo wake-up from EN to READY
+* Tildo wake-up from EN to past READY
 .include @HEADER@
 .include @NETLIST@
 .include @CELLS@
@@ -31,7 +31,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save vout en ready
-tran 1n 12.6u 0 1u
+* End 1.16 us past READY, enough for the 1 us final value and no more, because the run is costly.
+tran 1n 13.3u 0 1u
 wrdata wakeup.dat vout en ready
 .endc
 .end

@@ -175,19 +175,32 @@ current sink beside a 100 pF cap_mim_m3_1. Quiet mode means the bias and regulat
 open. The figures of the transient and AC benches are taken from the data each run writes, by
 `benches/measure.py`, whose tests are in `tests/`.
 
+Every testbench of the regulator writes VOUT, because a dead circuit also gives low noise, a flat output
+with no undershoot and a power-down current near 0. Its figures are printed only when VOUT lies within
+1.164 to 1.236 V, and otherwise the script prints a `note:` with the level and exits 0, so the row fails
+for lack of its figure. The AC and noise benches write the operating point of VOUT as the column
+`vout_op`. The transient benches test the level where the table below says.
+
+Every wake-up is measured by one rule, in the system bench, in the model bench's transistor run and in
+the model's packet. The final value is the mean of VOUT over the 1 us after READY rises. The settling
+time runs from EN's rise to the last exit from the final value +/-1%, searched to the end of that
+wake-up's record (EN's fall, or the end of the run). In the system bench both wake-ups are judged against
+the first one's final value, so a second wake-up that settles somewhere else is caught, and both final
+values must lie in the window.
+
 | Bench | Circuit | Figures |
 |---|---|---|
-| system | tildo with the sequencer, VREF held at 0 V until EN first rises, two wake-ups with EN low from 31.5 to 34.5 us, to 1.9 us past the second READY | t_settle_us, vout_peak_v, ready_error_pct, release_step_mv, iq_ua, t_ready_us |
+| system | tildo with the sequencer, VREF held at 0 V until EN first rises, two wake-ups with EN low from 31.5 to 34.5 us, to 1.9 us past the second READY | t_settle_us, vout_peak_v, ready_error_pct, release_step_mv, iq_ua, t_ready_us and t_ready_early_us (the later and the earlier wake-up), vout_final_v |
 | noise | leaves wired as tildo_ldo, quiet mode, .noise | vn_uvrms (10 kHz to 1 MHz) |
 | accuracy | tildo_ldo, quiet mode, operating point | vout_v |
-| load_step | tildo_ldo, quiet mode, 10 to 450 uA with 1 us edges | undershoot_mv, overshoot_mv, ring_cycles |
+| load_step | tildo_ldo, quiet mode, 10 to 450 uA with 1 us edges, VOUT tested before the step and over the last 1 us | undershoot_mv, overshoot_mv, vout_max_v (from the load's fall on), ring_cycles |
 | stability | leaves wired as tildo_ldo, loop broken between X and G2 | pm_deg, gm_db, ugf_khz |
-| power_down | tildo, EN high from 1 to 14 us, clock running, 10 uA sink | ipd_ua (18 to 20 us) |
+| power_down | tildo, EN high from 1 to 14 us, clock running, 10 uA sink, READY and VOUT tested before EN falls | ipd_ua (18 to 20 us) |
 | psrr | tildo_ldo, quiet mode, AC on VIN | psrr_db at 100 kHz |
 | bias_startup | tildo_bias loaded by the amplifier's bias diode | t_start_us, ibias_ua |
-| discharge | tildo_discharge with the output load, LDO_EN falling through a kit buffer | discharge_us (to 10 mV) |
+| discharge | tildo_ldo in quiet mode with a 10 uA sink, then at 2 us LDO_EN and BIAS_EN fall and BYPASS rises through kit buffers and the sink turns off, VOUT tested before the edge | discharge_us (LDO_EN's fall to 10 mV) |
 | core_level | tildo_core alone with a 2 uA bias sink and X tied to G2 (`signoff/tildo_core.toml`) | vout_v |
-| model | `benches/model.py`: block runs at the corner set the real-number model's parameters, the model runs over a 368 us packet in Icarus, and its own transistor run of tildo from EN to READY judges the model's wake-up (tt only) | wakeup_error_pct, t_wake_us, vout_v, vn_uvrms, t_wake_transistor_us |
+| model | `benches/model.py`: block runs at the corner set the real-number model's parameters, the model runs over a 368 us packet in Icarus, and its own transistor run of tildo from EN to 1.16 us past READY judges the model's wake-up (tt only) | wakeup_error_pct, t_wake_us, vout_v, vn_uvrms, t_wake_transistor_us |
 | logic | `scripts/logic.py`: the logic testbench and the reset test in Icarus, around the sequencer RTL and the model, no corners | failures, unknown_outputs |
 | flow | `scripts/flow_seq.py`: the stock OpenROAD flow on tildo_seq, timed at the slow and fast Liberty corners with a 5% derate, no corners | slack_slow_ns, slack_fast_ns, violations |
 
