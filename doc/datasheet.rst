@@ -172,6 +172,10 @@ the drawn core (error amplifier, pass device and divider) as its C-only extracti
 as its schematic. The last two rows are stretch goals, which gate nothing. The output level of the core
 alone comes from the core's own configuration in the same run.
 
+The rows load_release, ready_time and ready_time_early, and the discharge testbench on tildo_ldo in place of
+the discharge block alone, came after that run. Their figures from single runs are given in Tildo, Results.
+In the discharge testbench on tildo_ldo the worst discharge is 2.19 us (ss_cold, 85 C).
+
 .. list-table::
    :header-rows: 1
    :widths: 34 14 18 20 14
@@ -361,6 +365,7 @@ Integration notes
   during the packet.
 - Release of the bypass moves the output by about 0.1 mV. Start the ADPLL lock on READY.
 - When the load falls from 450 to 10 uA in 1 us, the output overshoots by 65.5 mV at tt (to 1.266 V) and
-  settles within about 1 us. No row of the specification holds this overshoot.
+  settles within about 1 us. The project's own row load_release holds this peak to 1.26 V, and the present
+  cells miss it at every corner (1.266 V at tt, 1.276 V at ss_cold).
 - The real-number model in ``model/tildo_model.sv`` stands in for the macro in a digital simulation.
   Its parameters and their sources are given in Real-number model and logic testbenches, Parameters.

@@ -261,3 +261,7 @@ In ``make signoff`` on a clean clone of commit 88a9ee7 the block runs at tt gave
 vn_uvrms = 68.87 with f_noise_hz = 188 kHz, t_bias_us = 0.082, tau_bypass_us = 0.226, t_rise_us = 3.044,
 tau_settle_us = 0.342 and tau_discharge_us = 0.092. The model then settled 4.974 us after EN, against
 4.962 us on the transistors, an error of 0.26%. The model's own noise over the packet read 70.78 uVrms.
+Those wake-up times were taken with the earlier final values, the mean over the 10 us before EN fell in
+the packet and the mean over the 1 us before READY on the transistors. With the present rule,
+``signoff sim signoff/tildo.toml model --corner tt`` gave the same parameters, and the model settled
+4.975 us after EN against 4.961 us on the transistors, an error of 0.28%.

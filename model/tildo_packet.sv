@@ -25,9 +25,9 @@ module tildo_packet_measure;
 
     // Record the output and the edges
     //
-    // From EN's rise to its fall every sample also goes to the wake-up file, which the Python side
-    // reads for t_wake_us. Each edge adds a row at its own time with the new level, so that the edges
-    // in the file are exact.
+    // From EN's rise to its fall every sample also goes to the wake-up file, from which scripts/logic.py
+    // takes t_wake_us. Each edge adds a row at its own time with the new level, so that the edges in the
+    // file are exact.
     task automatic record(input real time_us, input real value);
         if (count >= MAX_SAMPLES) begin
             fail("more samples than the record holds");

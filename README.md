@@ -51,8 +51,8 @@ The figures below come from `signoff run signoff/tildo.toml` in `make signoff` o
 88a9ee7 (2026-12-20). The verdict was `SIGNOFF PASS`. Each is the worst over the corners that the row names: tt
 (1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low). The
 Netlist column says where a figure comes from. "Extracted core" means that tildo_core was simulated as its
-C-only extraction and the other blocks (filter, bias, discharge, sequencer) as schematics. The two mismatch
-rows and discharge_time are the project's own rows in `signoff/tildo.toml`.
+C-only extraction and the other blocks (filter, bias, discharge, sequencer) as schematics. In that run the
+two mismatch rows and discharge_time were the project's own rows in `signoff/tildo.toml`.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -79,6 +79,27 @@ rows and discharge_time are the project's own rows in `signoff/tildo.toml`.
 
 Note that the output error from READY on and the release step carry about 0.6 mV peak to peak of numerical
 wander from the device bypass that the clocked testbenches use (Testbenches, below).
+
+The own rows load_release, ready_time and ready_time_early were added after that run, together with the
+output window on every regulator testbench, the discharge testbench on tildo_ldo and the common wake-up
+rule (Testbenches, below). The table below gives their figures from single `signoff sim` runs with the
+extracted core. The system and model benches were run at tt only, and the other corners of ready_time and
+ready_time_early were not run.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| load_release, highest output after the load falls from 450 to 10 uA in 1 us | at most 1.26 V | 1.2657 V | 1.2760 V | 1.2667 V | missed |
+| ready_time, EN to READY, the later wake-up, 450 uA | 11.0 to 11.3 us | 11.139 us | not run | not run | met at tt |
+| ready_time_early, EN to READY, the earlier wake-up, 450 uA | 11.0 to 11.3 us | 11.139 us | not run | not run | met at tt |
+| discharge_time, tildo_ldo, -20 and 85 C | at most 3 us | 1.10 and 1.56 us | 1.57 and 2.19 us | 0.81 and 1.15 us | met |
+| wakeup_time under the common rule, 450 uA | at most 10 us | 4.96 us | not run | not run | met at tt |
+| model_wakeup under the common rule | at most 10% | 0.28% (model 4.975 us, transistors 4.961 us) | | | met |
+
+load_release misses its limit at every corner. It is not on the pending list, because it waits for a
+change of the analog cells. At tt the system bench also gave a ready error of 0.035%, a peak of
+1.1999 V, a release step of 0.110 mV and a quiescent current of 75.4 uA, with final values of 1.1994 and
+1.1996 V for the two wake-ups. Every other row that was run again (noise, phase_margin, psrr and undershoot
+at the three corners, and power_down at ff_hot) gave the figures of the table above to its last digit.
 
 The drawn core passes its own configuration, `signoff run signoff/tildo_core.toml`, with `SIGNOFF PASS`:
 zero DRC errors in KLayout's deck and Magic's full rules, an LVS match, C-only extraction (1.83 pF of
