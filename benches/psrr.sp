@@ -23,7 +23,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save vout
+op
+let vout_op = v(vout)
 ac dec 20 1k 10meg
-wrdata psrr.dat vout
+let vout_op = abs(vout) * 0 + op1.vout_op
+wrdata psrr.dat vout vout_op
 .endc
 .end

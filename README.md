@@ -51,8 +51,8 @@ The figures below come from `signoff run signoff/tildo.toml` in `make signoff` o
 88a9ee7 (2026-12-20). The verdict was `SIGNOFF PASS`. Each is the worst over the corners that the row names: tt
 (1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low). The
 Netlist column says where a figure comes from. "Extracted core" means that tildo_core was simulated as its
-C-only extraction and the other blocks (filter, bias, discharge, sequencer) as schematics. The two mismatch
-rows and discharge_time are the project's own rows in `signoff/tildo.toml`.
+C-only extraction and the other blocks (filter, bias, discharge, sequencer) as schematics. In that run the
+two mismatch rows and discharge_time were the project's own rows in `signoff/tildo.toml`.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -79,6 +79,27 @@ rows and discharge_time are the project's own rows in `signoff/tildo.toml`.
 
 Note that the output error from READY on and the release step carry about 0.6 mV peak to peak of numerical
 wander from the device bypass that the clocked testbenches use (Testbenches, below).
+
+The own rows load_release, ready_time and ready_time_early were added after that run, together with the
+output window on every regulator testbench, the discharge testbench on tildo_ldo and the common wake-up
+rule (Testbenches, below). The table below gives their figures from single `signoff sim` runs with the
+extracted core. The system and model benches were run at tt only, and the other corners of ready_time and
+ready_time_early were not run.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| load_release, highest output after the load falls from 450 to 10 uA in 1 us | at most 1.26 V | 1.2657 V | 1.2760 V | 1.2667 V | missed |
+| ready_time, EN to READY, the later wake-up, 450 uA | 11.0 to 11.3 us | 11.139 us | not run | not run | met at tt |
+| ready_time_early, EN to READY, the earlier wake-up, 450 uA | 11.0 to 11.3 us | 11.139 us | not run | not run | met at tt |
+| discharge_time, tildo_ldo, -20 and 85 C | at most 3 us | 1.10 and 1.56 us | 1.57 and 2.19 us | 0.81 and 1.15 us | met |
+| wakeup_time under the common rule, 450 uA | at most 10 us | 4.96 us | not run | not run | met at tt |
+| model_wakeup under the common rule | at most 10% | 0.28% (model 4.975 us, transistors 4.961 us) | | | met |
+
+load_release misses its limit at every corner. It is not on the pending list, because it waits for a
+change of the analog cells. At tt the system bench also gave a ready error of 0.035%, a peak of
+1.1999 V, a release step of 0.110 mV and a quiescent current of 75.4 uA, with final values of 1.1994 and
+1.1996 V for the two wake-ups. Every other row that was run again (noise, phase_margin, psrr and undershoot
+at the three corners, and power_down at ff_hot) gave the figures of the table above to its last digit.
 
 The drawn core passes its own configuration, `signoff run signoff/tildo_core.toml`, with `SIGNOFF PASS`:
 zero DRC errors in KLayout's deck and Magic's full rules, an LVS match, C-only extraction (1.83 pF of
@@ -175,21 +196,34 @@ current sink beside a 100 pF cap_mim_m3_1. Quiet mode means the bias and regulat
 open. The figures of the transient and AC benches are taken from the data each run writes, by
 `benches/measure.py`, whose tests are in `tests/`.
 
+Every testbench of the regulator writes VOUT, because a dead circuit also gives low noise, a flat output
+with no undershoot and a power-down current near 0. Its figures are printed only when VOUT lies within
+1.164 to 1.236 V, and otherwise the script prints a `note:` with the level and exits 0, so the row fails
+for lack of its figure. The AC and noise benches write the operating point of VOUT as the column
+`vout_op`. The transient benches test the level where the table below says.
+
+Every wake-up is measured by one rule, in the system bench, in the model bench's transistor run and in
+the model's packet. The final value is the mean of VOUT over the 1 us after READY rises. The settling
+time runs from EN's rise to the last exit from the final value +/-1%, searched to the end of that
+wake-up's record (EN's fall, or the end of the run). In the system bench both wake-ups are judged against
+the first one's final value, so a second wake-up that settles somewhere else is caught, and both final
+values must lie in the window.
+
 | Bench | Circuit | Figures |
 |---|---|---|
-| system | tildo with the sequencer, VREF held at 0 V until EN first rises, two wake-ups with EN low from 31.5 to 34.5 us, to 1.9 us past the second READY | t_settle_us, vout_peak_v, ready_error_pct, release_step_mv, iq_ua, t_ready_us |
+| system | tildo with the sequencer, VREF held at 0 V until EN first rises, two wake-ups with EN low from 31.5 to 34.5 us, to 1.9 us past the second READY | t_settle_us, vout_peak_v, ready_error_pct, release_step_mv, iq_ua, t_ready_us and t_ready_early_us (the later and the earlier wake-up), vout_final_v |
 | noise | leaves wired as tildo_ldo, quiet mode, .noise | vn_uvrms (10 kHz to 1 MHz) |
 | accuracy | tildo_ldo, quiet mode, operating point | vout_v |
-| load_step | tildo_ldo, quiet mode, 10 to 450 uA with 1 us edges | undershoot_mv, overshoot_mv, ring_cycles |
+| load_step | tildo_ldo, quiet mode, 10 to 450 uA with 1 us edges, VOUT tested before the step and over the last 1 us | undershoot_mv, overshoot_mv, vout_max_v (from the load's fall on), ring_cycles |
 | stability | leaves wired as tildo_ldo, loop broken between X and G2 | pm_deg, gm_db, ugf_khz |
-| power_down | tildo, EN high from 1 to 14 us, clock running, 10 uA sink | ipd_ua (18 to 20 us) |
+| power_down | tildo, EN high from 1 to 14 us, clock running, 10 uA sink, READY and VOUT tested before EN falls | ipd_ua (18 to 20 us) |
 | psrr | tildo_ldo, quiet mode, AC on VIN | psrr_db at 100 kHz, psrr_1mhz_db at 1 MHz |
 | line | tildo_ldo, quiet mode, VIN stepped up by 100 mV at 5 us and back at 45 us with 1 us edges | vout_step_mv (both edges, against VOUT before the first) |
 | pushing | `benches/pushing.py`: the oscillator load at three supplies, then tildo_ldo at its current for a line step and .noise (below) | pushing_mhz_per_v, f_osc_ghz, iosc_ua, vout_step_mv, vn_1mhz_nv, carrier_line_khz, carrier_noise_dbc |
 | bias_startup | tildo_bias loaded by the amplifier's bias diode | t_start_us, ibias_ua |
-| discharge | tildo_discharge with the output load, LDO_EN falling through a kit buffer | discharge_us (to 10 mV) |
+| discharge | tildo_ldo in quiet mode with a 10 uA sink, then at 2 us LDO_EN and BIAS_EN fall and BYPASS rises through kit buffers and the sink turns off, VOUT tested before the edge | discharge_us (LDO_EN's fall to 10 mV) |
 | core_level | tildo_core alone with a 2 uA bias sink and X tied to G2 (`signoff/tildo_core.toml`) | vout_v |
-| model | `benches/model.py`: block runs at the corner set the real-number model's parameters, the model runs over a 368 us packet in Icarus, and its own transistor run of tildo from EN to READY judges the model's wake-up (tt only) | wakeup_error_pct, t_wake_us, vout_v, vn_uvrms, t_wake_transistor_us |
+| model | `benches/model.py`: block runs at the corner set the real-number model's parameters, the model runs over a 368 us packet in Icarus, and its own transistor run of tildo from EN to 1.16 us past READY judges the model's wake-up (tt only) | wakeup_error_pct, t_wake_us, vout_v, vn_uvrms, t_wake_transistor_us |
 | logic | `scripts/logic.py`: the logic testbench and the reset test in Icarus, around the sequencer RTL and the model, no corners | failures, unknown_outputs |
 | flow | `scripts/flow_seq.py`: the stock OpenROAD flow on tildo_seq, timed at the slow and fast Liberty corners with a 5% derate, no corners | slack_slow_ns, slack_fast_ns, violations |
 
