@@ -15,6 +15,9 @@ BOLTZMANN = 1.380649e-23
 VOUT_LOW = 1.164
 VOUT_HIGH = 1.236
 
+# Resistors that .noise leaves out, and the files that their runs write
+RESISTOR_FILES = {"R_f": "noise_resistor.dat", "the tail filter": "noise_tail.dat"}
+
 # Final value of a wake-up and the band that it settles into
 FINAL_SPAN = 1e-6
 SETTLE_BAND = 0.01
@@ -311,33 +314,47 @@ def load_step(columns):
     return figures, []
 
 
-def noise_power(columns, resistor, temperature):
-    """Frequency and output noise power (V^2/Hz) of the circuit and of a resistor that .noise leaves out.
+def noise_power(columns, resistors, temperature):
+    """Frequency and output noise power (V^2/Hz) of the circuit and of the resistors that .noise leaves out.
 
-    resistor holds that resistor's current-to-output gain and its conductance, on the same frequencies.
+    resistors maps a name to a table of that resistor's current-to-output gain and its conductance, on the
+    same frequencies as the noise run.
     """
     frequency, density = need(columns, "frequency", "onoise_spectrum")
-    also, gain, conductance = need(resistor, "frequency", "resistor_gain", "resistor_conductance")
-    if len(also) != len(frequency) or not np.allclose(also, frequency, rtol=1e-6):
-        raise MeasureError("the noise and resistor runs must share their frequencies")
+    if not resistors:
+        raise MeasureError("the noise figure needs the resistors that .noise leaves out")
     if not -60 <= temperature <= 200:
         raise MeasureError(f"{temperature} C is no temperature for this bench")
-    thermal = 4 * BOLTZMANN * (temperature + 273.15) * conductance * np.abs(gain) ** 2
+    thermal = np.zeros_like(frequency)
+    for name, resistor in resistors.items():
+        also, gain, conductance = need(resistor, "frequency", "resistor_gain", "resistor_conductance")
+        if len(also) != len(frequency) or not np.allclose(also, frequency, rtol=1e-6):
+            raise MeasureError(f"the noise run and the run of {name} must share their frequencies")
+        thermal = thermal + 4 * BOLTZMANN * (temperature + 273.15) * conductance * np.abs(gain) ** 2
     return frequency, density ** 2, thermal
 
 
-def noise(columns, resistor, temperature):
-    """Output noise from 10 kHz to 1 MHz, with the thermal noise of the filter resistor added."""
-    frequency, power, thermal = noise_power(columns, resistor, temperature)
+def read_resistors(folder):
+    """The tables of the resistors that .noise leaves out, from the files that a noise deck writes."""
+    return {name: read_table(Path(folder) / file) for name, file in RESISTOR_FILES.items()}
+
+
+def noise(columns, resistors, temperature):
+    """Output noise from 10 kHz to 1 MHz, with the thermal noise of the filter resistors added."""
+    frequency, power, thermal = noise_power(columns, resistors, temperature)
     level = operating_output(columns)
-    conductance = resistor["resistor_conductance"]
     if frequency[0] > 10e3 * (1 + 1e-9) or frequency[-1] < 1e6 * (1 - 1e-9):
         raise MeasureError("the noise run must span 10 kHz to 1 MHz")
     chosen = (frequency >= 10e3 * (1 - 1e-9)) & (frequency <= 1e6 * (1 + 1e-9))
     circuit = np.trapezoid(power[chosen], frequency[chosen])
     added = np.trapezoid(thermal[chosen], frequency[chosen])
     figures = {"vn_uvrms": math.sqrt(circuit + added) * 1e6, "vn_resistor_uvrms": math.sqrt(added) * 1e6}
-    notes = [f"R_f of {1 / float(np.mean(conductance)) / 1e6:.3g} MOhm adds {math.sqrt(added) * 1e6:.3g} uVrms"]
+    notes = []
+    for name, resistor in resistors.items():
+        _, _, alone = noise_power(columns, {name: resistor}, temperature)
+        share = math.sqrt(np.trapezoid(alone[chosen], frequency[chosen])) * 1e6
+        resistance = 1 / float(np.mean(resistor["resistor_conductance"]))
+        notes.append(f"{name} of {resistance / 1e6:.3g} MOhm adds {share:.3g} uVrms")
     return guarded(figures, notes, {"the operating output": level})
 
 
@@ -423,9 +440,9 @@ def pushing(supplies, frequencies):
     return float(np.polyfit(supplies, frequencies, 1)[0])
 
 
-def density_at(columns, resistor, temperature, point):
-    """Output noise density (V/sqrt(Hz)) at one frequency, with the resistor that .noise leaves out."""
-    frequency, power, thermal = noise_power(columns, resistor, temperature)
+def density_at(columns, resistors, temperature, point):
+    """Output noise density (V/sqrt(Hz)) at one frequency, with the resistors that .noise leaves out."""
+    frequency, power, thermal = noise_power(columns, resistors, temperature)
     if not frequency[0] * (1 - 1e-9) <= point <= frequency[-1] * (1 + 1e-9):
         raise MeasureError(f"the noise run must reach {point:.4g} Hz")
     total = np.interp(math.log10(point), np.log10(frequency), np.log10(power + thermal))
@@ -498,7 +515,7 @@ def from_folder(bench, folder, temperature):
         return BENCHES[bench](columns)
     if temperature is None:
         raise MeasureError("the noise figure needs the run's temperature (--temp or $SIGNOFF_TEMP)")
-    return noise(columns, read_table(folder / "noise_resistor.dat"), float(temperature))
+    return noise(columns, read_resistors(folder), float(temperature))
 
 
 BENCHES = {"bias_startup": bias_startup, "system": system, "stability": stability, "load_step": load_step, "noise": noise,

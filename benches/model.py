@@ -14,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 from logic import LogicError, need_tool, read_figures, run_packet  # noqa: E402
 from measure import (SETTLE_BAND, MeasureError, bias_startup, crossings, half_swing, need, noise,  # noqa: E402
-                     noise_power, read_table, settle_time, wake_final, window_mean)
+                     noise_power, read_resistors, read_table, settle_time, wake_final, window_mean)
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
@@ -67,12 +67,12 @@ def rise_parameters(columns):
             "tau_discharge_us": tau_discharge * 1e6}
 
 
-def noise_corner(columns, resistor, temperature):
+def noise_corner(columns, resistors, temperature):
     """Output noise in the band and the corner of the one-pole spectrum with the same power."""
-    figures, notes = noise(columns, resistor, temperature)
+    figures, notes = noise(columns, resistors, temperature)
     if "vn_uvrms" not in figures:
         raise MeasureError("; ".join(notes))
-    frequency, power, thermal = noise_power(columns, resistor, temperature)
+    frequency, power, thermal = noise_power(columns, resistors, temperature)
     floor = float(power[0] + thermal[0])
     if floor <= 0:
         raise MeasureError("the noise density at the band's start is zero")
@@ -120,11 +120,13 @@ class Bench:
         lines = [f".include {kit / KIT_CELLS}"] + [f".include {ROOT / level}" for level in LEVELS]
         self.cells.write_text("* Tildo levels and bench parts\n" + "\n".join(lines) + "\n")
 
-    def spice(self, name):
-        """Run one deck, and return its log."""
+    def spice(self, name, **values):
+        """Run one deck, with @NAME@ tokens filled from values, and return its log."""
         text = (DECKS / f"{name}.sp").read_text()
-        for token, path in (("@HEADER@", self.header), ("@NETLIST@", self.netlist), ("@CELLS@", self.cells)):
-            text = text.replace(token, str(path))
+        tokens = {"@HEADER@": self.header, "@NETLIST@": self.netlist, "@CELLS@": self.cells,
+                  **{f"@{key.upper()}@": value for key, value in values.items()}}
+        for token, value in tokens.items():
+            text = text.replace(token, str(value))
         (self.folder / f"{name}.sp").write_text(text)
         print(f"model: ngspice {name}", file=sys.stderr, flush=True)
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, capture_output=True, text=True)
@@ -161,8 +163,8 @@ def main():
     try:
         # Block runs that set the model's parameters
         parameters = read_figures(bench.spice("level"), ["vout_v"])
-        bench.spice("noise")
-        vn, corner = noise_corner(read_table(folder / "noise.dat"), read_table(folder / "noise_resistor.dat"), temperature)
+        bench.spice("noise", load="450u", start="10k", stop="1meg")
+        vn, corner = noise_corner(read_table(folder / "noise.dat"), read_resistors(folder), temperature)
         parameters.update(vn_uvrms=vn, f_noise_hz=corner)
         bench.spice("bias")
         figures, notes = bias_startup(read_table(folder / "bias.dat"))

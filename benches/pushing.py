@@ -10,10 +10,11 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import (CARRIER_OFFSET, VOUT_HIGH, VOUT_LOW, MeasureError, carrier_noise, density_at, line,  # noqa: E402
-                     need, oscillation, pushing, read_table)
+                     need, operating_output, oscillation, pushing, read_resistors, read_table)
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "pushing"
+MODEL_DECKS = ROOT / "benches" / "model"
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 OSCILLATOR = ROOT / "benches" / "include" / "oscillator.spice"
 
@@ -73,11 +74,6 @@ def run_oscillator(bench):
     return runs, notes
 
 
-def vout_at_rest(resistor):
-    (level,) = need(resistor, "vout_dc")
-    return float(level[0])
-
-
 def carrier_figures(runs, step, level, density):
     """Figures of the oscillator and of the carrier, each printed only from a working circuit.
 
@@ -134,10 +130,10 @@ def main():
             bench.spice("line", "line", load=load)
             step, step_notes = line(read_table(folder / "line.dat"))
             notes += step_notes
-            bench.spice("noise", "noise", load=load)
-            columns, resistor = read_table(folder / "noise.dat"), read_table(folder / "noise_resistor.dat")
-            level = vout_at_rest(resistor)
-            density = density_at(columns, resistor, temperature, CARRIER_OFFSET)
+            bench.spice(MODEL_DECKS / "noise", "noise", load=load, start="100k", stop="10meg")
+            columns, resistors = read_table(folder / "noise.dat"), read_resistors(folder)
+            level = operating_output(columns)
+            density = density_at(columns, resistors, temperature, CARRIER_OFFSET)
         figures, more = carrier_figures(runs, step, level, density)
     except (MeasureError, OSError) as error:
         print(f"pushing: {error}", file=sys.stderr)

@@ -104,16 +104,17 @@ def load_step(folder, output, label):
 
 def noise_density(folder, output, label):
     columns = read(folder / "noise.dat", "frequency", "onoise_spectrum", "vout_op")
-    resistor = read(folder / "noise_resistor.dat", "frequency", "resistor_gain", "resistor_conductance")
+    resistors = {name: read(folder / file, "frequency", "resistor_gain", "resistor_conductance")
+                 for name, file in measure.RESISTOR_FILES.items()}
     temperature = run_temperature(folder)
-    frequency, circuit, thermal = measure.noise_power(columns, resistor, temperature)
-    figures = printed(measure.noise(columns, resistor, temperature), folder / "noise.dat", "vn_uvrms", "vn_resistor_uvrms")
+    frequency, circuit, thermal = measure.noise_power(columns, resistors, temperature)
+    figures = printed(measure.noise(columns, resistors, temperature), folder / "noise.dat", "vn_uvrms", "vn_resistor_uvrms")
     total = np.sqrt(circuit + thermal) * 1e9
     figure, axis = plt.subplots(figsize=(7, 4.5))
     axis.loglog(frequency, total, color="tab:blue", label=f"total, {figures['vn_uvrms']:.1f} uVrms from 10 kHz to 1 MHz")
     axis.loglog(frequency, np.sqrt(circuit) * 1e9, color="tab:blue", linestyle=":", label="circuit, from .noise")
     axis.loglog(frequency, np.sqrt(thermal) * 1e9, color="tab:orange", linestyle="--",
-                label=f"filter resistor R_f, {figures['vn_resistor_uvrms']:.1f} uVrms")
+                label=f"filter resistors R_f and the tail filter, {figures['vn_resistor_uvrms']:.1f} uVrms")
 
     # Read the total at both band edges
     for point in (10e3, 1e6):

@@ -535,7 +535,7 @@ def test_psrr_reads_both_frequencies_from_a_falling_rejection():
     frequency = np.logspace(3, 7, 81)
     # 40 dB up to 10 kHz, then 20 dB a decade less
     vout = 0.01 * np.maximum(frequency / 1e4, 1.0) + 0j
-    figures, _ = measure.psrr({"frequency": frequency, "vout": vout})
+    figures, _ = measure.psrr({"frequency": frequency, "vout": vout, "vout_op": np.full(frequency.shape, 1.2)})
     assert figures["psrr_db"] == pytest.approx(20.0, abs=1e-6)
     assert figures["psrr_1mhz_db"] == pytest.approx(0.0, abs=1e-6)
 
@@ -543,7 +543,8 @@ def test_psrr_reads_both_frequencies_from_a_falling_rejection():
 def test_psrr_run_short_of_1mhz_fails():
     frequency = np.logspace(3, 5.5, 51)
     with pytest.raises(measure.MeasureError):
-        measure.psrr({"frequency": frequency, "vout": np.full(frequency.shape, 0.1 + 0j)})
+        measure.psrr({"frequency": frequency, "vout": np.full(frequency.shape, 0.1 + 0j),
+                      "vout_op": np.full(frequency.shape, 1.2)})
 
 
 # Line step

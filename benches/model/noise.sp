@@ -1,4 +1,4 @@
-* Tildo model parameters, output noise
+* Tildo output noise for the command benches
 .include @HEADER@
 .include @NETLIST@
 .include @CELLS@
@@ -16,7 +16,7 @@ xdischarge vin 0 vout ldo_en tildo_discharge
 cwire_vref_f vref_f 0 15f
 cwire_ibias ibias 0 10f
 
-iset 0 set 450u
+iset 0 set @LOAD@
 xload vout 0 set oscillator_load
 
 * R_f is noiseless in the kit's model, so its current-to-output gain and conductance are taken here
@@ -25,21 +25,35 @@ xspare vin 0 spare_vref spare_vref_f bypass tildo_filter
 vspare_vref spare_vref 0 0.61
 vspare_vref_f spare_vref_f 0 0.6
 
+* The tail filter's res_xhigh_po is noiseless too: its gain comes from a current across it, and its
+* conductance from a spare core held off with 10 mV across the filter.
+itail_noise ibias xcore.quiet_bias dc 0 ac 0
+xspare_core vin 0 0 spare_vref_f spare_x spare_x spare_ibias 0 0 tildo_core
+vspare_ibias spare_ibias 0 {vdd - 0.7}
+vspare_quiet xspare_core.quiet_bias 0 {vdd - 0.71}
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
 let filter_conductance = abs(i(vspare_vref_f)) / 0.01
+let tail_conductance = abs(i(vspare_quiet)) / 0.01
 let vout_op = v(vout)
-noise v(vout) vin dec 50 10k 1meg
+noise v(vout) vin dec 50 @START@ @STOP@
 setplot noise1
 let vout_op = onoise_spectrum * 0 + op1.vout_op
 wrdata noise.dat onoise_spectrum vout_op
 alter vin acmag = 0
-ac dec 50 10k 1meg
+ac dec 50 @START@ @STOP@
 let resistor_gain = abs(v(vout))
 let resistor_conductance = resistor_gain * 0 + op1.filter_conductance
 wrdata noise_resistor.dat resistor_gain resistor_conductance
+alter iresistor_noise acmag = 0
+alter itail_noise acmag = 1
+ac dec 50 @START@ @STOP@
+let resistor_gain = abs(v(vout))
+let resistor_conductance = resistor_gain * 0 + op1.tail_conductance
+wrdata noise_tail.dat resistor_gain resistor_conductance
 .endc
 .end

@@ -1,46 +1,0 @@
-* Tildo pushing, output noise at the oscillator's current
-.include @HEADER@
-.include @NETLIST@
-.include @CELLS@
-
-* VIN carries an AC value only because ngspice's .noise aborts on an input source without one.
-vin vin 0 dc {vdd} ac 1
-vdrive drive 0 {vdd}
-vref_source vref_bench 0 {vref}
-rref_source vref_bench vref 10k
-xcontrols drive 0 bias_en ldo_en bypass quiet_controls
-
-xfilter vin 0 vref vref_f bypass tildo_filter
-xbias vin 0 bias_en ibias tildo_bias
-xcore vin 0 vout vref_f x x ibias ldo_en bypass tildo_core
-xdischarge vin 0 vout ldo_en tildo_discharge
-cwire_vref_f vref_f 0 15f
-cwire_ibias ibias 0 10f
-
-iset 0 set @LOAD@
-xload vout 0 set oscillator_load
-
-* R_f is noiseless in the kit's model, so its current-to-output gain and conductance are taken here
-iresistor_noise vref vref_f dc 0 ac 1
-xspare vin 0 spare_vref spare_vref_f bypass tildo_filter
-vspare_vref spare_vref 0 0.61
-vspare_vref_f spare_vref_f 0 0.6
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-op
-let filter_conductance = abs(i(vspare_vref_f)) / 0.01
-let vout_op = v(vout)
-noise v(vout) vin dec 50 100k 10meg
-setplot noise1
-wrdata noise.dat onoise_spectrum
-alter vin acmag = 0
-ac dec 50 100k 10meg
-let resistor_gain = abs(v(vout))
-let resistor_conductance = resistor_gain * 0 + op1.filter_conductance
-let vout_dc = resistor_gain * 0 + op1.vout_op
-wrdata noise_resistor.dat resistor_gain resistor_conductance vout_dc
-.endc
-.end
