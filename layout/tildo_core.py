@@ -29,6 +29,10 @@ STRAP = 1.6
 # that the drop along the output strap stays inside the loop.
 SENSE = {"vout_sense": "VOUT"}
 
+# The tail filter node must follow VIN, so its track and column run between VIN
+# and IBIAS, which follows VIN through its diode, rather than beside a signal.
+SHIELDED = {"quiet_bias": "VIN", "IBIAS": "quiet_bias"}
+
 # Average current limits at Tj = 90 C (mA/um, mA per cut) and sheet and cut
 # resistance (ohm/sq, ohm), from the kit's technology LEF. It gives no
 # figure at 85 C, so the lower ones at 90 C are used.
@@ -198,6 +202,11 @@ class Row:
         self.tap = tap
 
 
+def track_order(net):
+    """Channel order by name, with each shielded net right after its shield."""
+    return track_order(SHIELDED[net]) + "\0" if net in SHIELDED else net
+
+
 def track_width(net):
     return STRAP if net in POWER else 0.3
 
@@ -234,8 +243,8 @@ def place(rows):
          if net in PORTS or net in SENSE or sum(net in other for other in nets.values()) > 1},
         key=lambda net: (net not in PORTS, net))
 
-    # keep each sense line beside the port that it joins
-    for sense, port in SENSE.items():
+    # keep each sense line beside the port that it joins, and each shielded net beside its shield
+    for sense, port in list(SENSE.items()) + list(SHIELDED.items()):
         spine_nets.remove(sense)
         spine_nets.insert(spine_nets.index(port) + 1, sense)
 
@@ -243,14 +252,14 @@ def place(rows):
     y = 0.0
     tracks = {}
     for number, row in enumerate(rows):
-        for net in sorted(nets.get((number, "down"), ())):
+        for net in sorted(nets.get((number, "down"), ()), key=track_order):
             width = track_width(net)
             tracks[(number, "down", net)] = y + SPACE + width / 2
             y += SPACE + width
         y += 0.85 - row.bottom
         row.y = y
         y += row.top + 0.85
-        for net in sorted(nets.get((number, "up"), ())):
+        for net in sorted(nets.get((number, "up"), ()), key=track_order):
             width = track_width(net)
             tracks[(number, "up", net)] = y + width / 2
             y += width + SPACE
@@ -434,8 +443,13 @@ def build():
         capacitor("quiet_cap", 31.6, "quiet_bias", "VIN"),
     ])
 
-    # keep the filter legs over an n-well on VIN, clear of substrate noise
-    quiet = Row("filter", [quiet_filter(0.35, 135, 8)], tap=("n", "VIN"))
+    # Keep the filter legs over an n-well on VIN, clear of substrate noise, and
+    # put the tail and the switch in the same well, so quiet_bias stays short.
+    quiet = Row("filter", [
+        quiet_filter(0.35, 135, 8),
+        mos("stage_tail", "p", 4, 2, 10, "stage_tail", "quiet_bias", "VIN", lvt=True),
+        mos("quiet_switch", "p", 0.42, 0.5, 1, "quiet_bias", "bypass_b", "IBIAS"),
+    ], tap=("n", "VIN"))
     nmos = Row("nmos", [
         mos("mirror_dummy_left", "n", 12, 12, 1, "VSS", "VSS", "VSS", lvt=True),
         mos("diode_ref", "n", 12, 12, 1, "down_ref", "down_ref", "VSS", lvt=True),
@@ -464,10 +478,8 @@ def build():
         mos("diode_up", "p", 4, 4, 1, "up", "up", "VIN", lvt=True),
         mos("pull_up", "p", 4, 4, 1, "X", "up", "VIN", lvt=True),
         mos("catch_up", "p", 2, 4, 1, "catch", "up", "VIN", lvt=True),
-        mos("stage_tail", "p", 4, 2, 10, "stage_tail", "quiet_bias", "VIN", lvt=True),
         mos("hold_x", "p", 0.42, 0.15, 1, "X", "LDO_EN", "VIN"),
         mos("hold_vg", "p", 1, 0.15, 1, "vg", "LDO_EN", "VIN"),
-        mos("quiet_switch", "p", 0.42, 0.5, 1, "quiet_bias", "bypass_b", "IBIAS"),
         mos("bypass_p", "p", 0.42, 0.15, 1, "bypass_b", "BYPASS", "VIN"),
     ] + pass_array(), tap=("n", "VIN"))
 
