@@ -440,7 +440,7 @@ def build():
         resistors("zero", 1.41, 10, [("comp", "VOUT")]),
         divider(),
         resistors("set", 0.35, 80, [("VOUT", "bleed_gate")], xhigh=True),
-        capacitor("quiet_cap", 31.6, "quiet_bias", "VIN"),
+        capacitor("quiet_cap", 44.7, "quiet_bias", "VIN"),
     ])
 
     # Keep the filter legs over an n-well on VIN, clear of substrate noise, and
