@@ -6,9 +6,8 @@ SIGNOFF ?= signoff
 KIT_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KIT_LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
-# Two simulations at a time, as on the smallest CI machine. More at once made each clocked run take
-# more CPU time on these machines.
-SIGNOFF_JOBS ?= 2
+# One simulation a core, leaving two cores for the rest of the machine, and at most six
+SIGNOFF_JOBS ?= $(shell jobs=$$(( $$(nproc) - 2 )); [ $$jobs -gt 6 ] && jobs=6; [ $$jobs -lt 1 ] && jobs=1; echo $$jobs)
 BENCHES = system noise accuracy load_step stability power_down psrr bias_startup line pushing
 
 .PHONY: all seq layout flow unit sim logic packet signoff test plots corners clean
