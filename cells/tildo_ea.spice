@@ -20,7 +20,7 @@ xin_fb3 down_fb FB tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as
 xin_fb4 down_fb FB tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ unit of xin_fb
 
 * output mirrors
-xdiode_ref down_ref down_ref VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ large area for flicker, low enough gate voltage for the pair at wake-up
+xdiode_ref down_ref down_ref VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ large area for flicker, lvt so the pair keeps 100 mV over saturation at ff_hot
 xdiode_fb down_fb down_fb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matches xdiode_ref
 xcopy_ref up down_ref VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 1:1 copy
 xpull_down X down_fb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 1:1 copy
@@ -28,20 +28,22 @@ xdiode_up up up VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16
 xpull_up X up VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 copy
 
 * release catch
-* A copy of the OTA output, unbalanced 1.5 to 1 against the reference side, feeds a diode only
-* once FB sits about 12 mV above VREF_F, and the mirrored sink catches a fast load release.
-xcatch_up catch up VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of xpull_up
+* A copy of the OTA output, unbalanced 1.25 to 1 against the FB side, feeds a diode only once
+* FB sits about 8 mV above VREF_F. Its mirror then sinks VOUT, which catches a fast load release
+* that the loop lags at light load. The diode keeps the catch proportional, because a bare node
+* between the copies integrates their difference and rings.
+xcatch_up catch up VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of xpull_up, 3 uA
 xcatch_down catch down_fb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=12 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ 0.625 of xpull_down, holds catch low in regulation
 xcatch_diode catch catch VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ takes only the excess of xcatch_up
-xcatch VOUT catch VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=5 ad=7.25 as=8.7 pd=52.9 ps=63.48 $ 100 diode units, up to about 300 uA
+xcatch VOUT catch VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=5 ad=7.25 as=8.7 pd=52.9 ps=63.48 $ 100 diode units, a few hundred uA at full imbalance
 
 * second stage
 * The pair compares G2 with the quiet VREF_F, so VIN ripple reaches the drive
 * branch only through the tail, whose gate is filtered.
-xstage_tail stage_tail QUIET_BIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48 $ ten bias units, 20 uA, for the pair's transconductance
+xstage_tail stage_tail QUIET_BIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48 $ ten bias units, 20 uA, sets the pair's transconductance and so the noise at 1 MHz
 xstage_g2 drive G2 stage_tail stage_tail sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ low source-gate voltage leaves the tail saturated at ss_cold
 xstage_ref VSS VREF_F stage_tail stage_tail sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ matches xstage_g2
-xdiode_drive drive drive VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L 2 for noise
+xdiode_drive drive drive VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L 2 for noise, lvt so the pair's G2 side keeps its headroom at ff_hot
 xsink VG drive VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four diode units, saturated down to VG 0.45 V
 
 * tail gate filter
@@ -55,7 +57,7 @@ xquiet_res5 quiet4 quiet5 VIN sky130_fd_pr__res_xhigh_po w=0.35 l=135 $ same leg
 xquiet_res6 quiet5 quiet6 VIN sky130_fd_pr__res_xhigh_po w=0.35 l=135 $ same leg
 xquiet_res7 quiet6 quiet7 VIN sky130_fd_pr__res_xhigh_po w=0.35 l=135 $ same leg
 xquiet_res8 quiet7 QUIET_BIAS VIN sky130_fd_pr__res_xhigh_po w=0.35 l=135 $ same leg
-xquiet_cap QUIET_BIAS VIN sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7 $ 4 pF to VIN holds the tail's source-gate voltage
+xquiet_cap QUIET_BIAS VIN sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7 $ 4 pF to VIN holds the tail's source-gate voltage, and swamps the wiring to other nets
 xquiet_switch QUIET_BIAS bypass_b IBIAS VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 100 kOhm on, short against 8 MOhm; L 0.5 for low leakage
 xbypass_n bypass_b BYPASS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, drives one small gate
 xbypass_p bypass_b BYPASS VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, drives one small gate
@@ -64,9 +66,9 @@ xbypass_p bypass_b BYPASS VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=
 * Keep the capacitor on X. On a low-impedance mirror node the inner loop
 * rings near 10 MHz.
 xzero VOUT comp VSS sky130_fd_pr__res_high_po w=1.41 l=10 $ 2.6 kOhm, best phase margin over load
-xmiller comp X sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ 16 pF, main loop near 500 kHz
+xmiller comp X sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ 20 pF, low enough crossover for the noise at 1 MHz
 
 * hold X and VG at VIN while disabled
-xhold_x X LDO_EN VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slower than xhold_vg, still outdrives the pull-down
-xhold_vg VG LDO_EN VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum size, the sink is off
+xhold_x X LDO_EN VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weaker than xhold_vg, so VG clamps first; still outdrives the pull-down in BIAS
+xhold_vg VG LDO_EN VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns the pass device off first when LDO_EN falls
 .ends tildo_ea

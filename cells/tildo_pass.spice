@@ -2,7 +2,7 @@
 .subckt tildo_pass VIN VSS VG VOUT FB
 
 * gate diode and pass array
-xgate VG VG VIN VIN sky130_fd_pr__pfet_01v8 w=16 l=0.35 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one unit of the pass array
+xgate VG VG VIN VIN sky130_fd_pr__pfet_01v8 w=16 l=0.35 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 1:25 of the pass array, which saves 5 uA at full load over 1:20
 xpass VOUT VG VIN VIN sky130_fd_pr__pfet_01v8 w=400 l=0.35 nf=20 ad=58 as=63.8 pd=405.8 ps=446.38 $ 20 units, 460 uA at 1.13 V source-gate at ss_cold
 
 * divider
@@ -28,5 +28,5 @@ xreplica_diode replica replica VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0
 xreplica_sink bleed_gate replica VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1:1 copy
 xset VOUT bleed_gate VSS sky130_fd_pr__res_xhigh_po w=0.35 l=80 $ 590 kOhm, 1 uA set current from VOUT
 xbleed_diode bleed_gate bleed_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ short L keeps the bleed gate node fast
-xbleed VOUT bleed_gate VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ 36 diode units, about 28 uA at 10 uA load
+xbleed VOUT bleed_gate VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ 24 diode units, about 20 uA at 10 uA load
 .ends tildo_pass

@@ -160,14 +160,6 @@ A shorter packet in the system testbench
    so the cut was undone. Only the tail after the second READY was shortened, from 5.4 to 1.9 us, which
    leaves 3,500 fewer points in each run.
 
-Supply rejection far below the stretch row
-   The psrr row reads 10 to 13 dB at 100 kHz against 30 dB. The second-stage drive device has its source on
-   VIN while the Miller capacitor holds its gate to VOUT, so the first stage must cancel the ripple through
-   the loop's error, and VOUT/VIN rises as f / (gm1 beta / 2 pi Cc). Three fixes were tried on the
-   schematic and are recorded in Supply rejection attempts. The third, a second-stage pair against VREF_F
-   on a filtered tail, reaches 36 dB at the worst corner but is not in the drawn core, so the row stays
-   open.
-
 Removal slack of the routed sequencer
    With the flow's hold margin at 0.1 ns, the routed sequencer's derated removal slack at the fast corner
    came out at 0.097 ns, just above zero. HOLD_SLACK_MARGIN is now 0.2 ns, which leaves at least 0.2 ns at
@@ -176,6 +168,113 @@ Removal slack of the routed sequencer
 Constructs Icarus cannot read
    ``inside`` and a ternary between enum values stopped Icarus, which the logic testbench needs. The
    sequencer uses plain comparisons and ``if`` statements instead.
+
+Second stage and supply rejection
+---------------------------------
+
+Figures in this section are from ``signoff sim`` runs of the named testbenches during design, on the
+schematic unless the extracted core is named.
+
+Supply rejection of the first second stage
+   The first second stage was a pfet_01v8 common source with its source on VIN and its gate on X. The
+   Miller capacitor holds X to the quiet VOUT above a few kHz, so the ripple appeared whole as its
+   source-gate voltage and the rejection was 10 to 13 dB at 100 kHz. The stage is now a pfet_01v8_lvt pair
+   that compares G2 with VREF_F on a tail whose gate is filtered from IBIAS (Supply rejection attempts).
+
+Noise of a 10 uA second stage
+   With the 10 uA tail that the quiescent budget allowed, the output noise density at 1 MHz was 87 nV/rtHz
+   at tt against 49 nV/rtHz on the first design. The inner Miller loop refers the drive diode's noise
+   current to the output through the pair's transconductance, which is at most a quarter of the tail
+   current over n Ut, and at 10 uA that is about half of what the old drive device had. The tail was
+   raised to 20 uA, the pair to 64/1 and the drive diode and sink made nfet_01v8_lvt, which gives 41 nV/rtHz
+   at tt and 36 nV/rtHz at ss_cold on the extracted core. Larger drive diodes (2/4 and 8/4) also lowered it,
+   but cost 10 deg of phase margin at 10 uA, so they were dropped.
+
+Input pair out of saturation at ff_hot
+   With regular nfet_01v8 mirrors the first-stage pair had 41 mV above its saturation voltage at ff_hot
+   and 450 uA, and the second-stage pair only 11 mV. The mirror diodes and the drive diode and sink are now
+   nfet_01v8_lvt of the same sizes, which gives 133 and 191 mV there. Wider diodes of the same area were
+   not tried. The operating point of each corner is in the table below (schematic, 450 uA, VIN at the
+   corner's supply). A margin is the source-drain voltage less the saturation voltage.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - X (V)
+        - VG (V)
+        - Drive (V)
+        - First-stage pair margin (mV)
+        - First-stage tail margin (mV)
+        - Second-stage G2 side margin (mV)
+        - Second-stage tail margin (mV)
+      * - tt
+        - 0.669
+        - 0.765
+        - 0.738
+        - 342
+        - 555
+        - 313
+        - 489
+      * - ss_cold
+        - 0.631
+        - 0.479
+        - 0.774
+        - 520
+        - 273
+        - 424
+        - 226
+      * - ff_hot
+        - 0.714
+        - 1.073
+        - 0.701
+        - 133
+        - 828
+        - 191
+        - 742
+
+Load release above the wake-up ceiling
+   A 450 to 10 uA release in 1 us took the output to 1.276 V at ss_cold on the first design. The loop lags
+   a ramp by about r Cc n Ut / (I_pass gm1 beta), which is largest at the end of the ramp where the pass
+   current is smallest, and a smaller Cc or a larger bleed both cost phase margin at 10 uA. A Miller
+   capacitor of 10 pF brought ss_cold to 1.264 V with 48.9 deg at ff_hot, and raised the noise at 1 MHz to
+   60 nV/rtHz. The kept fix is a release catch: a copy of the OTA's output that runs 1.25 to 1 against a copy
+   of the reference side feeds a diode only once FB sits about 8 mV above VREF_F, and a 100-unit mirror of
+   that diode sinks the output. With it the Miller capacitor went back up to 20 pF for the noise.
+
+Release catch ringing
+   The first catch drove its sink from a bare node between the two copies, which integrates their
+   difference. At ss_cold it rang for three cycles and the release peaked at 1.275 V, worse than without
+   it. A diode on the node makes the catch proportional, and the ringing is gone.
+
+Step boost oscillating at wake-up
+   The mirror image of the catch, which fed the drive node once FB sat 12 mV below VREF_F, lowered the
+   undershoot at ss_cold only from 72 to 67 mV. In the BIAS state FB is at 0 V, so the boost pulled VG
+   down against its hold device, and after LDO_EN rose the output oscillated between 1.09 and 1.29 V. It
+   was removed.
+
+Weak X clamp slowing the discharge
+   With the X clamp cut to 0.42/1 so that VG clamps first, X rose through the Miller capacitor while the
+   switch discharged VOUT, and VOUT was still at 18 mV 2 us after LDO_EN fell at ff_hot. The X clamp is
+   now 0.42/0.15, weaker than the 1/0.15 VG clamp. The output then reaches 10 mV 1.2 to 1.8 us after
+   LDO_EN falls and does not rise above its regulated value.
+
+Tail filter coupled to VSS in the extraction
+   On the extracted core the rejection at ss_cold was 29.1 dB against 35.5 dB on the schematic. The
+   quiet_bias net had about 80 fF to VSS, the replica, the catch and FB against 0.5 pF to VIN, so its tail
+   saw several percent of the ripple. Removing those capacitors from the extracted netlist gave 35.5 dB. The
+   filter capacitor is now 4 pF, quiet_bias runs between the VIN and IBIAS tracks, and the tail and its
+   switch sit in the filter's n-well, which gives 34.5 dB at ss_cold.
+
+Source degeneration of the tail
+   A 5 kOhm res_high_po under the second-stage tail lowered its current, because the IBIAS diode is not
+   degenerated, and the rejection at ss_cold fell from 35.5 to 33.0 dB on the schematic. It was dropped.
+
+Phase margin at 10 uA
+   The light-load margin is set by the VG pole, the first-stage mirror poles and the drive node against a
+   crossover near 1.5 MHz. A pass-to-gate ratio of 25 instead of 20 saves 5 uA at full load and costs
+   about 2 deg. A wider pass device (480 um), a 14 uA first stage and 8/8 mirrors each lowered the margin at
+   ff_hot and 10 uA to between 44.5 and 45.6 deg on the extracted core, so none was kept.
 
 Model and logic testbenches
 ---------------------------
@@ -246,7 +345,7 @@ Power straps
    (their layer resistance and capacitance sheet, Electromigration rules (estimated)), and the 1.6 um strap
    still carries 1.04 mA at that figure. Extraction is capacitance only, so the table below, as printed by
    ``python3 layout/tildo_core.py``, is the record of the straps. From the far end of the pass array to the
-   pin, the VIN path is at most 7.87 ohm and the VOUT path at most 7.17 ohm.
+   pin, the VIN path is at most 12.49 ohm and the VOUT path at most 11.94 ohm.
 
    .. list-table::
       :header-rows: 1
@@ -262,113 +361,113 @@ Power straps
         - passives row, lower channel
         - metal 2
         - 1.60
-        - 17.0
+        - 30.4
         - 16
         - 4.48
       * - VOUT
         - passives row, lower channel
         - metal 2
         - 1.60
-        - 60.5
+        - 90.2
         - 16
         - 4.48
       * - VSS
         - passives row, lower channel
         - metal 2
         - 1.60
-        - 61.9
+        - 91.6
         - 16
         - 4.48
       * - VOUT
         - passives row, upper channel
         - metal 2
         - 1.60
-        - 29.0
+        - 58.7
         - 16
         - 4.48
       * - VSS
         - passives row, upper channel
         - metal 2
         - 1.60
-        - 61.9
+        - 91.6
         - 16
         - 4.48
       * - VIN
         - filter row, lower channel
         - metal 2
         - 1.60
-        - 149.5
+        - 187.9
         - 16
         - 4.48
       * - VSS
         - nmos row, lower channel
         - metal 2
         - 1.60
-        - 155.9
+        - 196.3
         - 16
         - 4.48
       * - VOUT
         - nmos row, upper channel
         - metal 2
         - 1.60
-        - 49.5
+        - 89.0
         - 16
         - 4.48
       * - VSS
         - nmos row, upper channel
         - metal 2
         - 1.60
-        - 155.1
+        - 195.4
         - 16
         - 4.48
       * - VSS
         - stage row, upper channel
         - metal 2
         - 1.60
-        - 141.7
+        - 182.1
         - 16
         - 4.48
       * - VIN
         - pmos row, lower channel
         - metal 2
         - 1.60
-        - 149.5
+        - 187.9
         - 16
         - 4.48
       * - VIN
         - pmos row, upper channel
         - metal 2
         - 1.60
-        - 83.0
+        - 142.3
         - 16
         - 4.48
       * - VOUT
         - pmos row, upper channel
         - metal 2
         - 1.60
-        - 80.7
+        - 142.0
         - 16
         - 4.48
       * - VIN
         - spine
         - metal 3
         - 1.60
-        - 243.4
-        - at each track
+        - 255.0
+        - -
         - 10.88
       * - VOUT
         - spine
         - metal 3
         - 1.60
-        - 241.5
-        - at each track
+        - 253.1
+        - -
         - 10.88
       * - VSS
         - spine
         - metal 3
         - 1.60
-        - 239.6
-        - at each track
+        - 251.2
+        - -
         - 10.88
 
 Testbenches

@@ -16,6 +16,9 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import measure  # noqa: E402
 
+# One colour a corner
+COLORS = ("tab:blue", "tab:orange", "tab:green")
+
 
 def finish(figure, output, title, folders):
     runs = f"{folders[0].parent}/{', '.join(folder.name for folder in folders)}"
@@ -157,22 +160,43 @@ def loop_gain(folders, output, label):
     finish(figure, output, f"Loop gain broken between X and G2, {label}", folders)
 
 
-def psrr(folder, output, label):
-    columns = read(folder / "psrr.dat", "frequency", "vout", "vout_op")
-    frequency, vout = columns["frequency"], columns["vout"]
-    if not np.iscomplexobj(vout):
-        raise measure.MeasureError(f"{folder / 'psrr.dat'}: vout must be complex")
-    figures = printed(measure.psrr(columns), folder / "psrr.dat", "psrr_db")
+def corner_name(folder):
+    return folder.name.split("_iload")[0]
+
+
+def psrr(folders, output, label):
     figure, axis = plt.subplots(figsize=(7, 4.5))
-    axis.semilogx(frequency, -20 * np.log10(np.abs(vout)), color="tab:blue", label="VIN to VOUT, 450 uA load")
-    axis.plot(100e3, figures["psrr_db"], "o", color="tab:red", markersize=5)
-    axis.annotate(f"{figures['psrr_db']:.1f} dB at 100 kHz", (100e3, figures["psrr_db"]), textcoords="offset points",
-                  xytext=(8, 8), fontsize=8)
+    for folder, color in zip(folders, COLORS):
+        columns = read(folder / "psrr.dat", "frequency", "vout", "vout_op")
+        frequency, vout = columns["frequency"], columns["vout"]
+        if not np.iscomplexobj(vout):
+            raise measure.MeasureError(f"{folder / 'psrr.dat'}: vout must be complex")
+        figures = printed(measure.psrr(columns), folder / "psrr.dat", "psrr_db", "psrr_1mhz_db")
+        axis.semilogx(frequency, -20 * np.log10(np.abs(vout)), color=color,
+                      label=f"{corner_name(folder)}, {figures['psrr_db']:.1f} dB at 100 kHz, "
+                            f"{figures['psrr_1mhz_db']:.1f} dB at 1 MHz")
+        axis.plot([100e3, 1e6], [figures["psrr_db"], figures["psrr_1mhz_db"]], "o", color=color, markersize=4)
     axis.set_ylabel("supply rejection (dB)")
     axis.set_xlabel("frequency (Hz)")
     axis.grid(which="both", color="0.9", linewidth=0.5)
     axis.legend(loc="upper right", fontsize=8)
-    finish(figure, output, f"Supply rejection, quiet mode, {label}", [folder])
+    finish(figure, output, f"Supply rejection, quiet mode, 450 uA load, {label}", folders)
+
+
+def line_step(folders, output, label):
+    figure, axis = plt.subplots(figsize=(7, 4.5))
+    for folder, color in zip(folders, COLORS):
+        columns = read(folder / "line.dat", "time", "vout", "vin")
+        figures = printed(measure.line(columns), folder / "line.dat", "vout_step_mv")
+        time, vout, supply = columns["time"], columns["vout"], columns["vin"]
+        before = measure.window_mean(time, vout, 4e-6, 5e-6)
+        axis.plot(time * 1e6, (vout - before) * 1e3, color=color,
+                  label=f"{corner_name(folder)}, VIN from {supply[0]:.2f} V, {figures['vout_step_mv']:.2f} mV")
+    axis.set_ylabel("VOUT change (mV)")
+    axis.set_xlabel("time (us)")
+    axis.grid(color="0.9", linewidth=0.5)
+    axis.legend(loc="upper right", fontsize=8)
+    finish(figure, output, f"VIN stepped by 100 mV with 1 us edges, 450 uA load, {label}", folders)
 
 
 def main():
@@ -181,7 +205,8 @@ def main():
     parser.add_argument("--load-step", type=Path, help="run folder of the load_step bench")
     parser.add_argument("--noise", type=Path, help="run folder of the noise bench")
     parser.add_argument("--stability", type=Path, nargs="*", default=[], help="run folders of the stability bench")
-    parser.add_argument("--psrr", type=Path, help="run folder of the psrr bench")
+    parser.add_argument("--psrr", type=Path, nargs="*", default=[], help="run folders of the psrr bench, one a corner")
+    parser.add_argument("--line", type=Path, nargs="*", default=[], help="run folders of the line bench, one a corner")
     parser.add_argument("--label", required=True, help="the run that made the data")
     parser.add_argument("--out", type=Path, default=Path("doc/plots"))
     args = parser.parse_args()
@@ -197,6 +222,8 @@ def main():
             loop_gain(args.stability, args.out / "loop_gain.png", args.label)
         if args.psrr:
             psrr(args.psrr, args.out / "psrr.png", args.label)
+        if args.line:
+            line_step(args.line, args.out / "line_step.png", args.label)
     except (measure.MeasureError, ValueError) as error:
         sys.exit(f"plot_figures: {error}")
 

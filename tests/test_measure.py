@@ -353,8 +353,12 @@ def noise_run(frequency, density, level=1.2):
     return {"frequency": frequency, "onoise_spectrum": np.full_like(frequency, density), "vout_op": np.full_like(frequency, level)}
 
 
-def resistor_run(frequency, gain, conductance):
+def resistor_table(frequency, gain, conductance):
     return {"frequency": frequency, "resistor_gain": np.full_like(frequency, gain), "resistor_conductance": np.full_like(frequency, conductance)}
+
+
+def resistor_run(frequency, gain, conductance):
+    return {"R_f": resistor_table(frequency, gain, conductance)}
 
 
 def test_noise_of_a_flat_density():
@@ -388,6 +392,29 @@ def test_noise_adds_the_resistor_in_power():
     assert figures["vn_uvrms"] == pytest.approx(math.sqrt(added + (100e-9) ** 2 * 990e3) * 1e6, rel=1e-6)
 
 
+def test_noise_adds_two_resistors_in_power():
+    frequency = np.logspace(4, 6, 201)
+    one = resistor_table(frequency, 1e6, 1e-6)
+    two = resistor_table(frequency, 2e6, 0.5e-6)
+    _, _, first = measure.noise_power(noise_run(frequency, 1e-9), {"R_f": one}, 27.0)
+    _, _, both = measure.noise_power(noise_run(frequency, 1e-9), {"R_f": one, "the tail filter": two}, 27.0)
+    # the second carries half the conductance through twice the gain, so twice the power
+    assert np.allclose(both, 3 * first)
+
+
+def test_noise_needs_a_resistor():
+    frequency = np.logspace(4, 6, 21)
+    with pytest.raises(measure.MeasureError):
+        measure.noise(noise_run(frequency, 1e-9), {}, 27.0)
+
+
+def test_noise_without_the_tail_filter_run_fails(tmp_path):
+    frequency = np.logspace(4, 6, 21)
+    write_table(tmp_path / "noise.dat", noise_run(frequency, 1e-9))
+    write_table(tmp_path / "noise_resistor.dat", resistor_table(frequency, 1.0, 1e-7))
+    assert measure.main(["noise", "--folder", str(tmp_path), "--temp", "27"]) == 1
+
+
 def test_noise_power_gives_both_densities():
     frequency = np.logspace(3, 7, 41)
     circuit = {"frequency": frequency, "onoise_spectrum": np.full_like(frequency, 100e-9)}
@@ -411,7 +438,8 @@ def test_noise_run_too_short_fails():
 def test_noise_without_a_temperature_fails(tmp_path, monkeypatch):
     frequency = np.logspace(4, 6, 21)
     write_table(tmp_path / "noise.dat", noise_run(frequency, 1e-9))
-    write_table(tmp_path / "noise_resistor.dat", resistor_run(frequency, 1.0, 1e-7))
+    write_table(tmp_path / "noise_resistor.dat", resistor_table(frequency, 1.0, 1e-7))
+    write_table(tmp_path / "noise_tail.dat", resistor_table(frequency, 2.0, 1e-7))
     monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
     assert measure.main(["noise", "--folder", str(tmp_path)]) == 1
     assert measure.main(["noise", "--folder", str(tmp_path), "--temp", "27"]) == 0

@@ -64,7 +64,7 @@ def noise_runs(floor, corner, gain=0.0, level=1.2):
     density = np.sqrt(floor / (1 + (frequency / corner) ** 2))
     resistor = {"frequency": frequency, "resistor_gain": np.full_like(frequency, gain),
                 "resistor_conductance": np.full_like(frequency, 1 / 8e6)}
-    return {"frequency": frequency, "onoise_spectrum": density, "vout_op": np.full_like(frequency, level)}, resistor
+    return {"frequency": frequency, "onoise_spectrum": density, "vout_op": np.full_like(frequency, level)}, {"R_f": resistor}
 
 
 def test_noise_corner_known_answer():

@@ -58,4 +58,4 @@ def test_main_fails_without_its_environment(monkeypatch):
 
 def test_noise_run_without_its_output_level_fails():
     with pytest.raises(pushing.MeasureError):
-        pushing.vout_at_rest({"resistor_gain": [1.0, 1.0]})
+        pushing.operating_output({"frequency": [1.0, 2.0], "onoise_spectrum": [1e-9, 1e-9]})
