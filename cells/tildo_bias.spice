@@ -7,6 +7,7 @@ xinv_n enb BIAS_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 a
 
 * power-down clamps
 xoff_p pbias BIAS_EN VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ only has to hold the mirror gates at VIN
+xoff_out IBIAS BIAS_EN VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lifts IBIAS to VIN, so no tail copies the output sink's leakage
 xoff_n nbias enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ only has to hold the pair and the sink at VSS
 
 * PMOS mirror

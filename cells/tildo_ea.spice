@@ -57,8 +57,8 @@ xquiet_res5 quiet4 quiet5 VIN sky130_fd_pr__res_xhigh_po w=0.35 l=135 $ same leg
 xquiet_res6 quiet5 quiet6 VIN sky130_fd_pr__res_xhigh_po w=0.35 l=135 $ same leg
 xquiet_res7 quiet6 quiet7 VIN sky130_fd_pr__res_xhigh_po w=0.35 l=135 $ same leg
 xquiet_res8 quiet7 QUIET_BIAS VIN sky130_fd_pr__res_xhigh_po w=0.35 l=135 $ same leg
-xquiet_cap QUIET_BIAS VIN sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7 $ 4 pF to VIN holds the tail's source-gate voltage, and swamps the wiring to other nets
-xquiet_switch QUIET_BIAS bypass_b IBIAS VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 100 kOhm on, short against 8 MOhm; L 0.5 for low leakage
+xquiet_cap QUIET_BIAS VIN sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF to VIN holds the tail's source-gate voltage; more slows IBIAS at wake-up
+xquiet_switch QUIET_BIAS bypass_b IBIAS VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, because a regular device with its body on VIN barely passes 0.86 V at ss_cold
 xbypass_n bypass_b BYPASS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, drives one small gate
 xbypass_p bypass_b BYPASS VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, drives one small gate
 

@@ -440,7 +440,7 @@ def build():
         resistors("zero", 1.41, 10, [("comp", "VOUT")]),
         divider(),
         resistors("set", 0.35, 80, [("VOUT", "bleed_gate")], xhigh=True),
-        capacitor("quiet_cap", 44.7, "quiet_bias", "VIN"),
+        capacitor("quiet_cap", 22.4, "quiet_bias", "VIN"),
     ])
 
     # Keep the filter legs over an n-well on VIN, clear of substrate noise, and
@@ -448,7 +448,7 @@ def build():
     quiet = Row("filter", [
         quiet_filter(0.35, 135, 8),
         mos("stage_tail", "p", 4, 2, 10, "stage_tail", "quiet_bias", "VIN", lvt=True),
-        mos("quiet_switch", "p", 0.42, 0.5, 1, "quiet_bias", "bypass_b", "IBIAS"),
+        mos("quiet_switch", "p", 2, 0.35, 1, "quiet_bias", "bypass_b", "IBIAS", lvt=True),
     ], tap=("n", "VIN"))
     nmos = Row("nmos", [
         mos("mirror_dummy_left", "n", 12, 12, 1, "VSS", "VSS", "VSS", lvt=True),
