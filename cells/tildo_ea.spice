@@ -4,6 +4,8 @@
 * bias input and tail
 xbias IBIAS IBIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same load as in the bias start-up bench
 xtail tail IBIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ six bias units, 12 uA
+xtail_boost boost_source IBIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ six more bias units while BYPASS is high, for the wake-up slew
+xboost_switch tail bypass_b boost_source VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ opens at release, so the quiet loop keeps its 12 uA first stage
 
 * input pair
 * The pair sits in its own n-well tied to the tail, which keeps the tail
