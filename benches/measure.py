@@ -283,18 +283,33 @@ def schmitt_cycles(value, band):
     return turns // 2
 
 
+def step_edges(time, value, what):
+    """Start and end of the rising and of the falling edge of one step up and back down, at 1% and 99%."""
+    low, high = float(np.min(value)), float(np.max(value))
+    rises = crossings(time, value, low + 0.01 * (high - low), True)
+    tops = crossings(time, value, high - 0.01 * (high - low), True)
+    falls = crossings(time, value, high - 0.01 * (high - low), False)
+    bottoms = crossings(time, value, low + 0.01 * (high - low), False)
+    if not (len(rises) == len(tops) == len(falls) == len(bottoms) == 1 and rises[0] < tops[0] < falls[0] < bottoms[0]):
+        raise MeasureError(f"{what} must step up once and back down once")
+    return rises, tops, falls, bottoms
+
+
+def report(figures, notes):
+    """Print the notes and then the figures, as signoff reads them."""
+    for note in notes:
+        print(f"note: {note}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def load_step(columns):
     """Undershoot, overshoot, ringing and the highest output for a load step up and back down."""
     time, vout, command = need(columns, "time", "vout", "iset")
     low, high = float(np.min(command)), float(np.max(command))
     if high - low <= 0.1 * high:
         raise MeasureError("the load current never steps")
-    rises = crossings(time, command, low + 0.01 * (high - low), True)
-    tops = crossings(time, command, high - 0.01 * (high - low), True)
-    falls = crossings(time, command, high - 0.01 * (high - low), False)
-    bottoms = crossings(time, command, low + 0.01 * (high - low), False)
-    if not (len(rises) == len(tops) == len(falls) == len(bottoms) == 1 and rises[0] < tops[0] < falls[0] < bottoms[0]):
-        raise MeasureError("the load must step up once and back down once")
+    rises, tops, falls, bottoms = step_edges(time, command, "the load")
     start, stop = float(time[0]), float(time[-1])
     before = window_mean(time, vout, max(start, rises[0] - 1e-6), rises[0])
     held = window_mean(time, vout, falls[0] - 1e-6, falls[0])
@@ -378,13 +393,7 @@ def line(columns):
     if high - low < 0.01:
         raise MeasureError("the supply never steps")
 
-    # Find the four corners of the step
-    rises = crossings(time, supply, low + 0.01 * (high - low), True)
-    tops = crossings(time, supply, high - 0.01 * (high - low), True)
-    falls = crossings(time, supply, high - 0.01 * (high - low), False)
-    bottoms = crossings(time, supply, low + 0.01 * (high - low), False)
-    if not (len(rises) == len(tops) == len(falls) == len(bottoms) == 1 and rises[0] < tops[0] < falls[0] < bottoms[0]):
-        raise MeasureError("the supply must step up once and back down once")
+    rises, tops, falls, bottoms = step_edges(time, supply, "the supply")
 
     # Judge the excursion against the output before the first edge
     before = window_mean(time, vout, max(float(time[0]), rises[0] - 1e-6), rises[0])
@@ -536,10 +545,7 @@ def main(argv=None):
     except (MeasureError, ValueError) as error:
         print(f"measure: {args.bench}: {error}", file=sys.stderr)
         return 1
-    for note in notes:
-        print(f"note: {note}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    report(figures, notes)
     return 0
 
 

@@ -3,8 +3,6 @@
 
 import math
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,19 +10,15 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+from command_bench import ROOT, Bench, environment  # noqa: E402
 from logic import LogicError, need_tool, read_figures, run_packet  # noqa: E402
 from measure import (SETTLE_BAND, MeasureError, bias_startup, crossings, half_swing, need, noise,  # noqa: E402
                      noise_power, read_resistors, read_table, settle_time, wake_final, window_mean)
 
-ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
-KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 # Levels above the leaf blocks, and the bench's own parts
 LEVELS = ["cells/tildo_ldo.spice", "cells/tildo.spice", "benches/include/load.spice", "benches/include/quiet.spice"]
-
-# ngspice lines that void a run
-FAILED = re.compile(r"^\s*(error\b|.*simulation\(s\) aborted|.*timestep too small)", re.IGNORECASE)
 
 
 def rise_parameters(columns):
@@ -113,34 +107,10 @@ def error_pct(model, transistors):
     return abs(model - transistors) / transistors * 100
 
 
-class Bench:
-    def __init__(self, folder, header, netlist, kit):
-        self.folder, self.header, self.netlist, self.kit = folder, header, netlist, kit
-        self.cells = folder / "model_cells.spice"
-        lines = [f".include {kit / KIT_CELLS}"] + [f".include {ROOT / level}" for level in LEVELS]
-        self.cells.write_text("* Tildo levels and bench parts\n" + "\n".join(lines) + "\n")
-
-    def spice(self, name, **values):
-        """Run one deck, with @NAME@ tokens filled from values, and return its log."""
-        text = (DECKS / f"{name}.sp").read_text()
-        tokens = {"@HEADER@": self.header, "@NETLIST@": self.netlist, "@CELLS@": self.cells,
-                  **{f"@{key.upper()}@": value for key, value in values.items()}}
-        for token, value in tokens.items():
-            text = text.replace(token, str(value))
-        (self.folder / f"{name}.sp").write_text(text)
-        print(f"model: ngspice {name}", file=sys.stderr, flush=True)
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, capture_output=True, text=True)
-        log = result.stdout + result.stderr
-        (self.folder / f"{name}.log").write_text(log)
-        failed = [line for line in log.splitlines() if FAILED.match(line)]
-        if result.returncode != 0 or failed:
-            raise MeasureError(f"ngspice {name} failed ({result.returncode}): {'; '.join(failed[:3])}")
-        return log
-
-    def model(self, parameters):
-        """Run the model over one packet in Icarus, and return its figures."""
-        plusargs = [f"+{name}={value:.6g}" for name, value in parameters.items()]
-        return run_packet(self.folder, plusargs, os.environ)
+def run_packet_model(folder, parameters):
+    """Run the model over one packet in Icarus, and return its figures."""
+    plusargs = [f"+{name}={value:.6g}" for name, value in parameters.items()]
+    return run_packet(folder, plusargs, os.environ)
 
 
 def main():
@@ -151,18 +121,15 @@ def main():
         print(f"model: {error}", file=sys.stderr)
         return 1
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
-        temperature = float(os.environ["SIGNOFF_TEMP"])
-        kit = Path(os.environ["PDK_ROOT"])
-    except (KeyError, ValueError) as error:
-        print(f"model: the environment lacks {error}", file=sys.stderr)
+        folder, header, netlist, temperature, kit = environment()
+    except MeasureError as error:
+        print(f"model: {error}", file=sys.stderr)
         return 1
-    bench = Bench(folder, header, netlist, kit)
+    bench = Bench("model", DECKS, LEVELS, folder, header, netlist, kit)
 
     try:
         # Block runs that set the model's parameters
-        parameters = read_figures(bench.spice("level"), ["vout_v"])
+        parameters = read_figures(bench.spice("level")[0], ["vout_v"])
         bench.spice("noise", load="450u", start="10k", stop="1meg")
         vn, corner = noise_corner(read_table(folder / "noise.dat"), read_resistors(folder), temperature)
         parameters.update(vn_uvrms=vn, f_noise_hz=corner)
@@ -177,7 +144,7 @@ def main():
             print(f"note: parameter {name} = {value:.6g}")
 
         # The model over a packet
-        model = bench.model(parameters)
+        model = run_packet_model(folder, parameters)
 
         # The transistors from EN to READY
         bench.spice("wakeup")

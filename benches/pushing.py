@@ -1,21 +1,16 @@
 #!/usr/bin/env python3
 """Tildo oscillator pushing bench"""
 
-import os
-import re
-import resource
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+from command_bench import ROOT, Bench, environment  # noqa: E402
 from measure import (CARRIER_OFFSET, VOUT_HIGH, VOUT_LOW, MeasureError, carrier_noise, density_at, line,  # noqa: E402
-                     need, operating_output, oscillation, pushing, read_resistors, read_table)
+                     operating_output, oscillation, pushing, read_resistors, read_table, report)
 
-ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "pushing"
 MODEL_DECKS = ROOT / "benches" / "model"
-KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 OSCILLATOR = ROOT / "benches" / "include" / "oscillator.spice"
 
 # Levels above the leaf blocks, and the bench's own parts
@@ -25,44 +20,13 @@ LEVELS = ["cells/tildo_ldo.spice", "benches/include/load.spice", "benches/includ
 SUPPLIES = (1.18, 1.20, 1.22)
 NOMINAL = 1.20
 
-# ngspice lines that void a run
-FAILED = re.compile(r"^\s*(error\b|.*simulation\(s\) aborted|.*timestep too small)", re.IGNORECASE)
-
-
-class Bench:
-    def __init__(self, folder, header, netlist, kit):
-        self.folder = folder
-        self.tokens = {"@HEADER@": header, "@NETLIST@": netlist, "@OSCILLATOR@": OSCILLATOR,
-                       "@CELLS@": folder / "pushing_cells.spice"}
-        lines = [f".include {kit / KIT_CELLS}"] + [f".include {ROOT / level}" for level in LEVELS]
-        self.tokens["@CELLS@"].write_text("* Tildo levels and bench parts\n" + "\n".join(lines) + "\n")
-
-    def spice(self, template, name, **values):
-        """Run one deck as name.sp, and return its CPU time in seconds."""
-        text = (DECKS / f"{template}.sp").read_text()
-        for token, value in {**self.tokens, **{f"@{key.upper()}@": item for key, item in values.items()}}.items():
-            text = text.replace(token, str(value))
-        (self.folder / f"{name}.sp").write_text(text)
-        print(f"pushing: ngspice {name}", file=sys.stderr, flush=True)
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, capture_output=True, text=True)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        log = result.stdout + result.stderr
-        (self.folder / f"{name}.log").write_text(log)
-        failed = [line for line in log.splitlines() if FAILED.match(line)]
-        if result.returncode != 0 or failed:
-            raise MeasureError(f"ngspice {name} failed ({result.returncode}): {'; '.join(failed[:3])}")
-        seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-        print(f"note: {name} took {seconds:.1f} CPU-s")
-        return seconds
-
 
 def run_oscillator(bench):
     """Frequency and current at each supply, or None with notes when an oscillator run shows no oscillation."""
     runs, notes = {}, []
     for supply in SUPPLIES:
         name = f"oscillator_{round(supply * 1000)}mv"
-        bench.spice("oscillator", name, supply=f"{supply:.4f}", data=f"{name}.dat")
+        run(bench, "oscillator", name, supply=f"{supply:.4f}", data=f"{name}.dat", oscillator=OSCILLATOR)
         result, reasons = oscillation(read_table(bench.folder / f"{name}.dat"))
         if result is None:
             notes += [f"at {supply:.3f} V {reason}" for reason in reasons]
@@ -108,16 +72,19 @@ def carrier_figures(runs, step, level, density):
     return figures, notes
 
 
+def run(bench, template, name, **values):
+    """Run one deck and note its CPU time."""
+    _, seconds = bench.spice(template, name, **values)
+    print(f"note: {name} took {seconds:.1f} CPU-s")
+
+
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
-        temperature = float(os.environ["SIGNOFF_TEMP"])
-        kit = Path(os.environ["PDK_ROOT"])
-    except (KeyError, ValueError) as error:
-        print(f"pushing: the environment lacks {error}", file=sys.stderr)
+        folder, header, netlist, temperature, kit = environment()
+    except MeasureError as error:
+        print(f"pushing: {error}", file=sys.stderr)
         return 1
-    bench = Bench(folder, header, netlist, kit)
+    bench = Bench("pushing", DECKS, LEVELS, folder, header, netlist, kit)
     step, level, density = {}, None, None
 
     try:
@@ -127,10 +94,10 @@ def main():
         # Regulator at the oscillator's current, which only a running oscillator gives
         if NOMINAL in runs:
             load = f"{runs[NOMINAL]['current_a']:.6e}"
-            bench.spice("line", "line", load=load)
+            run(bench, "line", "line", load=load)
             step, step_notes = line(read_table(folder / "line.dat"))
             notes += step_notes
-            bench.spice(MODEL_DECKS / "noise", "noise", load=load, start="100k", stop="10meg")
+            run(bench, MODEL_DECKS / "noise", "noise", load=load, start="100k", stop="10meg")
             columns, resistors = read_table(folder / "noise.dat"), read_resistors(folder)
             level = operating_output(columns)
             density = density_at(columns, resistors, temperature, CARRIER_OFFSET)
@@ -139,10 +106,7 @@ def main():
         print(f"pushing: {error}", file=sys.stderr)
         return 1
 
-    for note in notes + more:
-        print(f"note: {note}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    report(figures, notes + more)
     return 0
 
 

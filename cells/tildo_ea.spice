@@ -4,8 +4,6 @@
 * bias input and tail
 xbias IBIAS IBIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same load as in the bias start-up bench
 xtail tail IBIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ six bias units, 12 uA
-xtail_boost boost_source IBIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ six more bias units while BYPASS is high, for the wake-up slew
-xboost_switch tail bypass_b boost_source VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ opens at release, so the quiet loop keeps its 12 uA first stage
 
 * input pair
 * The pair sits in its own n-well tied to the tail, which keeps the tail
@@ -70,7 +68,8 @@ xbypass_p bypass_b BYPASS VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=
 xzero VOUT comp VSS sky130_fd_pr__res_high_po w=1.41 l=10 $ 2.6 kOhm, best phase margin over load
 xmiller comp X sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ 20 pF, low enough crossover for the noise at 1 MHz
 
-* hold X and VG at VIN while disabled
-xhold_x X LDO_EN VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weaker than xhold_vg, so VG clamps first; still outdrives the pull-down in BIAS
+* hold VG at VIN and X a diode drop below it while disabled
+xhold_x x_hold LDO_EN VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weaker than xhold_vg, so VG clamps first
+xhold_x_diode X X x_hold VIN sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds X a diode drop below VIN, near where the pair turns on, to shorten the slew at enable
 xhold_vg VG LDO_EN VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns the pass device off first when LDO_EN falls
 .ends tildo_ea

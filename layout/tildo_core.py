@@ -475,12 +475,11 @@ def build():
     pmos = Row("pmos", [
         mos("bias", "p", 4, 2, 1, "IBIAS", "IBIAS", "VIN", lvt=True),
         mos("tail", "p", 4, 2, 6, "tail", "IBIAS", "VIN", lvt=True),
-        mos("tail_boost", "p", 4, 2, 6, "boost_source", "IBIAS", "VIN", lvt=True),
-        mos("boost_switch", "p", 2, 0.15, 1, "tail", "bypass_b", "boost_source"),
         mos("diode_up", "p", 4, 4, 1, "up", "up", "VIN", lvt=True),
         mos("pull_up", "p", 4, 4, 1, "X", "up", "VIN", lvt=True),
         mos("catch_up", "p", 2, 4, 1, "catch", "up", "VIN", lvt=True),
-        mos("hold_x", "p", 0.42, 0.15, 1, "X", "LDO_EN", "VIN"),
+        mos("hold_x", "p", 0.42, 0.15, 1, "x_hold", "LDO_EN", "VIN"),
+        mos("hold_x_diode", "p", 2, 0.5, 1, "X", "X", "x_hold"),
         mos("hold_vg", "p", 1, 0.15, 1, "vg", "LDO_EN", "VIN"),
         mos("bypass_p", "p", 0.42, 0.15, 1, "bypass_b", "BYPASS", "VIN"),
     ] + pass_array(), tap=("n", "VIN"))
