@@ -10,8 +10,8 @@ vdrive drive 0 {vdd}
 vref_source vref_bench 0 pwl(0 0 10n 0 30n {vref})
 rref_source vref_bench vref 10k
 
-* bias on and bypass closed from the start, LDO_EN up at 2 us and down at 12 us
-vbias_source bias_source 0 pwl(0 0 10n 0 12n {vdd})
+* bypass closed from the start, the bias on at 1 us as in the BIAS state, LDO_EN up at 2 us and down at 12 us
+vbias_source bias_source 0 pwl(0 0 1u 0 1.002u {vdd})
 xbias_buffer bias_source 0 0 drive drive bias_en sky130_fd_sc_hd__buf_2
 xbypass_buffer drive 0 0 drive drive bypass sky130_fd_sc_hd__buf_2
 vldo_source ldo_source 0 pwl(0 0 2u 0 2.002u {vdd} 12u {vdd} 12.002u 0)
