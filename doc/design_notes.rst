@@ -262,9 +262,10 @@ Weak X clamp slowing the discharge
 Tail filter coupled to VSS in the extraction
    On the extracted core the rejection at ss_cold was 29.1 dB against 35.5 dB on the schematic. The
    quiet_bias net had about 80 fF to VSS, the replica, the catch and FB against 0.5 pF to VIN, so its tail
-   saw several percent of the ripple. Removing those capacitors from the extracted netlist gave 35.5 dB. The
-   filter capacitor is now 4 pF, quiet_bias runs between the VIN and IBIAS tracks, and the tail and its
-   switch sit in the filter's n-well, which gives 34.5 dB at ss_cold.
+   saw several percent of the ripple. Removing those capacitors from the extracted netlist gave 35.5 dB.
+   quiet_bias now runs between the VIN and IBIAS tracks, and the tail and its switch sit in the filter's
+   n-well. With a 4 pF filter capacitor that gave 34.5 dB at ss_cold, but the capacitor had to come back
+   to 1 pF for the wake-up (IBIAS slewing with a large filter capacitor, below).
 
 Source degeneration of the tail
    A 5 kOhm res_high_po under the second-stage tail lowered its current, because the IBIAS diode is not
@@ -275,6 +276,56 @@ Phase margin at 10 uA
    crossover near 1.5 MHz. A pass-to-gate ratio of 25 instead of 20 saves 5 uA at full load and costs
    about 2 deg. A wider pass device (480 um), a 14 uA first stage and 8/8 mirrors each lowered the margin at
    ff_hot and 10 uA to between 44.5 and 45.6 deg on the extracted core, so none was kept.
+
+Tail filter switch too weak at ss_cold
+   The first switch across the tail filter was a 0.42/0.5 pfet_01v8 with its body on VIN. At ss_cold it
+   must pass about 0.86 V, where the body effect leaves it nearly off, so with a 4 pF filter capacitor the
+   tail gate was still 0.18 V above IBIAS 7 us after the bias was enabled. The second stage had no tail
+   current, and the output of the system testbench reached only 0.07 V in the first wake-up. The switch is
+   a 2/0.35 pfet_01v8_lvt, and the tail gate now follows IBIAS within 5 mV by the time LDO_EN rises.
+
+IBIAS slewing with a large filter capacitor
+   With the lvt switch, the filter capacitor still hangs on IBIAS while BYPASS is high, and the bias moves
+   it from its power-down level at 1.4 to 2.8 uA. In a transient of the system testbench at ss_cold on the
+   extracted core the output was at 0.70 V 7 us after EN with 4 pF, at 1.00 V with 2 pF and at 1.10 V with
+   1 pF. The capacitor is 1 pF. The wiring onto quiet_bias then matters more, and the supply rejection at
+   ss_cold is 32.3 dB on the extracted core against 34.5 dB with 4 pF.
+
+Power-down current of the filtered tail
+   The power_down testbench read 2.25 uA at ff_hot against the 2 uA limit. While the bias is off, IBIAS
+   rose only as fast as the leakage of the bias block's output sink let it, so the amplifier's IBIAS diode
+   ran at that leakage and the tails copied it sixteen times, and with the filter capacitor on the node it
+   relaxed for several microseconds. A 0.42/0.5 pfet in the bias block lifts IBIAS to VIN while BIAS_EN is
+   low, which gives 0.41 uA.
+
+Operating point of the tail filter chain
+   The model bench's own wake-up run stopped on an ngspice error, a res_xhigh_po body evaluated at
+   1e267 V, while its operating point converged with the bias off. The run itself finished. A nodeset on
+   IBIAS or rshunt = 1e12 each removed the error, and the clocked testbenches (system, power_down and the
+   model's wake-up) now set rshunt = 1e12, which puts 1 TOhm from every node to ground.
+
+Slow wake-up at ss_cold
+   With the 20 pF Miller capacitor, X slews from VIN to its working level near 0.65 V at the first stage's
+   tail current over Cc, and at ss_cold the output settled 8.4 us after EN and was still 1.6 mV low when
+   the bypass opened (release_step read 1.65 mV). Two cures were dropped. A 40/2 input pair with 10 pF,
+   which keeps the crossover with less transconductance per current, settled 2.8 us after LDO_EN but
+   raised the noise density at 1 MHz to 51 nV/rtHz at ss_cold. A second 12 uA tail switched in while BYPASS
+   is high settled the output within 4.9 us of EN at ss_cold, but the first stage's offset moved when it
+   switched off at release, and the release step read 1.9 to 3.0 mV. The kept cure holds X a pfet diode
+   drop below VIN while LDO_EN is low instead of at VIN, close to where the second-stage pair turns on, so
+   the slew is shorter and the quiet loop is the same.
+
+Model wake-up with a slow IBIAS
+   With IBIAS lifted to VIN in power-down and X held a diode drop below VIN, the model's wake-up was
+   16.7% shorter than the transistors' at tt (4.52 against 5.43 us). The model took its rise from an
+   LDO_EN step with the bias enabled 2 us earlier, while in the macro IBIAS has only the 1 us BIAS state to
+   fall from VIN, and the hold level of X follows the first stage's current. The rise run now enables the
+   bias 1 us before LDO_EN, as the sequencer does.
+
+Discharge slowed by the X clamp
+   Holding X a diode drop below VIN lets X rise through the Miller capacitor while the switch discharges
+   VOUT, and the discharge at ss_cold and 85 C took 2.90 us against the 3 us row. The switch is 1.6/0.5
+   instead of 1.2/0.5.
 
 Model and logic testbenches
 ---------------------------

@@ -2,12 +2,11 @@ Supply rejection attempts
 =========================
 
 The stretch row psrr asks for at least 30 dB of rejection from VIN to VOUT at 100 kHz in quiet mode with a
-450 uA load, at tt, ss_cold and ff_hot. The regulator as built reads 13.3, 10.6 and 13.6 dB on the
-schematic. This page gives the cause and the three design changes that were tried against it. The third
-meets the row on the schematic, but it is not in the drawn core, so the row stays open (see the end of
-this page).
+450 uA load, at tt, ss_cold and ff_hot. The first design read 13.3, 10.6 and 13.6 dB on the schematic. This
+page gives the cause, the three design changes that were tried against it, and the third as it was
+adopted (What was adopted, at the end).
 
-Every figure on this page was taken on the schematic. You can rerun the signoff figures with these
+Every figure of the three attempts was taken on the schematic. You can rerun the signoff figures with these
 commands, with CORNER replaced by tt, ss_cold or ff_hot.
 
 .. list-table::
@@ -276,17 +275,109 @@ from the first stage with the tail (-43.9 dB). A load step from 10 to 450 uA mov
 pair's gate capacitance on VREF_F carries 0.16 mV of that onto the filtered reference, which then decays
 with the reference filter's time constant.
 
-Attempt 3 meets 30 dB at every corner on the schematic and holds every row that was run there. It is
-not in the product. Adopting it needs three things that were not done:
+Attempt 3 met 30 dB at every corner on the schematic and held every row that was run there, with a
+quiescent current of about 94.5 uA at tt estimated from the operating point.
 
-* The core must be redrawn with the pair, its tail, the 8 MOhm resistor in an n-well on VIN, the 0.5 pF
-  capacitor and the switch, and the core's LVS must match again.
-* The noise testbench must add the new resistor's thermal noise, as it does for R_f, because .noise
-  treats the kit's res_xhigh_po as noiseless. The figures above add it by hand.
-* The system and power_down testbenches must be run on the new core, because wake-up, quiescent current
-  and power-down current were only estimated here. The quiescent current rises by about 19 uA to about
-  94.5 uA at tt, which leaves 5.5 uA under the 100 uA limit.
+What was adopted
+----------------
 
-The schematic of attempt 3 is not kept in the cells. The error amplifier and every figure of the
-datasheet describe the first design, whose rejection is 12.9 dB at tt and 10.1 dB at ss_cold on the
-extracted core.
+The error amplifier now carries attempt 3, changed where the drawn core, the noise at 1 MHz, the wake-up
+and the quiescent budget needed it (design notes, Second stage and supply rejection).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Attempt 3
+     - Adopted
+   * - Second-stage pair
+     - 64/1 a side, pfet_01v8_lvt
+     - the same, in its own n-well tied to its tail
+   * - Tail
+     - 24 uA
+     - 20 uA, ten copies of the IBIAS diode
+   * - Drive diode and VG sink
+     - nfet_01v8, 1:4
+     - nfet_01v8_lvt, 1:4, for the pair's headroom at ff_hot
+   * - Tail gate filter
+     - 8 MOhm, 0.5 pF
+     - 8 MOhm in an n-well on VIN, 1 pF to VIN, quiet_bias drawn between the VIN and IBIAS tracks
+   * - Filter switch
+     - pfet_01v8, shorted while LDO_EN is low
+     - 2/0.35 pfet_01v8_lvt, shorted while BYPASS is high, so the tail follows IBIAS through the whole
+       wake-up
+   * - Gate ratio of the pass device
+     - 1:20
+     - 1:25, which saves 5 uA at full load
+   * - Miller capacitor
+     - 16 pF
+     - 20 pF, for the noise density at 1 MHz, with a release catch for the load release
+
+The figures below are from ``signoff sim`` runs on commit 846bfcc with the core simulated as its
+extraction. The filter, bias and discharge were schematics, and the sequencer was not in these runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Rejection at 100 kHz (dB)
+     - 37.8
+     - 32.4
+     - 40.8
+   * - Rejection at 1 MHz (dB)
+     - 27.2
+     - 24.2
+     - 28.5
+   * - Output step for 100 mV on VIN from 1.62 V, 450 uA (mV)
+     - 2.43
+     - 3.26
+     - 1.96
+   * - The same from 1.88 V (mV)
+     - 1.86
+     - 2.32
+     - 1.55
+   * - Output noise, 10 kHz to 1 MHz (uVrms)
+     - 59.4
+     - 55.3
+     - 64.6
+   * - Output noise density at 1 MHz at the oscillator's current (nV/rtHz)
+     - 41.2
+     - 36.3
+     - 47.8
+
+The rejection is 45 to 48 dB up to 10 kHz at the three corners, falls to the figures above, and stays
+between 23 and 28 dB from 1 to 10 MHz, with its lowest point (23.4 dB at ss_cold) near 6 MHz.
+
+Carrier shift from a line step
+------------------------------
+
+The own row carrier_line holds the carrier shift that a 100 mV supply step with 1 us edges gives through
+the oscillator's pushing, K times the output excursion, to at most 50 kHz. It is met at tt (36.3 kHz) and
+ff_hot (18.4 kHz) and missed at ss_cold, where K is largest (22.5 MHz/V) and the loop gain near 100 to
+300 kHz smallest. These attempts were recorded on the extracted core with the pushing testbench at ss_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - carrier_line_khz at ss_cold
+     - Result
+   * - 1. Tail filter at 2 pF, quiet_bias between VIN and IBIAS, the tail and its switch in the filter's well
+     - 60.5
+     - kept in part; the capacitor later went back to 1 pF for the wake-up
+   * - 2. Tail filter capacitor at 4 pF
+     - 54.7
+     - dropped, because IBIAS then slewed too slowly at wake-up
+   * - 3. Pass device widened from 400 to 480 um
+     - 55.1
+     - dropped, no gain and 2 deg less phase margin
+   * - A 14 uA first stage
+     - 49.7
+     - dropped, 44.5 deg of phase margin at ff_hot and 10 uA, under the locked 45 deg
+
+The product reads 70.5 kHz at ss_cold (3.14 mV at 22.5 MHz/V). The figure follows the loop gain near 100
+to 300 kHz, which the phase margin at 10 uA bounds from above and the carrier noise at 1 MHz, which has
+0.3 dB of margin at ss_cold, bounds from below. The row stays on the pending list with these records.
