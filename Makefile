@@ -56,23 +56,25 @@ signoff: seq layout
 
 test: unit signoff
 
-# Plots for the documents, from fresh typical-corner runs. The stability mismatch samples and the system
-# run at 10 uA are left out because no plot uses them.
+# Plots for the documents, from fresh runs at tt, and at every corner for the supply rejection and the line
+# step. The stability mismatch samples and the system run at 10 uA are left out because no plot uses them.
 RUNS = build/signoff/tildo.sim
 PLOT_SIM = $(SIGNOFF) sim signoff/tildo.toml --corner tt -j $(SIGNOFF_JOBS)
-plots: seq
+plots: seq layout
 	$(PYTHON) layout/tildo_core.py build/layout/tildo_core.gds doc/plots/core_layout.png
 	$(PLOT_SIM) stability --samples 0
 	$(PLOT_SIM) load_step
 	$(PLOT_SIM) noise
-	$(PLOT_SIM) psrr
 	$(PLOT_SIM) system --at iload=450u
-	$(PYTHON) scripts/plot_figures.py --label "signoff sim at tt, extracted core, commit $(shell git rev-parse --short HEAD), $(shell date +%F)" \
+	$(SIGNOFF) sim signoff/tildo.toml psrr -j $(SIGNOFF_JOBS)
+	$(SIGNOFF) sim signoff/tildo.toml line --at vdd=1.62 -j $(SIGNOFF_JOBS)
+	$(PYTHON) scripts/plot_figures.py --label "signoff sim, extracted core, commit $(shell git rev-parse --short HEAD), $(shell date +%F)" \
 		--system $(RUNS).system/spec/system/tt_iload_450u \
 		--load-step $(RUNS).load_step/spec/load_step/tt_iload_10u_iload_high_450u_t_edge_1u \
 		--noise $(RUNS).noise/spec/noise/tt_iload_450u \
 		--stability $(foreach load,10u 70u 450u,$(RUNS).stability/spec/stability/tt_iload_$(load)) \
-		--psrr $(RUNS).psrr/spec/psrr/tt_iload_450u
+		--psrr $(foreach corner,tt ss_cold ff_hot,$(RUNS).psrr/spec/psrr/$(corner)_iload_450u) \
+		--line $(foreach corner,tt ss_cold ff_hot,$(RUNS).line/spec/line/$(corner)_iload_450u_vdd_1.62)
 
 # Crossings of supply, temperature and process outside the locked corners, without the clocked benches
 corners: seq layout

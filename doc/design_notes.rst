@@ -313,19 +313,21 @@ Slow wake-up at ss_cold
    is high settled the output within 4.9 us of EN at ss_cold, but the first stage's offset moved when it
    switched off at release, and the release step read 1.9 to 3.0 mV. The kept cure holds X a pfet diode
    drop below VIN while LDO_EN is low instead of at VIN, close to where the second-stage pair turns on, so
-   the slew is shorter and the quiet loop is the same.
+   the slew is shorter and the quiet loop is the same. The output then settles 7.44 us after EN at ss_cold
+   on the extracted core, and the release step is 0.24 mV there.
 
 Model wake-up with a slow IBIAS
    With IBIAS lifted to VIN in power-down and X held a diode drop below VIN, the model's wake-up was
    16.7% shorter than the transistors' at tt (4.52 against 5.43 us). The model took its rise from an
    LDO_EN step with the bias enabled 2 us earlier, while in the macro IBIAS has only the 1 us BIAS state to
    fall from VIN, and the hold level of X follows the first stage's current. The rise run now enables the
-   bias 1 us before LDO_EN, as the sequencer does.
+   bias 1 us before LDO_EN, as the sequencer does, and the model is 1.5% longer than the transistors
+   (5.50 against 5.42 us).
 
 Discharge slowed by the X clamp
    Holding X a diode drop below VIN lets X rise through the Miller capacitor while the switch discharges
    VOUT, and the discharge at ss_cold and 85 C took 2.90 us against the 3 us row. The switch is 1.6/0.5
-   instead of 1.2/0.5.
+   instead of 1.2/0.5, which gives 2.24 us there.
 
 Model and logic testbenches
 ---------------------------

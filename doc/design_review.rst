@@ -113,3 +113,115 @@ are the worst over the row's corners and loads in ``make signoff`` on a clean cl
      - The switch was widened from 0.75 to 1.2 um (2.84 kOhm there).
      - discharge at every corner, -20 and 85 C (discharge_time); ``make corners``
      - 1.84 us (ss_cold at 85 C)
+
+Second round
+------------
+
+A second review read the specification, the limits and the changed plan for supply rejection, the
+oscillator as a load and the rest of the macro, and it also records what the review of the earlier work
+found by reading the netlists and running the testbenches. The figures below are the worst over the
+row's corners and loads in ``signoff sim`` runs on commits 846bfcc and adcc633 (2026-12-20), with the core
+simulated as its extraction and the filter, bias and discharge as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 24 20 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Figure
+   * - 12
+     - The new second stage could not meet the 80 uA quiescent target at 10 uA with a 24 uA tail.
+     - serious
+     - The tail is 20 uA, the bleed about 20 uA at 10 uA of load, and the pass device's gate ratio 1:25.
+       A 10 uA tail met the target but doubled the noise density at 1 MHz (design notes, Noise of a 10 uA
+       second stage), so the 80 uA target is missed and reported.
+     - system at tt, 10 and 450 uA (quiescent)
+     - 88.1 uA at 450 uA and 84.9 uA at 10 uA, against the 80 uA target and the 100 uA row
+   * - 13
+     - A tail filter that opens at LDO_EN can starve the pass device for the whole wake-up.
+     - serious
+     - The filter is shorted by an lvt switch while BYPASS is high and opens at RELEASE. The filter
+       capacitor is 1 pF, so IBIAS settles within the BIAS state. bias_startup loads IBIAS with the core,
+       whose tails and shorted filter hang on it.
+     - system at every corner (wakeup_time, function); bias_startup
+     - wake-up 7.44 us (ss_cold); output error from READY on 0.052% (ff_hot); bias start-up 0.122 us
+       (ss_cold)
+   * - 14
+     - The phase-noise target of the pushing section was converted wrongly.
+     - serious
+     - The pushing testbench takes K from its own oscillator runs and 47 nV/rtHz is -124.5 dBc/Hz at
+       18 MHz/V; every carrier figure comes from the testbench's own K.
+     - pushing at every corner (carrier_noise)
+     - -124.78 dBc/Hz (ss_cold, K 22.5 MHz/V, 36.3 nV/rtHz)
+   * - 15
+     - R_f's well or shield on VIN would couple the supply onto the filtered reference.
+     - minor
+     - R_f's legs have their body on VSS. The filter is not drawn yet, so this finding stays open until
+       it is, and psrr is then run with the filter extracted.
+     - psrr with the filter extracted (not yet run)
+     - open
+   * - 16
+     - EN falling drives X to VIN, which kicks VOUT through Cc.
+     - minor
+     - VG is clamped by a 1/0.15 device, and X by a weaker 0.42/0.15 device through a diode, a diode drop
+       below VIN.
+     - system (wakeup_peak runs to the end of the run, through the EN fall)
+     - peak 1.2005 V (ss_cold)
+   * - 17
+     - The itemised CI budget adds up to about 135 CPU-minutes.
+     - minor
+     - ``make test`` runs one simulation a core, leaving two cores spare, and at most six.
+     - CI time in each closing note
+     - given in the closing note of this work
+   * - 18
+     - Figures that a dead regulator also gives, such as the noise of a regulator with LDO_EN low.
+     - serious
+     - Every regulator testbench writes VOUT, and its figures are printed only when VOUT lies within
+       1.164 to 1.236 V (power_down: READY rose and VOUT reached it before EN fell).
+     - unit tests with a dead output for each figure
+     - a copy of the noise testbench with LDO_EN tied low printed no figure
+   * - 19
+     - The load release overshoots the 1.26 V ceiling.
+     - serious
+     - A release catch sinks the output once FB sits about 8 mV above VREF_F.
+     - load_step at every corner (load_release)
+     - 1.2534 V (ss_cold)
+   * - 20
+     - The power path of the drawn core is signal wire.
+     - serious
+     - VIN, VOUT and VSS run as 1.6 um metal 2 straps, each joined to a 1.6 um metal 3 spine through 16
+       via2 cuts, and the divider is tapped at the VOUT pin (design notes, Power straps).
+     - tildo_core DRC and LVS; the design note
+     - each strap rated 4.48 mA; at most 12.5 ohm from the pass array to the VIN pin
+   * - 21
+     - The sequencer that the transients simulate is not the routed one.
+     - serious
+     - Not fixed yet: the clocked testbenches are to simulate the transistor netlist written from the
+       flow's final netlist.
+     - system and power_down at every corner, ready_time
+     - open
+   * - 22
+     - No row held READY's time.
+     - minor
+     - The own rows ready_time and ready_time_early hold both wake-ups to 11.0 to 11.3 us.
+     - system at every corner
+     - 11.139 to 11.140 us
+   * - 23
+     - The first stage's pair was close to triode at ff_hot, and the discharge testbench lacked the
+       macro's load on VOUT.
+     - minor
+     - The first-stage mirrors are nfet_01v8_lvt (design notes, Input pair out of saturation at ff_hot).
+       The discharge testbench runs on tildo_ldo, and the switch is 1.6/0.5.
+     - an operating-point table at each corner; discharge_time
+     - pair 133 mV above saturation (ff_hot); discharge 2.24 us (ss_cold, 85 C)
+   * - 24
+     - The model and the transistors measured wake-up time differently.
+     - minor
+     - One settle function and one final-value rule (the mean of VOUT over the 1 us after READY) serve the
+       system bench, the model bench's transistor run and the model's packet.
+     - model bench (model_wakeup)
+     - 1.50% (model 5.50 us, transistors 5.42 us)

@@ -356,7 +356,7 @@ Carrier shift from a line step
 
 The own row carrier_line holds the carrier shift that a 100 mV supply step with 1 us edges gives through
 the oscillator's pushing, K times the output excursion, to at most 50 kHz. It is met at tt (36.3 kHz) and
-ff_hot (18.4 kHz) and missed at ss_cold, where K is largest (22.5 MHz/V) and the loop gain near 100 to
+ff_hot (19.6 kHz, stepping from 1.88 V) and missed at ss_cold, where K is largest (22.5 MHz/V) and the loop gain near 100 to
 300 kHz smallest. These attempts were recorded on the extracted core with the pushing testbench at ss_cold.
 
 .. list-table::

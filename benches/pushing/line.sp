@@ -4,7 +4,9 @@
 .include @CELLS@
 
 * supply stepped up 100 mV at 5 us and back down at 45 us, with 1 us edges
-vin vin 0 pwl(0 {vdd} 5u {vdd} 6u {vdd + 0.1} 45u {vdd + 0.1} 46u {vdd})
+* Start at most 100 mV below the top of the VIN range, so that the step stays inside it
+.param vstart={min(vdd, 1.88)}
+vin vin 0 pwl(0 {vstart} 5u {vstart} 6u {vstart + 0.1} 45u {vstart + 0.1} 46u {vstart})
 vdrive drive 0 {vdd}
 vref_source vref_bench 0 {vref}
 rref_source vref_bench vref 10k

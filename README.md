@@ -13,6 +13,8 @@ release and ready, and READY rises about 11.2 us after EN.
                                      C_f 20 pF            EA -- X/G2 --> VG --> pass --+-- VOUT
                                                           (-) FB <-- divider <---------+    |
  EN, CLK --> tildo_seq --> BIAS_EN, LDO_EN, BYPASS, READY    IBIAS <-- bias   discharge --+  load
+
+ second stage: pair G2 vs VREF_F, tail gate <-- [8 MOhm, 1 pF to VIN, shorted while BYPASS] <-- IBIAS
 ```
 
 ## Ports
@@ -31,11 +33,11 @@ release and ready, and READY rises about 11.2 us after EN.
 
 | Cell | File | Contents |
 |---|---|---|
-| tildo_ea | cells/tildo_ea.spice | Symmetric OTA with a pfet_01v8_lvt pair and a 12 uA tail, PMOS common-source second stage, 16 pF Miller capacitor with a 2.6 kOhm nulling resistor from VOUT to X |
-| tildo_pass | cells/tildo_pass.spice | 400/0.35 pfet_01v8 pass device with its 1:20 gate diode, 120 kOhm res_high_po divider, light-load bleed that fades out above about 120 uA |
+| tildo_ea | cells/tildo_ea.spice | Symmetric OTA with a pfet_01v8_lvt pair and a 12 uA tail; a second stage that compares G2 with VREF_F in a pfet_01v8_lvt pair on a 20 uA tail, whose gate is filtered from IBIAS by 8 MOhm and 1 pF and shorted while BYPASS is high; a 20 pF Miller capacitor with a 2.6 kOhm nulling resistor from VOUT to X; a release catch that sinks VOUT once FB sits about 8 mV above VREF_F |
+| tildo_pass | cells/tildo_pass.spice | 400/0.35 pfet_01v8 pass device with its 1:25 gate diode, 120 kOhm res_high_po divider, light-load bleed of about 20 uA that fades out above about 120 uA |
 | tildo_filter | cells/tildo_filter.spice | 8 MOhm res_xhigh_po and 20 pF cap_mim_m3_1, with a transmission-gate bypass |
-| tildo_bias | cells/tildo_bias.spice | Beta multiplier with start-up, 2 uA into the amplifier's bias diode |
-| tildo_discharge | cells/tildo_discharge.spice | 1.2/0.5 switch from VOUT to VSS while LDO_EN is low, at most 3 kOhm on at every corner |
+| tildo_bias | cells/tildo_bias.spice | Beta multiplier with start-up, 2 uA into the amplifier's bias diode; IBIAS lifted to VIN while BIAS_EN is low |
+| tildo_discharge | cells/tildo_discharge.spice | 1.6/0.5 switch from VOUT to VSS while LDO_EN is low |
 | tildo_seq | rtl/tildo_seq.sv | Sequencer, synthesised to sky130_fd_sc_hd and simulated as the kit's transistor netlists |
 | tildo_core | cells/tildo_core.spice, layout/tildo_core.py | The drawn core: tildo_ea and tildo_pass in one layout cell |
 | tildo_model | model/tildo_model.sv | Real-number model of the macro around the sequencer RTL, for Icarus (`doc/model.rst`) |
@@ -47,75 +49,97 @@ resets every flop at once. The clock passes a kit clock-gate cell and stops whil
 
 ## Results
 
-The figures below come from `signoff run signoff/tildo.toml` in `make signoff` on a clean clone of commit
-88a9ee7 (2026-12-20). The verdict was `SIGNOFF PASS`. Each is the worst over the corners that the row names: tt
-(1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low). The
-Netlist column says where a figure comes from. "Extracted core" means that tildo_core was simulated as its
-C-only extraction and the other blocks (filter, bias, discharge, sequencer) as schematics. In that run the
-two mismatch rows and discharge_time were the project's own rows in `signoff/tildo.toml`.
+The figures below come from `signoff sim` runs of the sign-off testbenches at every corner of each row,
+on commit 846bfcc (noise, stability and its mismatch samples, psrr, load_step, line and pushing) and on
+commit adcc633 (system, power_down, model, discharge, accuracy and bias_startup), both on 2026-12-20. The
+second commit changed only the discharge switch and the model's rise run, which the first group of
+testbenches does not exercise. Each figure is the worst over the corners that the row names: tt (1.8 V,
+27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low). "Extracted
+core" means that tildo_core was simulated as its C-only extraction and the other blocks (filter, bias,
+discharge, sequencer) as schematics. The logic and flow rows were not run again, because the sequencer and
+the model did not change. Their figures are from `make signoff` on a clean clone of commit 88a9ee7.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| Output noise, 10 kHz to 1 MHz, quiet mode, 450 uA | at most 120 uVrms | 76.0 uVrms | ff_hot | extracted core | met |
-| Enable to within 1% of final, 450 uA | at most 10 us | 7.21 us | ss_cold | extracted core | met |
-| Highest output from enable on, 450 uA | at most 1.26 V | 1.2002 V | ff_hot | extracted core | met |
-| Output level over load and supply | 1.164 to 1.236 V | 1.1990 to 1.2013 V | ff_hot, 10 uA, 1.98 V | extracted core | met |
-| Output level with mismatch, mean and 3 sigma of 30 samples | 1.164 to 1.236 V | 1.1875 to 1.2115 V | ss_cold, 450 uA | extracted core | met |
-| Undershoot, 10 to 450 uA in 1 us | at most 100 mV | 58.3 mV | ss_cold | extracted core | met |
-| Phase margin, 10 to 450 uA | at least 45 deg | 57.4 deg | tt, 10 uA | extracted core | met |
-| Phase margin at 10 uA with mismatch, 30 samples at tt | at least 45 deg | 54.8 deg | tt, sample 20 | extracted core | met |
-| Quiescent current in READY, tt | at most 100 uA | 75.4 uA | tt, 450 uA | extracted core | met |
-| Power-down current, clock running | at most 2 uA | 0.39 uA | ff_hot | extracted core | met |
-| Output error from READY on, tt (function_tt) | at most 1% | 0.043% | tt, 450 uA | extracted core | met |
-| Output error from READY on (function) | at most 1% | 0.045% | ff_hot, 450 uA | extracted core | met |
-| Bias start-up to within 10% | at most 1 us | 0.169 us | ss_cold | schematic | met |
-| Bias start-up with mismatch, 30 samples at tt | at most 1 us | 0.094 us | tt, sample 17 | schematic | met |
-| Discharge to 10 mV at -20 and 85 C | at most 3 us | 1.84 us | ss_cold, 85 C | schematic | met |
-| Model wake-up time against the transistors, tt | at most 10% | 0.26% (model 4.974 us, transistors 4.962 us) | tt | model against the extracted core | met |
+| Output noise, 10 kHz to 1 MHz, quiet mode, 450 uA | at most 120 uVrms | 64.6 uVrms | ff_hot | extracted core | met |
+| Enable to within 1% of final, 450 uA | at most 10 us | 7.44 us | ss_cold | extracted core | met |
+| Highest output from enable to the end of the run, 450 uA | at most 1.26 V | 1.2005 V | ss_cold | extracted core | met |
+| Output level over load and supply | 1.164 to 1.236 V | 1.1978 to 1.2014 V | ff_hot, 450 uA, 1.98 V | extracted core | met |
+| Output level with mismatch, mean and 3 sigma of 30 samples | 1.164 to 1.236 V | 1.1848 to 1.2129 V | ff_hot, 450 uA | extracted core | met |
+| Undershoot, 10 to 450 uA in 1 us | at most 100 mV | 76.2 mV | ss_cold | extracted core | met |
+| Phase margin, 10 to 450 uA | at least 45 deg | 47.4 deg | ff_hot, 10 uA | extracted core | met |
+| Phase margin at 10 uA with mismatch, 30 samples at tt | at least 45 deg | 46.0 deg | tt, sample 22 | extracted core | met |
+| Quiescent current in READY, tt | at most 100 uA | 88.1 uA | tt, 450 uA | extracted core | met |
+| Power-down current, clock running | at most 2 uA | 0.86 uA | ff_hot | extracted core | met |
+| Output error from READY on, tt (function_tt) | at most 1% | 0.042% | tt, 450 uA | extracted core | met |
+| Output error from READY on (function) | at most 1% | 0.052% | ff_hot, 450 uA | extracted core | met |
+| Bias start-up to within 10%, IBIAS loaded by the core | at most 1 us | 0.122 us | ss_cold | extracted core | met |
+| Bias start-up with mismatch, 30 samples at tt | at most 1 us | 0.124 us | tt, sample 8 | extracted core | met |
+| Discharge to 10 mV at -20 and 85 C, tildo_ldo | at most 3 us | 2.24 us | ss_cold, 85 C | extracted core | met |
+| Model wake-up time against the transistors, tt | at most 10% | 1.50% (model 5.50 us, transistors 5.42 us) | tt | model against the extracted core | met |
 | Logic testbench failures and unknown outputs after reset | 0 | 0 and 0 | | model and RTL in Icarus | met |
 | Sequencer slack at slow and fast corners, 5% derate, and flow violations | at least 0 ns, 0 | 0.811 ns slow, 0.226 ns fast, 0 violations | fast corner | routed sequencer | met |
-| Supply rejection at 100 kHz, 450 uA (stretch) | at least 30 dB | 10.1 dB | ss_cold | extracted core | missed |
-| Release step (stretch) | at most 1 mV | 0.137 mV | ff_hot | extracted core | met |
+| Load release, highest output after 450 to 10 uA in 1 us | at most 1.26 V | 1.2534 V | ss_cold | extracted core | met |
+| READY time, both wake-ups | 11.0 to 11.3 us | 11.139 to 11.140 us | every corner | extracted core | met |
+| Line step, 100 mV on VIN with 1 us edges, from 1.62 and 1.88 V | at most 10 mV | 3.25 mV | ss_cold, from 1.62 V | extracted core | met |
+| Carrier shift from the line step at the oscillator's current | at most 50 kHz | 70.5 kHz | ss_cold | extracted core | missed, on the pending list |
+| Carrier phase noise at 1 MHz from the output noise | at most -124.5 dBc/Hz | -124.78 dBc/Hz | ss_cold | extracted core | met |
+| Supply rejection at 100 kHz, 450 uA (stretch) | at least 30 dB | 32.4 dB | ss_cold | extracted core | met |
+| Release step (stretch) | at most 1 mV | 0.245 mV | ss_cold | extracted core | met |
 
-Note that the output error from READY on and the release step carry about 0.6 mV peak to peak of numerical
-wander from the device bypass that the clocked testbenches use (Testbenches, below).
+The last seven rows before the stretch rows are the project's own rows in `signoff/tildo.toml`, as are
+the two mismatch rows and discharge_time. Note that the output error from READY on and the release step
+carry about 0.6 mV peak to peak of numerical wander from the device bypass that the clocked testbenches
+use (Testbenches, below).
 
-The own rows load_release, ready_time and ready_time_early were added after that run, together with the
-output window on every regulator testbench, the discharge testbench on tildo_ldo and the common wake-up
-rule (Testbenches, below). The table below gives their figures from single `signoff sim` runs with the
-extracted core. The system and model benches were run at tt only, and the other corners of ready_time and
-ready_time_early were not run.
+The one unmet row is carrier_line at ss_cold. It is listed in `signoff/pending` with its best figure and
+three recorded attempts (Supply rejection attempts, Carrier shift from a line step). It follows the loop
+gain near 100 to 300 kHz, which the phase margin at 10 uA bounds from above and the carrier noise at
+1 MHz bounds from below. The macro also misses three design targets that gate nothing: a quiescent current
+of at most 80 uA (88.1 uA at 450 uA and 84.9 uA at 10 uA), because the second stage needs its 20 uA tail
+for the noise at 1 MHz; a phase margin of at least 50 deg (47.4 deg at ff_hot and 10 uA, and 46.0 deg in
+the worst mismatch sample); and 40 dB of rejection at 100 kHz (37.8 dB at tt and 32.4 dB at ss_cold). The
+noise target of 80 uVrms is met (64.6 uVrms).
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| load_release, highest output after the load falls from 450 to 10 uA in 1 us | at most 1.26 V | 1.2657 V | 1.2760 V | 1.2667 V | missed |
-| ready_time, EN to READY, the later wake-up, 450 uA | 11.0 to 11.3 us | 11.139 us | not run | not run | met at tt |
-| ready_time_early, EN to READY, the earlier wake-up, 450 uA | 11.0 to 11.3 us | 11.139 us | not run | not run | met at tt |
-| discharge_time, tildo_ldo, -20 and 85 C | at most 3 us | 1.10 and 1.56 us | 1.57 and 2.19 us | 0.81 and 1.15 us | met |
-| wakeup_time under the common rule, 450 uA | at most 10 us | 4.96 us | not run | not run | met at tt |
-| model_wakeup under the common rule | at most 10% | 0.28% (model 4.975 us, transistors 4.961 us) | | | met |
+### Supply rejection and the oscillator
 
-load_release misses its limit at every corner. It is not on the pending list, because it waits for a
-change of the analog cells. At tt the system bench also gave a ready error of 0.035%, a peak of
-1.1999 V, a release step of 0.110 mV and a quiescent current of 75.4 uA, with final values of 1.1994 and
-1.1996 V for the two wake-ups. Every other row that was run again (noise, phase_margin, psrr and undershoot
-at the three corners, and power_down at ff_hot) gave the figures of the table above to its last digit.
+The second stage compares G2 with the filtered reference VREF_F in a pair whose tail gate is filtered from
+IBIAS, so VIN ripple no longer reaches the drive branch directly (doc/psrr_attempts.rst).
+
+![Supply rejection at the three corners](doc/plots/psrr.png)
+
+![Line step at the three corners](doc/plots/line_step.png)
+
+The pushing testbench loads a lumped 2.4 GHz LC oscillator model and turns the regulator's figures into
+carrier error through the oscillator's own pushing K.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Oscillator frequency at 1.2 V | 2.4022 GHz | 2.4025 GHz | 2.4006 GHz |
+| Oscillator current at 1.2 V | 452 uA | 399 uA | 503 uA |
+| Pushing K | 18.3 MHz/V | 22.5 MHz/V | 12.4 MHz/V |
+| Output step for 100 mV on VIN at that current, from the corner's supply or 1.88 V | 1.98 mV | 3.14 mV | 1.57 mV |
+| Carrier shift from that step | 36.3 kHz | 70.5 kHz | 19.6 kHz |
+| Output noise density at 1 MHz | 41.2 nV/rtHz | 36.3 nV/rtHz | 47.8 nV/rtHz |
+| Phase noise that it adds at 1 MHz | -125.47 dBc/Hz | -124.78 dBc/Hz | -127.53 dBc/Hz |
+| Supply rejection at 100 kHz and 1 MHz | 37.8 and 27.2 dB | 32.4 and 24.2 dB | 40.8 and 28.5 dB |
+
+### Drawn core
 
 The drawn core passes its own configuration, `signoff run signoff/tildo_core.toml`, with `SIGNOFF PASS`:
-zero DRC errors in KLayout's deck and Magic's full rules, an LVS match, C-only extraction (1.83 pF of
+zero DRC errors in KLayout's deck and Magic's full rules, an LVS match, C-only extraction (2.95 pF of
 wiring), and the row core_level, the output of the core alone with a 2 uA bias sink and a 450 uA load, at
-1.1992 to 1.1995 V over the three corners. The core measures 143.1 by 196.3 um (28,097 um2).
+1.1970 to 1.2007 V over the three corners. The core measures 197.4 by 256.2 um (50,570 um2). VIN, VOUT and
+VSS run as 1.6 um straps with via arrays rated above 4 mA, and the divider is tapped at the VOUT pin
+(`doc/design_notes.rst`, Power straps).
 
 ![Layout of tildo_core](doc/plots/core_layout.png)
 
-The three planted faults of this configuration were each caught in that run: a grounded start-up gate in
-the bias (bias_startup printed no start-up time), a feedback tap one unit low in both the schematic and the
-layout (output_level read 1.441 V), and a SETTLE count one bit short (the logic testbench counted 46
-failures). The layout fault of the core's configuration (a misplaced tap, caught by LVS) was caught too.
-
-The one open item is the stretch row psrr, which is listed in `signoff/pending` with its figures and three
-recorded attempts (Supply rejection attempts). The third meets 30 dB on the schematic at every corner, but
-is not in the drawn core.
+The configuration has four planted faults: a grounded start-up gate in the bias (bias_startup prints no
+start-up time), a feedback tap one unit low in both the schematic and the layout (output_level), a SETTLE
+count one bit short (the logic testbench), and the tail filter's switch with its gate on VSS, so that it
+never opens (carrier_noise, which read -115.2 dBc/Hz at tt on a patched copy). The layout fault of the core's
+configuration (a misplaced tap) is caught by LVS.
 
 The datasheet (`doc/datasheet.rst`) gives the ports, the operating conditions, the sequence, every row with
 its typical and worst value, and the main curves.
@@ -124,7 +148,7 @@ its typical and worst value, and the main curves.
 
 ![Loop gain at tt](doc/plots/loop_gain.png)
 
-The plots are made by `make plots` (`scripts/plot_figures.py`) from fresh `signoff sim` runs at tt with the
+The plots are made by `make plots` (`scripts/plot_figures.py`) from fresh `signoff sim` runs with the
 extracted core, and each names its run. The layout picture is drawn by `layout/tildo_core.py` from the same
 script that `make layout` runs.
 
@@ -220,7 +244,7 @@ values must lie in the window.
 | psrr | tildo_ldo, quiet mode, AC on VIN | psrr_db at 100 kHz, psrr_1mhz_db at 1 MHz |
 | line | tildo_ldo, quiet mode, VIN stepped up by 100 mV at 5 us and back at 45 us with 1 us edges | vout_step_mv (both edges, against VOUT before the first) |
 | pushing | `benches/pushing.py`: the oscillator load at three supplies, then tildo_ldo at its current for a line step and .noise (below) | pushing_mhz_per_v, f_osc_ghz, iosc_ua, vout_step_mv, vn_1mhz_nv, carrier_line_khz, carrier_noise_dbc |
-| bias_startup | tildo_bias loaded by the amplifier's bias diode | t_start_us, ibias_ua |
+| bias_startup | tildo_bias loading IBIAS of tildo_core in the BIAS state (LDO_EN low, BYPASS high), so the bias drives the input diode, both tails' gates and the shorted tail filter | t_start_us, ibias_ua |
 | discharge | tildo_ldo in quiet mode with a 10 uA sink, then at 2 us LDO_EN and BIAS_EN fall and BYPASS rises through kit buffers and the sink turns off, VOUT tested before the edge | discharge_us (LDO_EN's fall to 10 mV) |
 | core_level | tildo_core alone with a 2 uA bias sink and X tied to G2 (`signoff/tildo_core.toml`) | vout_v |
 | model | `benches/model.py`: block runs at the corner set the real-number model's parameters, the model runs over a 368 us packet in Icarus, and its own transistor run of tildo from EN to 1.16 us past READY judges the model's wake-up (tt only) | wakeup_error_pct, t_wake_us, vout_v, vn_uvrms, t_wake_transistor_us |
@@ -230,8 +254,10 @@ values must lie in the window.
 The block testbenches in `benches/blocks` were used to size each block on its own and are not part of
 sign-off.
 
-Note that the kit's res_xhigh_po is noiseless in ngspice's .noise, so the noise testbench adds the thermal
-noise of the filter resistor from its conductance and its gain to the output.
+Note that the kit's res_xhigh_po is noiseless in ngspice's .noise, so the noise testbenches add the thermal
+noise of the reference filter's R_f and of the second stage's tail filter, each from its conductance and
+its gain to the output. R_f's conductance is taken on a spare filter and the tail filter's on a spare core
+held off, with 10 mV across each.
 
 ### Oscillator pushing
 
@@ -245,8 +271,8 @@ The script runs the oscillator from an ideal source at 1.18, 1.20 and 1.22 V for
 The frequency is fitted to the upward zero crossings across the tank once every cycle's peak lies within 2%
 of the last, and the pushing K is the slope of a straight line through the three frequencies. K is only
 printed when every run settles for at least 20 cycles at 2.0 to 2.8 GHz and 50 mV peak or more. The
-regulator is then run at the oscillator's average current at 1.2 V, as in the line testbench from the
-corner's supply, and with .noise as in the noise testbench. The carrier figures are defined below, with vn
+regulator is then run at the oscillator's average current at 1.2 V, as in the line testbench, and with
+.noise as in the noise testbench. The carrier figures are defined below, with vn
 the output noise density at f = 1 MHz, the filter resistor's thermal noise included. They are only printed
 when VOUT lies within 1.164 to 1.236 V.
 
@@ -255,8 +281,8 @@ when VOUT lies within 1.164 to 1.236 V.
 | carrier_line_khz | abs(K) times vout_step_mv |
 | carrier_noise_dbc | 10 log10((K vn)^2 / (2 f^2)) |
 
-Note that at ff_hot the line step of this testbench goes from 1.98 to 2.08 V, above the VIN range. Each
-oscillator run takes about 2 CPU-seconds and the whole testbench about 30. At tt, a 0.25 ps step moved K
+The line step starts from the corner's supply or from 1.88 V, whichever is lower, so that it stays
+inside the VIN range (from 1.88 V at ff_hot). Each oscillator run takes about 2 CPU-seconds and the whole testbench about 30. At tt, a 0.25 ps step moved K
 by 0.03% and the frequency by 2 ppm.
 
 The clocked testbenches (system, power_down) simulate the sequencer as the netlist that `make seq` writes.
