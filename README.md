@@ -57,7 +57,8 @@ testbenches does not exercise. Each figure is the worst over the corners that th
 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low). "Extracted
 core" means that tildo_core was simulated as its C-only extraction and the other blocks (filter, bias,
 discharge, sequencer) as schematics. The logic and flow rows were not run again, because the sequencer and
-the model did not change. Their figures are from `make signoff` on a clean clone of commit 88a9ee7.
+the model did not change. Their figures are from `make signoff` on a clean clone of commit 88a9ee7. The
+pushing figures at ff_hot are from a run on commit 6e94f4a, where its line step starts from 1.88 V.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
