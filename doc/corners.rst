@@ -1,6 +1,10 @@
 Corner crossings
 ================
 
+Note that every figure on this page was taken on the first design, whose second stage was a pfet_01v8
+common source, and that ``make corners`` was not run again on the present second stage. The locked
+corners hold every row of the present design.
+
 The locked corners pair the slow process with the low supply and cold, and the fast process with the high
 supply and heat. The specification allows any supply from 1.62 to 1.98 V at any temperature from -20 to
 85 C, so ``make corners`` also runs the slow and fast processes at the other ends of those ranges, with the

@@ -31,17 +31,20 @@ Block diagram
    * - Block
      - Contents
    * - Error amplifier
-     - Symmetric OTA with a pfet_01v8_lvt pair and a 12 uA tail, PMOS common-source second stage, 16 pF
-       Miller capacitor with a 2.6 kOhm nulling resistor from VOUT to X
+     - Symmetric OTA with a pfet_01v8_lvt pair and a 12 uA tail. A second stage that compares G2 with
+       VREF_F in a pfet_01v8_lvt pair on a 20 uA tail, whose gate is filtered from IBIAS by 8 MOhm and 1 pF
+       and shorted while BYPASS is high. A 20 pF Miller capacitor with a 2.6 kOhm nulling resistor from VOUT
+       to X, and a release catch that sinks VOUT once FB sits about 8 mV above VREF_F
    * - Pass device and divider
-     - 400/0.35 pfet_01v8 pass device with a 1:20 gate diode, 120 kOhm res_high_po divider, and a light-load
-       bleed that fades out above about 120 uA
+     - 400/0.35 pfet_01v8 pass device with a 1:25 gate diode, 120 kOhm res_high_po divider, and a light-load
+       bleed of about 20 uA that fades out above about 120 uA
    * - Reference filter
      - 8 MOhm res_xhigh_po and 20 pF cap_mim_m3_1, with a transmission-gate bypass
    * - Bias
-     - Beta multiplier with start-up, 2 uA into the amplifier's bias diode
+     - Beta multiplier with start-up, 2 uA into the amplifier's bias diode, and IBIAS lifted to VIN while
+       BIAS_EN is low
    * - Discharge
-     - 1.2/0.5 nfet_01v8 switch from VOUT to VSS while the regulator is off
+     - 1.6/0.5 nfet_01v8 switch from VOUT to VSS while the regulator is off
    * - Sequencer
      - 16 flops of sky130_fd_sc_hd behind a kit clock-gate cell
 
@@ -158,23 +161,21 @@ while EN is high and READY is low, so the sequencer draws no clock power in READ
      - until EN falls
 
 READY rises 11.14 us after EN, including the synchroniser. The output is within 1% of its final value
-about 5 us after EN at tt (7.2 us at ss_cold), so the release of the bypass finds it settled. Between
+about 5.4 us after EN at tt (7.4 us at ss_cold), so the release of the bypass finds it settled. Between
 packets, EN must stay low for at least 3 us, which is the time that the discharge has been shown to take
 at every corner.
 
 Electrical characteristics
 --------------------------
 
-Every figure below comes from ``make signoff`` on a clean clone of commit 88a9ee7 (2026-12-20), whose
-verdict was ``SIGNOFF PASS``. Typical is the tt corner. Worst is the worst over the corners that the row
-names, with the corner in parentheses. The Source column says what was simulated. "Extracted core" means
-the drawn core (error amplifier, pass device and divider) as its C-only extraction and every other block
-as its schematic. The last two rows are stretch goals, which gate nothing. The output level of the core
-alone comes from the core's own configuration in the same run.
-
-The rows load_release, ready_time and ready_time_early, and the discharge testbench on tildo_ldo in place of
-the discharge block alone, came after that run. Their figures from single runs are given in Tildo, Results.
-In the discharge testbench on tildo_ldo the worst discharge is 2.19 us (ss_cold, 85 C).
+Every figure below comes from ``signoff sim`` runs at every corner of each row on commits 846bfcc and
+adcc633 (2026-12-20), as listed in Tildo, Results. The logic and sequencer rows are from ``make signoff``
+on a clean clone of commit 88a9ee7, because neither the sequencer nor the model changed since. Typical is
+the tt corner. Worst is the worst over the corners that the row names, with the corner in parentheses.
+The Source column says what was simulated. "Extracted core" means the drawn core (error amplifier, pass
+device and divider) as its C-only extraction and every other block as its schematic. Rows marked as own
+rows are the project's own, and the last two rows are stretch goals, which gate nothing. The output level
+of the core alone comes from the core's own configuration.
 
 .. list-table::
    :header-rows: 1
@@ -187,77 +188,77 @@ In the discharge testbench on tildo_ldo the worst discharge is 2.19 us (ss_cold,
      - Source
    * - Output noise, 10 kHz to 1 MHz, quiet mode, 450 uA
      - at most 120 uVrms
-     - 68.9 uVrms
-     - 76.0 uVrms (ff_hot)
+     - 59.4 uVrms
+     - 64.6 uVrms (ff_hot)
      - extracted core
    * - Enable to within 1% of final, bypass closed, 450 uA
      - at most 10 us
-     - 4.96 us
-     - 7.21 us (ss_cold)
+     - 5.43 us
+     - 7.44 us (ss_cold)
      - extracted core
-   * - Highest output from enable on, 450 uA
+   * - Highest output from enable to the end of the run, 450 uA
      - at most 1.26 V
-     - 1.1999 V
-     - 1.2002 V (ff_hot)
+     - 1.1995 V
+     - 1.2005 V (ss_cold)
      - extracted core
    * - Output level, quiet mode, 10 and 450 uA, 1.62 and 1.98 V
      - 1.164 to 1.236 V
-     - 1.1993 to 1.2003 V
-     - 1.1990 to 1.2013 V (ff_hot)
+     - 1.1979 to 1.2011 V
+     - 1.1978 to 1.2014 V (ff_hot)
      - extracted core
    * - Output level with mismatch, mean and 3 sigma of 30 samples
      - 1.164 to 1.236 V
-     - 1.1887 to 1.2111 V
-     - 1.1875 to 1.2113 V (ss_cold)
+     - 1.1854 to 1.2108 V
+     - 1.1848 to 1.2129 V (ff_hot, ss_cold)
      - extracted core
    * - Undershoot, 10 to 450 uA in 1 us
      - at most 100 mV
-     - 51.8 mV
-     - 58.3 mV (ss_cold)
+     - 64.8 mV
+     - 76.2 mV (ss_cold)
      - extracted core
    * - Phase margin at 10, 70 and 450 uA
      - at least 45 deg
-     - 57.4, 58.2 and 70.0 deg
-     - 57.4 deg (tt, 10 uA)
+     - 52.4, 56.3 and 64.5 deg
+     - 47.4 deg (ff_hot, 10 uA)
      - extracted core
    * - Phase margin at 10 uA with mismatch, 30 samples
      - at least 45 deg
-     - 54.8 deg (worst sample)
-     - 54.8 deg (tt, sample 20)
+     - 46.0 deg (worst sample)
+     - 46.0 deg (tt, sample 22)
      - extracted core
    * - Quiescent current in READY
      - at most 100 uA
-     - 70.9 uA (10 uA), 75.4 uA (450 uA)
+     - 84.9 uA (10 uA), 88.1 uA (450 uA)
      - tt only
      - extracted core
    * - Power-down current, clock running
      - at most 2 uA
-     -
-     - 0.39 uA (ff_hot only)
+     - 
+     - 0.86 uA (ff_hot only)
      - extracted core
    * - Output error from READY on
      - at most 1%
-     - 0.043%
-     - 0.045% (ff_hot)
+     - 0.042%
+     - 0.052% (ff_hot)
      - extracted core
-   * - Bias start-up to within 10%
+   * - Bias start-up to within 10%, IBIAS loaded by the core
      - at most 1 us
-     - 0.082 us
-     - 0.169 us (ss_cold)
-     - schematic
+     - 0.110 us
+     - 0.122 us (ss_cold)
+     - extracted core
    * - Bias start-up with mismatch, 30 samples
      - at most 1 us
-     - 0.094 us (worst sample)
-     - 0.094 us (tt, sample 17)
-     - schematic
-   * - Discharge to 10 mV into 100 pF, -20 and 85 C
+     - 0.124 us (worst sample)
+     - 0.124 us (tt, sample 8)
+     - extracted core
+   * - Discharge to 10 mV, tildo_ldo, -20 and 85 C
      - at most 3 us
-     - 0.87 and 1.30 us
-     - 1.84 us (ss_cold, 85 C)
-     - schematic
+     - 1.15 and 1.70 us
+     - 2.24 us (ss_cold, 85 C)
+     - extracted core
    * - Model wake-up time against the transistors
      - at most 10%
-     - 0.26% (4.974 against 4.962 us)
+     - 1.50% (5.50 against 5.42 us)
      - tt only
      - model against extracted core
    * - Logic testbench failures
@@ -272,33 +273,58 @@ In the discharge testbench on tildo_ldo the worst discharge is 2.19 us (ss_cold,
      - RTL
    * - Sequencer slack, slow corner, 5% derate
      - at least 0 ns
-     -
+     - 
      - 0.811 ns (ss, 100 C, 1.60 V)
      - routed sequencer
    * - Sequencer slack, fast corner, 5% derate
      - at least 0 ns
-     -
+     - 
      - 0.226 ns (ff, -40 C, 1.95 V)
      - routed sequencer
    * - Routing, DRC and antenna violations of the sequencer
      - 0
-     -
+     - 
      - 0
      - routed sequencer
    * - Output level of the core alone, 450 uA
      - 1.164 to 1.236 V
-     - 1.1995 V
-     - 1.1992 V (ff_hot)
+     - 1.1989 V
+     - 1.1970 V (ff_hot)
+     - extracted core
+   * - Highest output after the load falls from 450 to 10 uA in 1 us (own row)
+     - at most 1.26 V
+     - 1.2489 V
+     - 1.2534 V (ss_cold)
+     - extracted core
+   * - EN to READY, both wake-ups (own rows)
+     - 11.0 to 11.3 us
+     - 11.139 us
+     - 11.140 us (ss_cold)
+     - extracted core
+   * - Output step for 100 mV on VIN, 1 us edges, from 1.62 and 1.88 V (own row)
+     - at most 10 mV
+     - 2.43 mV
+     - 3.25 mV (ss_cold, from 1.62 V)
+     - extracted core
+   * - Carrier shift from that step at the oscillator's current (own row)
+     - at most 50 kHz
+     - 36.3 kHz
+     - 70.5 kHz (ss_cold), missed
+     - extracted core
+   * - Carrier phase noise at 1 MHz from the output noise (own row)
+     - at most -124.5 dBc/Hz
+     - -125.47 dBc/Hz
+     - -124.78 dBc/Hz (ss_cold)
      - extracted core
    * - Supply rejection at 100 kHz, 450 uA (stretch)
      - at least 30 dB
-     - 12.9 dB
-     - 10.1 dB (ss_cold), missed
+     - 37.8 dB
+     - 32.4 dB (ss_cold)
      - extracted core
    * - Release step over 20 us after release (stretch)
      - at most 1 mV
-     - 0.110 mV
-     - 0.137 mV (ff_hot)
+     - 0.114 mV
+     - 0.245 mV (ss_cold)
      - extracted core
 
 Power modes
@@ -312,22 +338,23 @@ Power modes
      - VIN current
    * - Off
      - EN low, clock running
-     - 0.39 uA at ff_hot
+     - 0.86 uA at ff_hot
    * - Wake-up
      - EN high, before READY
      - the quiescent current plus the charge of the output (120 pC into 100 pF)
    * - Ready
      - EN high, READY high, load 10 uA
-     - 70.9 uA at tt plus the load
+     - 84.9 uA at tt plus the load
    * - Ready
      - EN high, READY high, load 450 uA
-     - 75.4 uA at tt plus the load
+     - 88.1 uA at tt plus the load
 
 Curves
 ------
 
-Every curve below was made by ``make plots`` (``scripts/plot_figures.py``) from ``signoff sim`` runs at tt
-with the extracted core on 2026-12-20, and each plot names its run in its title and footer.
+Every curve below was made by ``make plots`` (``scripts/plot_figures.py``) from ``signoff sim`` runs at tt,
+and at every corner for the supply rejection and the line step, with the extracted core on 2026-12-20,
+and each plot names its run in its title and footer.
 
 .. figure:: plots/wake_up.png
 
@@ -347,11 +374,15 @@ with the extracted core on 2026-12-20, and each plot names its run in its title 
 
 .. figure:: plots/psrr.png
 
-   Supply rejection against frequency at tt and 450 uA, in quiet mode.
+   Supply rejection against frequency at the three corners and 450 uA, in quiet mode.
+
+.. figure:: plots/line_step.png
+
+   Output for a 100 mV step of VIN from 1.62 V with 1 us edges, at the three corners and 450 uA.
 
 .. figure:: plots/core_layout.png
 
-   Layout of the drawn core (error amplifier, pass device and divider), 143.1 by 196.3 um, drawn by
+   Layout of the drawn core (error amplifier, pass device and divider), 197.4 by 256.2 um, drawn by
    ``layout/tildo_core.py``.
 
 Integration notes
@@ -361,11 +392,13 @@ Integration notes
   sequencer would only recover at the next EN fall.
 - Place the 100 pF decoupling of the load next to VOUT. The loop is compensated for it, and its phase
   margin was shown for 100 pF only.
-- The supply rejection is low above a few kHz (about 13 dB at 100 kHz and 0.2 dB at 1 MHz at tt), so
-  feed VIN from a quiet rail during the packet.
+- The supply rejection is 37.8 dB at 100 kHz and 27.2 dB at 1 MHz at tt (32.4 and 24.2 dB at ss_cold). A
+  100 mV step on VIN with 1 us edges moves the output by up to 3.3 mV, which the oscillator's pushing
+  turns into up to 70 kHz of carrier at ss_cold, more than the 50 kHz that a packet allows. Keep VIN
+  steps during the packet well below 100 mV per microsecond.
 - Release of the bypass moves the output by about 0.1 mV. Start the ADPLL lock on READY.
-- When the load falls from 450 to 10 uA in 1 us, the output overshoots by 65.5 mV at tt (to 1.266 V) and
-  settles within about 1 us. The project's own row load_release holds this peak to 1.26 V, and the present
-  cells miss it at every corner (1.266 V at tt, 1.276 V at ss_cold).
+- When the load falls from 450 to 10 uA in 1 us, the output overshoots by 48.8 mV at tt (to 1.249 V) and
+  settles within about 1 us. The release catch holds the peak under the 1.26 V of the wake-up row at every
+  corner (1.253 V at ss_cold).
 - The real-number model in ``model/tildo_model.sv`` stands in for the macro in a digital simulation.
   Its parameters and their sources are given in Real-number model and logic testbenches, Parameters.

@@ -243,8 +243,8 @@ other blocks are schematics. Each run is a deck in ``benches/model``.
      - tildo_bias into the amplifier's bias diode
      - t_bias_us (to within 10%)
    * - ``rise.sp``
-     - tildo_ldo at 450 uA with the bias on and the bypass closed, VREF stepped at the start, LDO_EN high
-       from 2 to 12 us
+     - tildo_ldo at 450 uA with the bypass closed, VREF stepped at the start, the bias enabled at 1 us and
+       LDO_EN high from 2 to 12 us, so that IBIAS has the 1 us of the BIAS state to settle, as in the macro
      - tau_bypass_us (VREF_F to 63%), t_rise_us (LDO_EN to 90% of the final output), tau_settle_us (the
        time from 90% to 1% over ln 10), tau_discharge_us (LDO_EN low to 10%, over ln 10)
    * - ``wakeup.sp``
@@ -265,3 +265,10 @@ Those wake-up times were taken with the earlier final values, the mean over the 
 the packet and the mean over the 1 us before READY on the transistors. With the present rule,
 ``signoff sim signoff/tildo.toml model --corner tt`` gave the same parameters, and the model settled
 4.975 us after EN against 4.961 us on the transistors, an error of 0.28%.
+
+With the second stage on a filtered tail and the X clamp a diode drop below VIN, ``signoff sim
+signoff/tildo.toml model --corner tt`` on commit adcc633 gave vout_v = 1.1989 V, vn_uvrms = 59.39 with
+f_noise_hz = 179 kHz, t_bias_us = 0.082, tau_bypass_us = 0.233, t_rise_us = 3.366, tau_settle_us = 0.431
+and tau_discharge_us = 0.071. The model settled 5.503 us after EN against 5.421 us on the transistors, an
+error of 1.50%. Before the rise run enabled the bias 1 us ahead of LDO_EN, the model read 4.52 us, 16.7%
+short (design notes, Model wake-up with a slow IBIAS).

@@ -88,8 +88,9 @@ pushing figures at ff_hot are from a run on commit 6e94f4a, where its line step 
 | Supply rejection at 100 kHz, 450 uA (stretch) | at least 30 dB | 32.4 dB | ss_cold | extracted core | met |
 | Release step (stretch) | at most 1 mV | 0.245 mV | ss_cold | extracted core | met |
 
-The last seven rows before the stretch rows are the project's own rows in `signoff/tildo.toml`, as are
-the two mismatch rows and discharge_time. Note that the output error from READY on and the release step
+The five rows from the load release to the carrier phase noise are the project's own rows in
+`signoff/tildo.toml` (the READY time row stands for ready_time and ready_time_early), as are the two
+mismatch rows and discharge_time. Note that the output error from READY on and the release step
 carry about 0.6 mV peak to peak of numerical wander from the device bypass that the clocked testbenches
 use (Testbenches, below).
 
@@ -171,16 +172,16 @@ specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed o
 | `make layout` | Draws the regulator core into `build/layout/tildo_core.gds` |
 | `make flow` | Places and routes the sequencer and prints its slack and violations (Sequencer layout, below) |
 | `make corners` | Runs the analog benches at the crossings of process, supply and temperature outside the locked corners (`doc/corners.rst`) |
-| `make plots` | Renews the plots in `doc/plots` from fresh runs at tt |
+| `make plots` | Renews the plots in `doc/plots` from fresh runs at tt, and at every corner for the supply rejection and the line step |
 
 CI runs `.ci/run`, which checks for every tool, calls `make test`, prints `signoff/pending` and ends with a
-line of passed and failed counts. `make test` runs two simulations at a time (`SIGNOFF_JOBS`), as on the
-smallest CI machine, and prints the time of each configuration's run. The two clocked testbenches take most
-of it. In `make signoff` on a clean clone of commit 88a9ee7 (2026-12-20, an 8-core machine with other work
-on it) `signoff run signoff/tildo.toml` took 17 minutes 20 seconds and 34.0 CPU-minutes (33.2 user and 0.8
-system), and `signoff run signoff/tildo_core.toml` 9 seconds and 0.3 CPU-minutes. Note that CPU time on
-these machines moves by up to 40% with their load. Earlier CI runs of the same clocked testbenches took
-56 and 59 CPU-minutes in all.
+line of passed and failed counts. `make test` runs one simulation a core, leaving two cores for the rest of
+the machine and at most six at once (`SIGNOFF_JOBS`, one on a 2-core machine), and prints the time of each
+configuration's run. The clocked testbenches (system at four operating points, power_down and the model
+bench's own wake-up) take most of it, at about 8 to 10 CPU-minutes each. The `signoff sim` run of system,
+power_down, model, discharge, accuracy and bias_startup with their mismatch samples on commit adcc633 took
+11 minutes 26 seconds and 58 CPU-minutes at six simulations at a time. Note that CPU time on these
+machines moves by up to 40% with their load.
 
 ## Sequencer layout
 
@@ -299,6 +300,6 @@ of numerical wander on VOUT, so the release step is good to a few tenths of a mi
 - `doc/datasheet.rst`: the datasheet, for integrating the macro.
 - `doc/design_review.rst`: the findings of the design review, with their fixes and the rows that cover them.
 - `doc/design_notes.rst`: failures met during design, with their causes and fixes.
-- `doc/corners.rst`: the runs at the crossings of process, supply and temperature, with their results.
+- `doc/corners.rst`: the runs at the crossings of process, supply and temperature, with their results, on the first design.
 - `doc/model.rst`: the real-number model, its parameters, the packet run and the logic testbenches.
-- `doc/psrr_attempts.rst`: where the supply reaches the output, and three attempts at the stretch row psrr.
+- `doc/psrr_attempts.rst`: where the supply reaches the output, three attempts at the stretch row psrr, the stage that was adopted, and the attempts at the carrier shift from a line step.
