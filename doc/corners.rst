@@ -2,8 +2,8 @@ Corner crossings
 ================
 
 Note that every figure on this page was taken on the first design, whose second stage was a pfet_01v8
-common source, and that ``make corners`` was not run again on the present second stage. The locked
-corners hold every row of the present design.
+common source, and that ``make corners`` was not run again on the present second stage. At the locked
+corners the present design meets every locked row.
 
 The locked corners pair the slow process with the low supply and cold, and the fast process with the high
 supply and heat. The specification allows any supply from 1.62 to 1.98 V at any temperature from -20 to
