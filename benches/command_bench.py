@@ -25,6 +25,12 @@ def environment():
         raise MeasureError(f"the environment lacks {error}") from None
 
 
+def start(name, decks, levels):
+    """A bench of the decks in decks, the run folder and the run's temperature, from signoff's environment."""
+    folder, header, netlist, temperature, kit = environment()
+    return Bench(name, decks, levels, folder, header, netlist, kit), folder, temperature
+
+
 class Bench:
     """Decks of one folder, filled in and run by ngspice in the run folder."""
 

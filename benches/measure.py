@@ -397,8 +397,9 @@ def line(columns):
 
     # Judge the excursion against the output before the first edge
     before = window_mean(time, vout, max(float(time[0]), rises[0] - 1e-6), rises[0])
-    if not VOUT_LOW <= before <= VOUT_HIGH:
-        return {}, [f"VOUT before the step is {before:.4f} V, outside {VOUT_LOW} to {VOUT_HIGH} V"]
+    note = window_note({"the output before the step": before})
+    if note:
+        return {}, [note]
     rising = np.abs(window(time, vout, rises[0], falls[0]) - before)
     falling = np.abs(window(time, vout, falls[0], float(time[-1])) - before)
     figures = {"vout_step_mv": max(float(np.max(rising)), float(np.max(falling))) * 1e3}

@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
-from command_bench import ROOT, Bench, environment  # noqa: E402
+from command_bench import ROOT, start  # noqa: E402
 from logic import LogicError, need_tool, read_figures, run_packet  # noqa: E402
 from measure import (SETTLE_BAND, MeasureError, bias_startup, crossings, half_swing, need, noise,  # noqa: E402
                      noise_power, read_resistors, read_table, settle_time, wake_final, window_mean)
@@ -121,11 +121,10 @@ def main():
         print(f"model: {error}", file=sys.stderr)
         return 1
     try:
-        folder, header, netlist, temperature, kit = environment()
+        bench, folder, temperature = start("model", DECKS, LEVELS)
     except MeasureError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    bench = Bench("model", DECKS, LEVELS, folder, header, netlist, kit)
 
     try:
         # Block runs that set the model's parameters

@@ -5,9 +5,10 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from command_bench import ROOT, Bench, environment  # noqa: E402
-from measure import (CARRIER_OFFSET, VOUT_HIGH, VOUT_LOW, MeasureError, carrier_noise, density_at, line,  # noqa: E402
-                     operating_output, oscillation, pushing, read_resistors, read_table, report)
+from command_bench import ROOT, start  # noqa: E402
+from measure import (CARRIER_OFFSET, MeasureError, carrier_noise, density_at, line,  # noqa: E402
+                     operating_output, oscillation, pushing, read_resistors, read_table, report,
+                     window_note)
 
 DECKS = ROOT / "benches" / "pushing"
 MODEL_DECKS = ROOT / "benches" / "model"
@@ -59,12 +60,12 @@ def carrier_figures(runs, step, level, density):
     # Noise only from an output in its window
     if level is None:
         notes.append("no regulator figure, because the regulator was not run")
-    elif VOUT_LOW <= level <= VOUT_HIGH:
+    elif window_note({"VOUT at rest": level}):
+        notes.append(window_note({"VOUT at rest": level}))
+    else:
         figures["vn_1mhz_nv"] = density * 1e9
         if slope is not None:
             figures["carrier_noise_dbc"] = carrier_noise(slope, density, CARRIER_OFFSET)
-    else:
-        notes.append(f"VOUT at rest is {level:.4f} V, outside {VOUT_LOW} to {VOUT_HIGH} V")
 
     # The line figure withholds itself outside the window
     if slope is not None and "vout_step_mv" in step:
@@ -80,11 +81,10 @@ def run(bench, template, name, **values):
 
 def main():
     try:
-        folder, header, netlist, temperature, kit = environment()
+        bench, folder, temperature = start("pushing", DECKS, LEVELS)
     except MeasureError as error:
         print(f"pushing: {error}", file=sys.stderr)
         return 1
-    bench = Bench("pushing", DECKS, LEVELS, folder, header, netlist, kit)
     step, level, density = {}, None, None
 
     try:

@@ -137,8 +137,9 @@ simulated as its extraction and the filter, bias and discharge as schematics.
      - The new second stage could not meet the 80 uA quiescent target at 10 uA with a 24 uA tail.
      - serious
      - The tail is 20 uA, the bleed about 20 uA at 10 uA of load, and the pass device's gate ratio 1:25.
-       A 10 uA tail met the target but doubled the noise density at 1 MHz (design notes, Noise of a 10 uA
-       second stage), so the 80 uA target is missed and reported.
+       A 10 uA tail came near the target (about 81.5 uA at 450 uA on an operating point) but raised the noise
+       density at 1 MHz from 49 to 87 nV/rtHz (design notes, Noise of a 10 uA second stage), so the 80 uA
+       target is missed and reported.
      - system at tt, 10 and 450 uA (quiescent)
      - 88.1 uA at 450 uA and 84.9 uA at 10 uA, against the 80 uA target and the 100 uA row
    * - 13
