@@ -398,7 +398,7 @@ Power straps
    (their layer resistance and capacitance sheet, Electromigration rules (estimated)), and the 1.6 um strap
    still carries 1.04 mA at that figure. Extraction is capacitance only, so the table below, as printed by
    ``python3 layout/tildo_core.py``, is the record of the straps. From the far end of the pass array to the
-   pin, the VIN path is at most 12.49 ohm and the VOUT path at most 11.94 ohm.
+   pin, the VIN path is at most 11.31 ohm and the VOUT path at most 10.75 ohm.
 
    .. list-table::
       :header-rows: 1
@@ -414,112 +414,112 @@ Power straps
         - passives row, lower channel
         - metal 2
         - 1.60
-        - 30.4
+        - 28.4
         - 16
         - 4.48
       * - VOUT
         - passives row, lower channel
         - metal 2
         - 1.60
-        - 90.2
+        - 77.1
         - 16
         - 4.48
       * - VSS
         - passives row, lower channel
         - metal 2
         - 1.60
-        - 91.6
+        - 78.5
         - 16
         - 4.48
       * - VOUT
         - passives row, upper channel
         - metal 2
         - 1.60
-        - 58.7
+        - 45.6
         - 16
         - 4.48
       * - VSS
         - passives row, upper channel
         - metal 2
         - 1.60
-        - 91.6
+        - 78.5
         - 16
         - 4.48
       * - VIN
         - filter row, lower channel
         - metal 2
         - 1.60
-        - 187.9
+        - 174.8
         - 16
         - 4.48
       * - VSS
         - nmos row, lower channel
         - metal 2
         - 1.60
-        - 196.3
+        - 183.2
         - 16
         - 4.48
       * - VOUT
         - nmos row, upper channel
         - metal 2
         - 1.60
-        - 89.0
+        - 75.9
         - 16
         - 4.48
       * - VSS
         - nmos row, upper channel
         - metal 2
         - 1.60
-        - 195.4
+        - 182.3
         - 16
         - 4.48
       * - VSS
         - stage row, upper channel
         - metal 2
         - 1.60
-        - 182.1
+        - 169.0
         - 16
         - 4.48
       * - VIN
         - pmos row, lower channel
         - metal 2
         - 1.60
-        - 187.9
+        - 174.8
         - 16
         - 4.48
       * - VIN
         - pmos row, upper channel
         - metal 2
         - 1.60
-        - 142.3
+        - 126.9
         - 16
         - 4.48
       * - VOUT
         - pmos row, upper channel
         - metal 2
         - 1.60
-        - 142.0
+        - 126.6
         - 16
         - 4.48
       * - VIN
         - spine
         - metal 3
         - 1.60
-        - 255.0
+        - 256.2
         - -
         - 10.88
       * - VOUT
         - spine
         - metal 3
         - 1.60
-        - 253.1
+        - 254.3
         - -
         - 10.88
       * - VSS
         - spine
         - metal 3
         - 1.60
-        - 251.2
+        - 252.4
         - -
         - 10.88
 

@@ -197,7 +197,7 @@ simulated as its extraction and the filter, bias and discharge as schematics.
      - VIN, VOUT and VSS run as 1.6 um metal 2 straps, each joined to a 1.6 um metal 3 spine through 16
        via2 cuts, and the divider is tapped at the VOUT pin (design notes, Power straps).
      - tildo_core DRC and LVS; the design note
-     - each strap rated 4.48 mA; at most 12.5 ohm from the pass array to the VIN pin
+     - each strap rated 4.48 mA; at most 11.3 ohm from the pass array to the VIN pin
    * - 21
      - The sequencer that the transients simulate is not the routed one.
      - serious
