@@ -27,10 +27,11 @@ build/seq/tildo_seq.spice: build/seq/tildo_seq.json scripts/seq_spice.py
 flow:
 	time $(PYTHON) scripts/flow_seq.py
 
-layout: build/layout/tildo_core.gds
+BLOCKS = $(patsubst layout/%.py,%,$(wildcard layout/tildo_*.py))
+layout: $(foreach block,$(BLOCKS),build/layout/$(block).gds)
 
-build/layout/tildo_core.gds: layout/tildo_core.py
-	$(PYTHON) layout/tildo_core.py $@
+build/layout/%.gds: layout/%.py layout/kit_shapes.py
+	$(PYTHON) layout/$*.py $@
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -4,18 +4,12 @@ import sys
 
 import klayout.db as db
 
-LAYERS = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
-    "polyres": (66, 13), "licon": (66, 44), "npc": (95, 20), "nsdm": (93, 44),
-    "psdm": (94, 20), "lvtn": (125, 44), "rpm": (86, 20), "urpm": (79, 20),
-    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
-    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44),
-    "met4": (71, 20), "capm": (89, 44), "met3_label": (70, 5),
-}
+from kit_shapes import (Device, capacitor, centred, label, mos, rect, resistors, snapshot, tap_column,
+                        tap_strip, um, via_array)
+
 PORTS = ["VIN", "VSS", "VOUT", "VREF_F", "X", "G2", "IBIAS", "LDO_EN", "BYPASS"]
 
-# Source and drain strip width, device gap, space between tracks (um)
-SD = 0.29
+# Device gap and space between tracks (um)
 GAP = 1.0
 SPACE = 0.3
 
@@ -42,157 +36,6 @@ RESISTANCE = {"met2": 0.125, "met3": 0.047, "via2": 3.41}
 layout = db.Layout()
 layout.dbu = 0.001
 top = layout.create_cell("tildo_core")
-layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
-
-
-def um(value):
-    return int(round(value * 1000))
-
-
-def rect(cell, name, x1, y1, x2, y2):
-    cell.shapes(layer[name]).insert(db.Box(um(x1), um(y1), um(x2), um(y2)))
-
-
-def centred(start, stop, size, space):
-    """Positions of cuts of one size spread over start..stop, centred."""
-    count = max(1, int((stop - start + space) / (size + space) + 1e-6))
-    first = (start + stop - count * size - (count - 1) * space) / 2
-    return [first + index * (size + space) for index in range(count)]
-
-
-class Device:
-    def __init__(self, name):
-        self.cell = layout.create_cell(name)
-        self.pins = []
-
-    def pin(self, net, x, y, direction, width, metal="met1"):
-        self.pins.append((net, x, y, direction, width, metal))
-
-    def box(self):
-        box = self.cell.bbox()
-        return box.left * 1e-3, box.bottom * 1e-3, box.right * 1e-3, box.top * 1e-3
-
-
-def mos(name, kind, w, l, fingers, drain, gate, source, lvt=False):
-    """Fingers of width w side by side, sources down, drains and gate up, under lvtn if lvt, n or p."""
-    device = Device(name)
-    cell = device.cell
-    total = (fingers + 1) * SD + fingers * l
-    rect(cell, "diff", 0, 0, total, w)
-    rect(cell, "psdm" if kind == "p" else "nsdm", -0.125, -0.125, total + 0.125, w + 0.125)
-    if lvt:
-        rect(cell, "lvtn", -0.18, -0.18, total + 0.18, w + 0.18)
-
-    # draw the gates and their common bar above the diffusion
-    bar = (w + 0.155, w + 0.485)
-    for index in range(fingers):
-        x = SD + index * (SD + l)
-        rect(cell, "poly", x, -0.13, x + l, bar[1])
-    rect(cell, "poly", 0, bar[0], total - SD, bar[1])
-
-    # contact the bar once, above the first source strip
-    centre = SD / 2
-    rect(cell, "licon", centre - 0.085, w + 0.235, centre + 0.085, w + 0.405)
-    rect(cell, "npc", centre - 0.185, w + 0.135, centre + 0.185, w + 0.505)
-    rect(cell, "li", centre - 0.165, w + 0.215, centre + 0.165, w + 0.425)
-    rect(cell, "mcon", centre - 0.085, w + 0.235, centre + 0.085, w + 0.405)
-    device.pin(gate, centre, w + 0.205, "up", 0.29)
-
-    # contact every source and drain strip up to metal 1
-    for index in range(fingers + 1):
-        centre = SD / 2 + index * (SD + l)
-        licons = centred(0.06, w - 0.06, 0.17, 0.17)
-        for y in licons:
-            rect(cell, "licon", centre - 0.085, y, centre + 0.085, y + 0.17)
-        # Stop the strip short of the gate contact on a device under 0.6 um wide.
-        li = (licons[0] - 0.08, min(licons[-1] + 0.25, w + 0.045))
-        rect(cell, "li", centre - 0.085, li[0], centre + 0.085, li[1])
-        mcons = centred(li[0], li[1], 0.17, 0.19)
-        for y in mcons:
-            rect(cell, "mcon", centre - 0.085, y, centre + 0.085, y + 0.17)
-        low, high = mcons[0] - 0.03, mcons[-1] + 0.2
-        rect(cell, "met1", centre - 0.145, low, centre + 0.145, high)
-        if index % 2:
-            device.pin(drain, centre, high, "up", 0.29)
-        else:
-            device.pin(source, centre, low, "down", 0.29)
-    return device
-
-
-def resistors(name, w, l, units, xhigh=False, gap=0.6):
-    """Poly resistors side by side, each unit given as (top net, bottom net)."""
-    device = Device(name)
-    cell = device.cell
-    head = 2.08
-    for index, (upper, lower) in enumerate(units):
-        x = index * (w + gap)
-        rect(cell, "poly", x, -head, x + w, l + head)
-        rect(cell, "polyres", x, 0, x + w, l)
-
-        # contact each head through slotted licons that end at the body
-        for low, high, slot in ((-head, 0.08, -2.0), (l - 0.08, l + head, l)):
-            for sx in centred(x + 0.08, x + w - 0.08, 0.19, 0.52):
-                rect(cell, "licon", sx, slot, sx + 0.19, slot + 2.0)
-            rect(cell, "li", x, low, x + w, high)
-            for cx in centred(x + 0.08, x + w - 0.08, 0.17, 0.19):
-                for cy in centred(low + 0.095, high - 0.095, 0.17, 0.19):
-                    rect(cell, "mcon", cx, cy, cx + 0.17, cy + 0.17)
-        rect(cell, "met1", x + 0.05, -2.05, x + w - 0.05, 0.055)
-        rect(cell, "met1", x + 0.05, l - 0.055, x + w - 0.05, l + 2.05)
-        stub = max(w - 0.1, 0.32)
-        device.pin(upper, x + w / 2, l + 2.05, "up", stub)
-        device.pin(lower, x + w / 2, -2.05, "down", stub)
-
-    # cover the whole group with one set of marker layers
-    right = len(units) * (w + gap) - gap
-    rect(cell, "npc", -0.095, -head - 0.095, right + 0.095, l + head + 0.095)
-    margin = max(0.2, (1.27 - right) / 2)
-    rect(cell, "urpm" if xhigh else "rpm", -margin, -head - 0.2, right + margin, l + head + 0.2)
-    rect(cell, "psdm", -margin, -head - 0.2, right + margin, l + head + 0.2)
-    return device
-
-
-def capacitor(name, side, plate, bottom):
-    """MIM capacitor with its top plate strapped up on metal 4, bottom plate down on metal 3."""
-    device = Device(name)
-    cell = device.cell
-    rect(cell, "capm", 0, 0, side, side)
-    rect(cell, "met3", -0.2, -0.2, side + 0.2, side + 0.2)
-    rect(cell, "met4", 0.2, 0.2, side - 0.2, side - 0.2)
-    for y in (side - 0.5, side - 0.9):
-        for x in centred(0.3, side - 0.3, 0.2, 0.2):
-            rect(cell, "via3", x, y, x + 0.2, y + 0.2)
-    device.pin(plate, side / 2, side - 0.2, "up", 2.0, "met4")
-    device.pin(bottom, side / 2, -0.2, "down", 2.0, "met3")
-
-    # Lengthen the strap so that the metal 3 pad in the channel above stays
-    # 1.34 um clear of the plate (capm.11).
-    rect(cell, "met4", side / 2 - 1, side - 0.2, side / 2 + 1, side + 1.6)
-    return device
-
-
-def tap_column(name, height):
-    """Well tap standing up from the row's tap strip, to keep tall devices near a tap."""
-    device = Device(name)
-    cell = device.cell
-    rect(cell, "tap", 0, -0.7, 0.41, height)
-    rect(cell, "nsdm", -0.125, -0.825, 0.535, height + 0.125)
-    for y in centred(-0.58, height - 0.12, 0.17, 0.17):
-        rect(cell, "licon", 0.12, y, 0.29, y + 0.17)
-    rect(cell, "li", 0.12, -0.71, 0.29, height)
-    return device
-
-
-def tap_strip(cell, kind, x1, x2, y):
-    """Well or substrate tap along a row, contacted at its left end."""
-    rect(cell, "tap", x1, y, x2, y + 0.41)
-    rect(cell, "nsdm" if kind == "n" else "psdm", x1 - 0.125, y - 0.125, x2 + 0.125, y + 0.535)
-    for x in centred(x1 + 0.12, x2 - 0.12, 0.17, 0.17):
-        rect(cell, "licon", x, y + 0.12, x + 0.17, y + 0.29)
-    rect(cell, "li", x1, y + 0.12, x2, y + 0.29)
-    rect(cell, "mcon", x1 + 0.12, y + 0.12, x1 + 0.29, y + 0.29)
-    rect(cell, "met1", x1 + 0.06, y + 0.09, x1 + 0.35, y + 0.32)
-    return x1 + 0.205, y + 0.09
 
 
 class Row:
@@ -282,16 +125,6 @@ def place(rows):
     return pins, tracks, spine_nets, height
 
 
-def via_array(name, x1, y1, x2, y2, size, space):
-    """Cuts spread over a box, returning their count."""
-    columns = centred(x1, x2, size, space)
-    lines = centred(y1, y2, size, space)
-    for x in columns:
-        for y in lines:
-            rect(top, name, x, y, x + size, y + size)
-    return len(columns) * len(lines)
-
-
 def route(rows, pins, tracks, spine_nets, height):
     """Run every pin to its channel track, and every track of a shared net to the spine."""
     column = {}
@@ -336,7 +169,7 @@ def route(rows, pins, tracks, spine_nets, height):
             side = column_width(net) / 2
             right = column[net] + side + 0.1
             spans.setdefault(net, []).append((track - half, track + half))
-            cuts = via_array("via2", column[net] - side + 0.1, track - half + 0.1,
+            cuts = via_array(top, "via2", column[net] - side + 0.1, track - half + 0.1,
                              column[net] + side - 0.1, track + half - 0.1, 0.2, 0.2)
         rect(top, "met2", left, track - half, right, track + half)
         if net in POWER:
@@ -353,7 +186,7 @@ def route(rows, pins, tracks, spine_nets, height):
             high = height + 0.2
         rect(top, "met3", x - side, low, x + side, high)
         if net in PORTS:
-            top.shapes(layer["met3_label"]).insert(db.Text(net, db.Trans(um(x), um(height))))
+            label(top, "met3_label", net, x, height)
         if net in POWER:
             straps.append(dict(net=net, metal="met3", where="spine", width=2 * side, length=high - low,
                                cuts=0, y=height))
@@ -365,14 +198,14 @@ def route(rows, pins, tracks, spine_nets, height):
     # Label the tail-gate filter node, because testbenches probe xcore.quiet_bias
     # and the extraction keeps a net's name only where it is labelled.
     high = max(span[1] for span in spans["quiet_bias"])
-    top.shapes(layer["met3_label"]).insert(db.Text("quiet_bias", db.Trans(um(column["quiet_bias"]), um(high))))
+    label(top, "met3_label", "quiet_bias", column["quiet_bias"], high)
     return straps
 
 
 def pair_unit(name, side):
     """One unit of the input pair: two 10 um fingers sharing a drain."""
     drain, gate = {"ref": ("down_ref", "VREF_F"), "fb": ("down_fb", "fb"), "dummy": ("tail", "tail")}[side]
-    return mos(name, "p", 10, 1, 2, drain, gate, "tail", lvt=True)
+    return mos(layout, name, "p", 10, 1, 2, drain, gate, "tail", lvt=True)
 
 
 def divider():
@@ -386,27 +219,27 @@ def divider():
     order = [units[0], units[6], units[1], units[7], units[2], units[8],
              units[3], units[9], units[4], units[10], units[5], units[11]]
     dummy = ("VSS", "VSS")
-    return resistors("divider", 1.41, 42.2, [dummy] + order + [dummy])
+    return resistors(layout, "divider", 1.41, 42.2, [dummy] + order + [dummy])
 
 
 def pass_array():
     """Pass device in two halves around its gate diode and the bleed replica, with well taps between."""
     devices = [
-        mos("pass_dummy_left", "p", 20, 0.35, 1, "VIN", "VIN", "VIN"),
-        mos("pass_left", "p", 20, 0.35, 10, "VOUT", "vg", "VIN"),
-        mos("gate", "p", 16, 0.35, 1, "vg", "vg", "VIN"),
-        mos("replica", "p", 2, 0.35, 1, "replica", "vg", "VIN"),
-        mos("pass_right", "p", 20, 0.35, 10, "VOUT", "vg", "VIN"),
-        mos("pass_dummy_right", "p", 20, 0.35, 1, "VIN", "VIN", "VIN"),
+        mos(layout, "pass_dummy_left", "p", 20, 0.35, 1, "VIN", "VIN", "VIN"),
+        mos(layout, "pass_left", "p", 20, 0.35, 10, "VOUT", "vg", "VIN"),
+        mos(layout, "gate", "p", 16, 0.35, 1, "vg", "vg", "VIN"),
+        mos(layout, "replica", "p", 2, 0.35, 1, "replica", "vg", "VIN"),
+        mos(layout, "pass_right", "p", 20, 0.35, 10, "VOUT", "vg", "VIN"),
+        mos(layout, "pass_dummy_right", "p", 20, 0.35, 1, "VIN", "VIN", "VIN"),
     ]
 
     # Put a tap column beside every 20 um finger group, because the row's
     # tap strip alone leaves their tops more than 15 um from a tap (LU.3).
-    array = [tap_column("pass_tap_0", 20)]
+    array = [tap_column(layout, "pass_tap_0", 20)]
     for index, device in enumerate(devices):
         array.append(device)
         if device.cell.name != "gate":
-            array.append(tap_column(f"pass_tap_{index + 1}", 20))
+            array.append(tap_column(layout, f"pass_tap_{index + 1}", 20))
     return array
 
 
@@ -415,7 +248,7 @@ def quiet_filter(width, length, count):
     chain = ["IBIAS"] + [f"quiet{index}" for index in range(1, count)] + ["quiet_bias"]
     units = [(chain[index], chain[index + 1]) if index % 2 == 0 else (chain[index + 1], chain[index])
              for index in range(count)]
-    legs = resistors("quiet_legs", width, length, units, xhigh=True)
+    legs = resistors(layout, "quiet_legs", width, length, units, xhigh=True)
 
     # join each pair of neighbours that share a node
     pitch = width + 0.6
@@ -426,7 +259,7 @@ def quiet_filter(width, length, count):
     # Lay the legs down, upper ends to the left, and bring out the chain's two
     # ends. The legs sit 0.2 um up so that the marker stays 0.525 um clear of
     # the row's n-tap (rpm.3).
-    device = Device("quiet_filter")
+    device = Device(layout, "quiet_filter")
     lift = 0.2
     device.cell.insert(db.CellInstArray(legs.cell.cell_index(), db.Trans(db.Trans.R90, 0, um(lift))))
     device.pin("IBIAS", -(length + 1.0), lift + 0.3, "down", 0.32)
@@ -436,52 +269,52 @@ def quiet_filter(width, length, count):
 
 def build():
     passives = Row("passives", [
-        capacitor("miller", 100, "comp", "X"),
-        resistors("zero", 1.41, 10, [("comp", "VOUT")]),
+        capacitor(layout, "miller", 100, "comp", "X"),
+        resistors(layout, "zero", 1.41, 10, [("comp", "VOUT")]),
         divider(),
-        resistors("set", 0.35, 80, [("VOUT", "bleed_gate")], xhigh=True),
-        capacitor("quiet_cap", 22.4, "quiet_bias", "VIN"),
+        resistors(layout, "set", 0.35, 80, [("VOUT", "bleed_gate")], xhigh=True),
+        capacitor(layout, "quiet_cap", 22.4, "quiet_bias", "VIN"),
     ])
 
     # Keep the filter legs over an n-well on VIN, clear of substrate noise, and
     # put the tail and the switch in the same well, so quiet_bias stays short.
     quiet = Row("filter", [
         quiet_filter(0.35, 135, 8),
-        mos("stage_tail", "p", 4, 2, 10, "stage_tail", "quiet_bias", "VIN", lvt=True),
-        mos("quiet_switch", "p", 2, 0.35, 1, "quiet_bias", "bypass_b", "IBIAS", lvt=True),
+        mos(layout, "stage_tail", "p", 4, 2, 10, "stage_tail", "quiet_bias", "VIN", lvt=True),
+        mos(layout, "quiet_switch", "p", 2, 0.35, 1, "quiet_bias", "bypass_b", "IBIAS", lvt=True),
     ], tap=("n", "VIN"))
     nmos = Row("nmos", [
-        mos("mirror_dummy_left", "n", 12, 12, 1, "VSS", "VSS", "VSS", lvt=True),
-        mos("diode_ref", "n", 12, 12, 1, "down_ref", "down_ref", "VSS", lvt=True),
-        mos("copy_ref", "n", 12, 12, 1, "up", "down_ref", "VSS", lvt=True),
-        mos("diode_fb", "n", 12, 12, 1, "down_fb", "down_fb", "VSS", lvt=True),
-        mos("pull_down", "n", 12, 12, 1, "X", "down_fb", "VSS", lvt=True),
-        mos("mirror_dummy_right", "n", 12, 12, 1, "VSS", "VSS", "VSS", lvt=True),
-        mos("diode_drive", "n", 1, 2, 1, "drive", "drive", "VSS", lvt=True),
-        mos("sink", "n", 4, 2, 1, "vg", "drive", "VSS", lvt=True),
-        mos("bypass_n", "n", 0.42, 0.15, 1, "bypass_b", "BYPASS", "VSS"),
-        mos("replica_diode", "n", 1, 1, 1, "replica", "replica", "VSS"),
-        mos("replica_sink", "n", 1, 1, 1, "bleed_gate", "replica", "VSS"),
-        mos("bleed_diode", "n", 1, 0.5, 1, "bleed_gate", "bleed_gate", "VSS"),
-        mos("bleed", "n", 6, 0.5, 4, "VOUT", "bleed_gate", "VSS"),
-        mos("catch_down", "n", 7.5, 12, 1, "catch", "down_fb", "VSS", lvt=True),
-        mos("catch_diode", "n", 0.5, 0.5, 1, "catch", "catch", "VSS"),
-        mos("catch", "n", 10, 0.5, 5, "VOUT", "catch", "VSS"),
+        mos(layout, "mirror_dummy_left", "n", 12, 12, 1, "VSS", "VSS", "VSS", lvt=True),
+        mos(layout, "diode_ref", "n", 12, 12, 1, "down_ref", "down_ref", "VSS", lvt=True),
+        mos(layout, "copy_ref", "n", 12, 12, 1, "up", "down_ref", "VSS", lvt=True),
+        mos(layout, "diode_fb", "n", 12, 12, 1, "down_fb", "down_fb", "VSS", lvt=True),
+        mos(layout, "pull_down", "n", 12, 12, 1, "X", "down_fb", "VSS", lvt=True),
+        mos(layout, "mirror_dummy_right", "n", 12, 12, 1, "VSS", "VSS", "VSS", lvt=True),
+        mos(layout, "diode_drive", "n", 1, 2, 1, "drive", "drive", "VSS", lvt=True),
+        mos(layout, "sink", "n", 4, 2, 1, "vg", "drive", "VSS", lvt=True),
+        mos(layout, "bypass_n", "n", 0.42, 0.15, 1, "bypass_b", "BYPASS", "VSS"),
+        mos(layout, "replica_diode", "n", 1, 1, 1, "replica", "replica", "VSS"),
+        mos(layout, "replica_sink", "n", 1, 1, 1, "bleed_gate", "replica", "VSS"),
+        mos(layout, "bleed_diode", "n", 1, 0.5, 1, "bleed_gate", "bleed_gate", "VSS"),
+        mos(layout, "bleed", "n", 6, 0.5, 4, "VOUT", "bleed_gate", "VSS"),
+        mos(layout, "catch_down", "n", 7.5, 12, 1, "catch", "down_fb", "VSS", lvt=True),
+        mos(layout, "catch_diode", "n", 0.5, 0.5, 1, "catch", "catch", "VSS"),
+        mos(layout, "catch", "n", 10, 0.5, 5, "VOUT", "catch", "VSS"),
     ], tap=("p", "VSS"))
     stage = Row("stage", [
-        mos("stage_g2", "p", 8, 1, 8, "drive", "G2", "stage_tail", lvt=True),
-        mos("stage_ref", "p", 8, 1, 8, "VSS", "VREF_F", "stage_tail", lvt=True),
+        mos(layout, "stage_g2", "p", 8, 1, 8, "drive", "G2", "stage_tail", lvt=True),
+        mos(layout, "stage_ref", "p", 8, 1, 8, "VSS", "VREF_F", "stage_tail", lvt=True),
     ], tap=("n", "stage_tail"))
     pmos = Row("pmos", [
-        mos("bias", "p", 4, 2, 1, "IBIAS", "IBIAS", "VIN", lvt=True),
-        mos("tail", "p", 4, 2, 6, "tail", "IBIAS", "VIN", lvt=True),
-        mos("diode_up", "p", 4, 4, 1, "up", "up", "VIN", lvt=True),
-        mos("pull_up", "p", 4, 4, 1, "X", "up", "VIN", lvt=True),
-        mos("catch_up", "p", 2, 4, 1, "catch", "up", "VIN", lvt=True),
-        mos("hold_x", "p", 0.42, 0.15, 1, "x_hold", "LDO_EN", "VIN"),
-        mos("hold_x_diode", "p", 2, 0.5, 1, "X", "X", "x_hold"),
-        mos("hold_vg", "p", 1, 0.15, 1, "vg", "LDO_EN", "VIN"),
-        mos("bypass_p", "p", 0.42, 0.15, 1, "bypass_b", "BYPASS", "VIN"),
+        mos(layout, "bias", "p", 4, 2, 1, "IBIAS", "IBIAS", "VIN", lvt=True),
+        mos(layout, "tail", "p", 4, 2, 6, "tail", "IBIAS", "VIN", lvt=True),
+        mos(layout, "diode_up", "p", 4, 4, 1, "up", "up", "VIN", lvt=True),
+        mos(layout, "pull_up", "p", 4, 4, 1, "X", "up", "VIN", lvt=True),
+        mos(layout, "catch_up", "p", 2, 4, 1, "catch", "up", "VIN", lvt=True),
+        mos(layout, "hold_x", "p", 0.42, 0.15, 1, "x_hold", "LDO_EN", "VIN"),
+        mos(layout, "hold_x_diode", "p", 2, 0.5, 1, "X", "X", "x_hold"),
+        mos(layout, "hold_vg", "p", 1, 0.15, 1, "vg", "LDO_EN", "VIN"),
+        mos(layout, "bypass_p", "p", 0.42, 0.15, 1, "bypass_b", "BYPASS", "VIN"),
     ] + pass_array(), tap=("n", "VIN"))
 
     # place the input pair common-centroid, ABBA over BAAB, in the tail well
@@ -522,20 +355,6 @@ def report(straps, start):
         along = (track["end"] - start) / track["width"] * RESISTANCE["met2"] + RESISTANCE["via2"] / track["cuts"]
         rise = (spine["y"] - track["y"]) / spine["width"] * RESISTANCE["met3"]
         print(f"path {net}: pass array to pin at most {along + rise:.2f} ohm")
-
-
-def snapshot(path, png):
-    """Write a small picture of the layout for the documents."""
-    import klayout.lay as lay
-    view = lay.LayoutView()
-    view.load_layout(path)
-    properties = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
-    if os.path.exists(properties):
-        view.load_layer_props(properties)
-    view.set_config("text-visible", "false")
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(png, 900, 900)
 
 
 if __name__ == "__main__":
