@@ -5,7 +5,6 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 KIT_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-KIT_LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 # One simulation a core, leaving two cores for the rest of the machine, and at most six
 SIGNOFF_JOBS ?= $(shell jobs=$$(( $$(nproc) - 2 )); [ $$jobs -gt 6 ] && jobs=6; [ $$jobs -lt 1 ] && jobs=1; echo $$jobs)
 BENCHES = system noise accuracy load_step stability power_down psrr bias_startup line pushing
@@ -14,18 +13,25 @@ BENCHES = system noise accuracy load_step stability power_down psrr bias_startup
 
 all: seq
 
-seq: build/seq/tildo_seq.spice
-
-build/seq/tildo_seq.json: rtl/tildo_seq.sv scripts/synth_seq.tcl
-	mkdir -p build/seq
-	SEQ_OUT=build/seq yosys -q -l build/seq/yosys.log -c scripts/synth_seq.tcl
-
-build/seq/tildo_seq.spice: build/seq/tildo_seq.json scripts/seq_spice.py
-	$(PYTHON) scripts/seq_spice.py $< $(KIT_SPICE) $(KIT_LIBERTY) $@
+seq: build/seq/tildo_seq.spice build/seq/tildo_seq_cells.spice
 
 # Place and route the sequencer and time it at the slow and fast corners
-flow:
-	time $(PYTHON) scripts/flow_seq.py
+ROUTED = build/flow/results/sky130hd/tildo_seq/base
+$(ROUTED)/6_final.v $(ROUTED)/6_final.spef $(ROUTED)/6_final.gds &: rtl/tildo_seq.sv scripts/flow_seq.py $(wildcard flow/tildo_seq/*)
+	time $(PYTHON) scripts/flow_seq.py --work build/flow
+
+flow: $(ROUTED)/6_final.v
+
+# Netlists of the routed sequencer: annotated for the clocked testbenches, plain kit cells for LVS
+build/seq/tildo_seq.json: $(ROUTED)/6_final.v scripts/seq_netlist.tcl
+	mkdir -p build/seq
+	SEQ_NETLIST=$< SEQ_JSON=$@ yosys -q -l build/seq/yosys.log -c scripts/seq_netlist.tcl
+
+build/seq/tildo_seq.spice: build/seq/tildo_seq.json $(ROUTED)/6_final.spef scripts/seq_spice.py
+	$(PYTHON) scripts/seq_spice.py $< $(KIT_SPICE) $@ --spef $(ROUTED)/6_final.spef
+
+build/seq/tildo_seq_cells.spice: build/seq/tildo_seq.json scripts/seq_spice.py
+	$(PYTHON) scripts/seq_spice.py $< $(KIT_SPICE) $@
 
 BLOCKS = $(patsubst layout/%.py,%,$(wildcard layout/tildo_*.py))
 layout: $(foreach block,$(BLOCKS),build/layout/$(block).gds)

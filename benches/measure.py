@@ -28,6 +28,14 @@ OSCILLATOR_SWING = 0.05
 SETTLED_SHARE = 0.02
 SETTLED_CYCLES = 20
 
+# Band that the filtered reference settles into
+FILTER_BAND = 1e-3
+
+# Window of the power-off current, and what shows the macro off and clocked
+OFF_SPAN = 2e-6
+OFF_VOUT = 0.01
+OFF_CLOCK_FF = 1.0
+
 # Offset of the carrier noise figure
 CARRIER_OFFSET = 1e6
 
@@ -483,6 +491,34 @@ def power_down(columns):
                    {"the output over the 1 us before EN fell": before})
 
 
+def power_off(columns):
+    """Input current over the last 2 us with EN held low, printed only when the macro is off and clocked.
+
+    A macro whose output still stands, whose READY is high, or whose clock pin takes no charge is not
+    held off by its sequencer, so it gets no figure.
+    """
+    time, supply, vout, ready, clock, clock_current = need(columns, "time", "ivin", "vout", "ready", "clk", "iclk")
+    stop = float(time[-1])
+    start = stop - OFF_SPAN
+    swing = float(np.max(clock) - np.min(clock))
+    rises = [moment for moment in crossings(time, clock, half_swing(clock), True) if start <= moment <= stop]
+    if swing <= 0 or len(rises) < 2:
+        raise MeasureError(f"the clock must toggle over the last {OFF_SPAN * 1e6:g} us; it rose at {rises}")
+    chosen = (time >= start) & (time <= stop)
+    charge = float(np.trapezoid(np.clip(clock_current[chosen], 0, None), time[chosen]))
+    clock_ff = charge / len(rises) / swing * 1e15
+    notes = []
+    if clock_ff < OFF_CLOCK_FF:
+        notes.append(f"the clock pin took {clock_ff:.3g} fF a cycle, so no clock reaches the sequencer")
+    if float(np.max(np.abs(window(time, vout, start, stop)))) > OFF_VOUT:
+        notes.append(f"the output stood above {OFF_VOUT * 1e3:g} mV, so the macro is not off")
+    if float(np.max(window(time, ready, start, stop))) > 0.1 * swing:
+        notes.append("READY was high with EN low")
+    if notes:
+        return {}, notes
+    return {"ipd_ua": window_mean(time, -supply, start, stop) * 1e6, "clock_pin_ff": clock_ff}, []
+
+
 def discharge(columns):
     """LDO_EN falling to VOUT below 10 mV, printed only when VOUT lay in its window before the edge."""
     time, vout, enable = need(columns, "time", "vout", "ldo_en")
@@ -497,6 +533,20 @@ def discharge(columns):
     if not emptied:
         return {}, [f"the output never fell below 10 mV after LDO_EN fell at {falls[0] * 1e6:.3f} us"]
     return {"discharge_us": (emptied[0] - falls[0]) * 1e6}, []
+
+
+def filter_settle(columns):
+    """Reference step to VREF_F within 0.1% of its final value for good, printed only near the reference."""
+    time, filtered, source = need(columns, "time", "vref_f", "vref_source")
+    rises = crossings(time, source, half_swing(source), True)
+    if len(rises) != 1:
+        raise MeasureError(f"the reference must step up once; it rose at {rises}")
+    stop = float(time[-1])
+    final = window_mean(time, filtered, stop - FINAL_SPAN, stop)
+    level = float(source[-1])
+    if abs(final - level) > SETTLE_BAND * level:
+        return {}, [f"VREF_F settles at {final:.4g} V, outside 1% of the reference's {level:.4g} V"]
+    return {"t_settle_us": settle_time(time, filtered, rises[0], stop, final, FILTER_BAND) * 1e6}, []
 
 
 def bias_startup(columns):
@@ -529,7 +579,8 @@ def from_folder(bench, folder, temperature):
 
 
 BENCHES = {"bias_startup": bias_startup, "system": system, "stability": stability, "load_step": load_step, "noise": noise,
-           "psrr": psrr, "power_down": power_down, "line": line, "discharge": discharge}
+           "psrr": psrr, "power_down": power_down, "line": line, "discharge": discharge, "power_off": power_off,
+           "filter_settle": filter_settle}
 
 
 def main(argv=None):

@@ -16,7 +16,14 @@ xmirror_out nbias pbias VIN VIN sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=1 ad=2.9
 
 * NMOS pair
 xpair_unit nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ W/L 10 keeps 1 uA near weak inversion
-xpair_wide pbias nbias src VSS sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 8 units put n Ut ln 8 across the resistor
+xpair_wide1 pbias nbias src VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 8 units put n Ut ln 8 across the resistor, each drawn apart so it draws its own mismatch
+xpair_wide2 pbias nbias src VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit of xpair_wide
+xpair_wide3 pbias nbias src VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit of xpair_wide
+xpair_wide4 pbias nbias src VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit of xpair_wide
+xpair_wide5 pbias nbias src VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit of xpair_wide
+xpair_wide6 pbias nbias src VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit of xpair_wide
+xpair_wide7 pbias nbias src VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit of xpair_wide
+xpair_wide8 pbias nbias src VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit of xpair_wide
 
 * degeneration
 xres_a src res_ab VSS sky130_fd_pr__res_high_po w=0.69 l=46 $ four pieces of 22 kOhm set 1 uA a branch
@@ -25,10 +32,8 @@ xres_c res_bc res_cd VSS sky130_fd_pr__res_high_po w=0.69 l=46 $ same as the fir
 xres_d res_cd VSS VSS sky130_fd_pr__res_high_po w=0.69 l=46 $ same as the first
 
 * output sink
-xout IBIAS nbias VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ two units for 2 uA
-
-* wire estimate
-cwire_nbias nbias VSS 10f $ gate net across the pair, the sink and the sense device
+xout1 IBIAS nbias VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ two units for 2 uA, drawn apart beside the pair's units
+xout2 IBIAS nbias VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit of xout
 
 * start-up
 * Keep the long pull-up gates at VSS and switch with the short device. The long channels then hold charge

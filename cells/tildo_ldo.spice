@@ -4,8 +4,4 @@ xfilter VIN VSS VREF vref_f BYPASS tildo_filter
 xbias VIN VSS BIAS_EN ibias tildo_bias
 xcore VIN VSS VOUT vref_f x x ibias LDO_EN BYPASS tildo_core
 xdischarge VIN VSS VOUT LDO_EN tildo_discharge
-
-* wire estimates between blocks
-cwire_vref_f vref_f VSS 15f
-cwire_ibias ibias VSS 10f
 .ends tildo_ldo

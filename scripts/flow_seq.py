@@ -29,6 +29,10 @@ ROUTER_COUNT = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
 ANTENNA_COUNT = re.compile(r"\[INFO ANT-0002\] Found (\d+) net violations\.")
 
 
+# The routed netlist that make seq turns into the clocked testbenches' sequencer
+SIMULATED = Path("build/flow/results") / PLATFORM / DESIGN / "base" / "6_final.v"
+
+
 class FlowError(Exception):
     pass
 
@@ -112,6 +116,11 @@ def figures(work):
     if drc != logged:
         raise FlowError(f"the DRC report lists {drc} violations but the router counted {logged}")
     antennas = antenna_violations(read(work / "timing" / f"{CORNERS[0]}.log"))
+
+    # Hold the clocked testbenches to the block that this run routed
+    if work.resolve() != (ROOT / "build" / "flow").resolve():
+        if read(dirs["results"] / "6_final.v") != read(ROOT / SIMULATED):
+            raise FlowError(f"the routed netlist differs from {SIMULATED}, which the clocked testbenches simulate")
 
     return {
         "slack_slow_ns": slacks["slow"],

@@ -87,34 +87,28 @@ def annotated_cell(cell_text, name):
     return "\n".join(written) + "\n"
 
 
-def wire_load(liberty_text):
-    """The Liberty's default wire load: capacitance per um (fF), length per fanout (um) and slope (um)."""
-    default = re.search(r'default_wire_load\s*:\s*"?([\w.]+)"?', liberty_text)
-    if not default:
-        raise ValueError("the Liberty names no default wire load")
-    block = re.search(r'wire_load\s*\(\s*"?' + re.escape(default[1]) + r'"?\s*\)\s*\{([^}]*)\}', liberty_text)
-    if not block:
-        raise ValueError(f"wire load {default[1]} is missing from the Liberty")
-    unit = re.search(r'capacitive_load_unit\s*\(\s*([\d.eE+-]+)\s*,\s*"?(\w+)"?\s*\)', liberty_text)
-    scale = {"ff": 1.0, "pf": 1e3}.get(unit[2].lower()) if unit else None
-    if scale is None:
-        raise ValueError("the Liberty's capacitive load unit is missing or unknown")
-    capacitance = re.search(r"capacitance\s*:\s*([\d.eE+-]+)", block[1])
-    slope = re.search(r"slope\s*:\s*([\d.eE+-]+)", block[1])
-    lengths = {int(fanout): float(length) for fanout, length in re.findall(r"fanout_length\s*\(\s*(\d+)\s*,\s*([\d.eE+-]+)\s*\)", block[1])}
-    if not (capacitance and slope and lengths):
-        raise ValueError(f"wire load {default[1]} lacks capacitance, slope or fanout lengths")
-    return {"ff_per_um": float(capacitance[1]) * float(unit[1]) * scale, "slope_um": float(slope[1]), "lengths_um": lengths}
-
-
-def wire_capacitance_ff(fanout, load):
-    """Estimated wire capacitance (fF) of a net with this many loads, past the table by the slope."""
-    if fanout < 1:
-        return 0.0
-    lengths = load["lengths_um"]
-    largest = max(lengths)
-    length = lengths[fanout] if fanout in lengths else lengths[largest] + (fanout - largest) * load["slope_um"]
-    return length * load["ff_per_um"]
+def spef_loads(text):
+    """Total capacitance (fF) of every net of a SPEF file, by its name in the netlist."""
+    unit = re.search(r"(?m)^\*C_UNIT\s+([\d.eE+-]+)\s+(FF|PF)\s*$", text)
+    if not unit:
+        raise ValueError("the SPEF gives no capacitance unit in fF or pF")
+    scale = float(unit[1]) * {"FF": 1.0, "PF": 1e3}[unit[2]]
+    names = dict(re.findall(r"(?m)^(\*\d+)\s+(\S+)\s*$", text.split("*D_NET", 1)[0]))
+    loads = {}
+    for line in re.findall(r"(?m)^\*D_NET\b.*$", text):
+        words = line.split()
+        if len(words) != 3:
+            raise ValueError(f"SPEF net line not understood: {line!r}")
+        name = names.get(words[1], words[1])
+        if name.startswith("*"):
+            raise ValueError(f"SPEF net {name} is not in the name map")
+        try:
+            loads[re.sub(r"\\(.)", r"\1", name)] = float(words[2]) * scale
+        except ValueError:
+            raise ValueError(f"SPEF net line not understood: {line!r}") from None
+    if not loads:
+        raise ValueError("the SPEF holds no nets")
+    return loads
 
 
 def net_names(module):
@@ -129,9 +123,9 @@ def net_names(module):
     return names
 
 
-def to_spice(netlist, top, cell_ports, copies=None, load=None, local_cells=""):
+def to_spice(netlist, top, cell_ports, copies=None, loads=None, local_cells=""):
     """The sequencer as a .subckt of kit cells, or of the copies named in copies and defined in local_cells,
-    with wire loads from load."""
+    with the wire load of every net from loads (fF by net name)."""
     copies = copies or {}
     module = netlist["modules"][top]
     names = net_names(module)
@@ -154,7 +148,7 @@ def to_spice(netlist, top, cell_ports, copies=None, load=None, local_cells=""):
 
     # Connect the cells
     lines = [f".subckt {top} {' '.join(PORTS)}"] + local_cells.splitlines()
-    fanout = {}
+    used = {}
     for index, (name, cell) in enumerate(sorted(module["cells"].items())):
         kind = cell["type"]
         if kind not in cell_ports:
@@ -164,22 +158,26 @@ def to_spice(netlist, top, cell_ports, copies=None, load=None, local_cells=""):
             if pin in SUPPLIES:
                 nodes.append(SUPPLIES[pin])
             elif pin in cell["connections"]:
-                nodes.append(node(cell["connections"][pin][0]))
-                if direction(cell, pin) != "output":
-                    fanout[nodes[-1]] = fanout.get(nodes[-1], 0) + 1
+                bit = cell["connections"][pin][0]
+                nodes.append(node(bit))
+                used[nodes[-1]] = bit
             elif direction(cell, pin) == "output":
                 nodes.append(f"unused{index}_{pin.lower()}")
             else:
                 raise ValueError(f"{name} ({kind}) leaves its input {pin} open")
         lines.append(f"x{index} {' '.join(nodes)} {copies.get(kind, kind)}")
 
-    # Load every net with its wire, counting each output port as one more load
-    if load:
-        for name, port in module["ports"].items():
-            if port["direction"] == "output":
-                fanout[name.upper()] = fanout.get(name.upper(), 0) + 1
-        for net in sorted(fanout):
-            lines.append(f"cwire_{net.lower()} {net} VSS {wire_capacitance_ff(fanout[net], load):.3f}f")
+    # Load every net with its routed wire
+    if loads is not None:
+        bit_names = {}
+        for name, net in module["netnames"].items():
+            for bit in net["bits"]:
+                bit_names.setdefault(bit, []).append(name)
+        for net, bit in sorted(used.items()):
+            found = [loads[name] for name in bit_names.get(bit, []) if name in loads]
+            if not found:
+                raise ValueError(f"net {net} has no wire load")
+            lines.append(f"cwire_{net.lower()} {net} VSS {found[0]:.3f}f")
     lines.append(f".ends {top}")
     return "\n".join(lines) + "\n"
 
@@ -188,8 +186,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("json", type=Path)
     parser.add_argument("kit_spice", type=Path)
-    parser.add_argument("liberty", type=Path)
     parser.add_argument("output", type=Path)
+    parser.add_argument("--spef", type=Path, help="routed parasitics: annotate the cells and load every net")
     parser.add_argument("--top", default="tildo_seq")
     args = parser.parse_args()
 
@@ -202,16 +200,21 @@ def main():
 
     # Copy the cells under names of their own and define them inside the sequencer. signoff then neither
     # supplies the kit's unannotated cells in their place nor finds a second definition in the deck.
-    copies = {kind: f"{args.top}__{kind.removeprefix(KIT_PREFIX)}" for kind in kinds}
     try:
-        load = wire_load(args.liberty.read_text())
-        local_cells = "".join(annotated_cell(cells[kind], copies[kind]) for kind in kinds)
-        text = to_spice(netlist, args.top, cell_ports, copies, load, local_cells)
+        if args.spef:
+            copies = {kind: f"{args.top}__{kind.removeprefix(KIT_PREFIX)}" for kind in kinds}
+            loads = spef_loads(args.spef.read_text())
+            local_cells = "".join(annotated_cell(cells[kind], copies[kind]) for kind in kinds)
+            text = to_spice(netlist, args.top, cell_ports, copies, loads, local_cells)
+            kind_of_netlist = f"with wire loads from {args.spef.name}"
+        else:
+            text = to_spice(netlist, args.top, cell_ports)
+            kind_of_netlist = "of plain kit cells"
     except (KeyError, ValueError) as error:
         sys.exit(f"seq_spice: {error}")
-    header = f"* Tildo sequencer, written by scripts/seq_spice.py from {args.json.name}\n"
+    header = f"* Tildo sequencer, written by scripts/seq_spice.py from {args.json.name} {kind_of_netlist}\n"
     args.output.write_text(header + text)
-    print(f"seq_spice: wrote {args.output} ({len(netlist['modules'][args.top]['cells'])} cells, {len(kinds)} annotated kit cells)")
+    print(f"seq_spice: wrote {args.output} ({len(netlist['modules'][args.top]['cells'])} cells, {kind_of_netlist})")
 
 
 if __name__ == "__main__":

@@ -24,6 +24,9 @@ TIMING_LOG = """[INFO ORD-0030] Using 1 thread(s).
 SECOND_BOX = "violation type: Metal Spacing\n\tsrcs: net:_12_ net:ready\n\tbbox = (1.0, 2.0) - (1.5, 2.1) on Layer met2\n"
 
 
+NETLIST = "module tildo_seq (clk, en);\n input clk;\n input en;\nendmodule\n"
+
+
 def write_run(work, slow, fast, drc, routed, antennas):
     """Lay out the reports of one flow run as the script leaves them."""
     stage = Path(flow_seq.PLATFORM) / flow_seq.DESIGN / "base"
@@ -34,10 +37,17 @@ def write_run(work, slow, fast, drc, routed, antennas):
     (work / "timing" / "slow.log").write_text(TIMING_LOG.format(count=antennas))
     (work / "reports" / stage / "5_route_drc.rpt").write_text(drc)
     (work / "logs" / stage / "5_2_route.log").write_text(ROUTE_LOG.format(count=routed))
+    (work / "results" / stage).mkdir(parents=True, exist_ok=True)
+    (work / "results" / stage / "6_final.v").write_text(NETLIST)
 
 
-def run_script(args, monkeypatch, capsys):
+def run_script(args, monkeypatch, capsys, simulated=NETLIST):
     monkeypatch.chdir(Path(__file__).resolve().parent)
+    work = Path(args[args.index("--work") + 1])
+    simulated_path = work.parent / f"{work.name}_simulated_6_final.v"
+    if simulated is not None:
+        simulated_path.write_text(simulated)
+    monkeypatch.setattr(flow_seq, "SIMULATED", simulated_path)
     status = flow_seq.main(args)
     output = capsys.readouterr()
     return status, output.out
@@ -148,6 +158,15 @@ def test_script_fails_without_figures(fault, tmp_path, monkeypatch, capsys):
     else:
         (reports / "5_route_drc.rpt").write_text(SECOND_BOX)
     status, out = run_script(["--reports-only", "--work", str(tmp_path)], monkeypatch, capsys)
+    assert status != 0
+    assert figure_lines(out) == []
+
+
+@pytest.mark.parametrize("simulated", [NETLIST.replace("en", "enable"), None])
+def test_script_fails_when_the_simulated_netlist_differs_or_is_missing(simulated, tmp_path, monkeypatch, capsys):
+    slack = (CASES / "flow_slack.rpt").read_text()
+    write_run(tmp_path / "run", slack, slack, "", 0, 0)
+    status, out = run_script(["--reports-only", "--work", str(tmp_path / "run")], monkeypatch, capsys, simulated)
     assert status != 0
     assert figure_lines(out) == []
 

@@ -496,6 +496,69 @@ def test_power_down_without_an_enable_pulse_fails():
         measure.power_down(data)
 
 
+def power_off_run(vout=0.0, ready=0.0, pin_ff=5.0):
+    """EN low, a 16 MHz clock of 1.8 V whose pin takes pin_ff a rising edge, 0.6 uA from VIN."""
+    time = np.linspace(0, 3e-6, 30001)
+    phase = (time % 62.5e-9) / 62.5e-9
+    clock = np.where(phase < 0.5, 1.8, 0.0)
+    rising = (phase < 4e-9 / 62.5e-9)
+    current = np.where(rising, pin_ff * 1e-15 * 1.8 / 4e-9, 0.0)
+    current = current - np.where((phase > 0.5) & (phase < 0.5 + 4e-9 / 62.5e-9), pin_ff * 1e-15 * 1.8 / 4e-9, 0.0)
+    return {"time": time, "ivin": np.full(time.shape, -0.6e-6), "vout": np.full(time.shape, vout),
+            "ready": np.full(time.shape, ready), "clk": clock, "iclk": current}
+
+
+def test_power_off_current_and_clock_pin():
+    figures, notes = measure.power_off(power_off_run())
+    assert notes == []
+    assert figures["ipd_ua"] == pytest.approx(0.6, rel=1e-6)
+    assert figures["clock_pin_ff"] == pytest.approx(5.0, rel=0.05)
+
+
+@pytest.mark.parametrize("vout, ready, pin_ff", [(0.5, 0.0, 5.0), (0.0, 1.8, 5.0), (0.0, 0.0, 0.0)])
+def test_power_off_of_a_macro_not_held_off_prints_no_current(vout, ready, pin_ff):
+    figures, notes = measure.power_off(power_off_run(vout, ready, pin_ff))
+    assert figures == {}
+    assert notes
+
+
+def test_power_off_without_a_clock_fails():
+    data = power_off_run()
+    data["clk"] = np.zeros_like(data["time"])
+    with pytest.raises(measure.MeasureError):
+        measure.power_off(data)
+    del data["iclk"]
+    with pytest.raises(measure.MeasureError):
+        measure.power_off(data)
+
+
+def filter_run(tau=0.3e-6, level=0.6, final=0.6):
+    """The reference steps to level at 1 us and VREF_F follows with one time constant to final."""
+    time = np.linspace(0, 8e-6, 80001)
+    source = np.where(time >= 1e-6, level, 0.0)
+    filtered = np.where(time >= 1e-6, final * (1 - np.exp(-(time - 1e-6) / tau)), 0.0)
+    return {"time": time, "vref_f": filtered, "vref_source": source}
+
+
+def test_filter_settles_in_its_time_constants():
+    figures, notes = measure.filter_settle(filter_run())
+    assert notes == []
+    assert figures["t_settle_us"] == pytest.approx(0.3 * math.log(1000), rel=0.01)
+
+
+def test_filter_far_from_the_reference_prints_no_time():
+    figures, notes = measure.filter_settle(filter_run(final=0.5))
+    assert figures == {}
+    assert notes
+
+
+def test_filter_without_a_reference_step_fails():
+    data = filter_run()
+    data["vref_source"] = np.full_like(data["time"], 0.6)
+    with pytest.raises(measure.MeasureError):
+        measure.filter_settle(data)
+
+
 # Discharge
 
 def discharge_run(level=1.2, tau=0.4e-6):

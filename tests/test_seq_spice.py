@@ -77,18 +77,26 @@ X1 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
 .ends
 """
 
-LIBERTY = """
-library (test) {
-    capacitive_load_unit(1.0000000000, "pf");
-    wire_load("Small") {
-      capacitance : 1.42e-05;
-      slope : 8.3631;
-      fanout_length( 1, 23.2746);
-      fanout_length( 2, 32.1136);
-      fanout_length( 6, 84.2649);
-    }
-    default_wire_load : "Small" ;
-}
+SPEF = r"""*SPEF "ieee 1481-1999"
+*DESIGN "tildo_seq"
+*T_UNIT 1 NS
+*C_UNIT 1 PF
+*R_UNIT 1 OHM
+
+*NAME_MAP
+*1 _07_
+*2 en
+*3 count\[0\]
+
+*D_NET *1 0.00125
+*CONN
+*END
+
+*D_NET *2 0.0004
+*END
+
+*D_NET *3 0.0021
+*END
 """
 
 
@@ -153,37 +161,45 @@ def test_annotated_cell_refuses_a_transistor_without_a_plain_width():
         seq_spice.annotated_cell(CELL.replace("l=150000u\n", "l=150000u ad=0.1\n", 1), "tildo_seq__inv_1")
 
 
-def test_wire_load_comes_from_the_default_model():
-    load = seq_spice.wire_load(LIBERTY)
-    assert load["ff_per_um"] == pytest.approx(0.0142)
-    assert seq_spice.wire_capacitance_ff(1, load) == pytest.approx(0.3305, abs=1e-3)
-    assert seq_spice.wire_capacitance_ff(8, load) == pytest.approx((84.2649 + 2 * 8.3631) * 0.0142)
-    assert seq_spice.wire_capacitance_ff(0, load) == 0.0
+def test_spef_loads_are_read_in_ff_by_net_name():
+    loads = seq_spice.spef_loads(SPEF)
+    assert loads == pytest.approx({"_07_": 1.25, "en": 0.4, "count[0]": 2.1})
+    assert seq_spice.spef_loads(SPEF.replace("*C_UNIT 1 PF", "*C_UNIT 1 FF"))["_07_"] == pytest.approx(0.00125)
 
 
-def test_wire_load_without_a_default_or_a_unit_fails():
+def test_spef_without_a_unit_or_nets_or_with_a_garbled_net_fails():
     with pytest.raises(ValueError):
-        seq_spice.wire_load(LIBERTY.replace('default_wire_load : "Small" ;', ""))
+        seq_spice.spef_loads(SPEF.replace("*C_UNIT 1 PF\n", ""))
     with pytest.raises(ValueError):
-        seq_spice.wire_load(LIBERTY.replace('capacitive_load_unit(1.0000000000, "pf");', ""))
+        seq_spice.spef_loads(SPEF.split("*D_NET")[0])
     with pytest.raises(ValueError):
-        seq_spice.wire_load(LIBERTY.replace('"Small") {', '"Large") {'))
+        seq_spice.spef_loads(SPEF.replace("*D_NET *2 0.0004", "*D_NET *2 lots"))
+    with pytest.raises(ValueError):
+        seq_spice.spef_loads(SPEF.replace("*D_NET *2 0.0004", "*D_NET *9 0.0004"))
 
 
-def test_nets_get_wire_loads_by_fanout_and_cells_their_copies():
+def test_nets_get_their_routed_loads_and_cells_their_copies():
     cells = {
         "u1": {"type": "sky130_fd_sc_hd__inv_1", "connections": {"Y": [8], "A": [3]},
                "port_directions": {"A": "input", "Y": "output"}},
         "u2": {"type": "sky130_fd_sc_hd__inv_1", "connections": {"Y": [4], "A": [8]},
                "port_directions": {"A": "input", "Y": "output"}},
-        "u3": {"type": "sky130_fd_sc_hd__inv_1", "connections": {"Y": [5], "A": [8]},
-               "port_directions": {"A": "input", "Y": "output"}},
     }
-    load = seq_spice.wire_load(LIBERTY)
+    design = netlist(cells)
+    design["modules"]["tildo_seq"]["netnames"] |= {"_07_": {"bits": [8]}, "en": {"bits": [3]}, "bias_en": {"bits": [4]}}
+    loads = {"_07_": 1.25, "en": 0.4, "bias_en": 0.75}
     copies = {"sky130_fd_sc_hd__inv_1": "tildo_seq__inv_1"}
-    text = seq_spice.to_spice(netlist(cells), "tildo_seq", seq_spice.kit_ports(KIT), copies, load)
-    assert "x0 EN VSS VSS VIN VIN n7_y tildo_seq__inv_1" in text
+    text = seq_spice.to_spice(design, "tildo_seq", seq_spice.kit_ports(KIT), copies, loads)
+    assert "x0 EN VSS VSS VIN VIN n07 tildo_seq__inv_1" in text
     assert "sky130_fd_sc_hd__inv_1" not in text
-    assert "cwire_n7_y n7_y VSS 0.456f" in text
-    assert "cwire_en EN VSS 0.330f" in text
-    assert "cwire_bias_en BIAS_EN VSS 0.330f" in text
+    assert "cwire_n07 n07 VSS 1.250f" in text
+    assert "cwire_en EN VSS 0.400f" in text
+    assert "cwire_bias_en BIAS_EN VSS 0.750f" in text
+
+
+def test_net_without_a_routed_load_fails():
+    cells = {"u1": {"type": "sky130_fd_sc_hd__inv_1", "connections": {"Y": [4], "A": [3]}}}
+    design = netlist(cells)
+    design["modules"]["tildo_seq"]["netnames"] |= {"en": {"bits": [3]}, "bias_en": {"bits": [4]}}
+    with pytest.raises(ValueError):
+        seq_spice.to_spice(design, "tildo_seq", seq_spice.kit_ports(KIT), loads={"en": 0.4})

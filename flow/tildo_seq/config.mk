@@ -27,3 +27,9 @@ export FAST_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 # Repair hold to 0.2 ns. With 0.1 ns, the 5% derate of the final timing left the removal
 # checks under 0.1 ns at the fast corner.
 export HOLD_SLACK_MARGIN = 0.2
+
+# Signal pins on the edge that faces the macro's channel
+export IO_CONSTRAINTS = $(FLOW_DIR)/io.tcl
+
+# Keep out the clock delay buffers, whose kit layout breaks Magic's licon.8a rule
+export DONT_USE_CELLS = sky130_fd_sc_hd__clkdlybuf4s15_1 sky130_fd_sc_hd__clkdlybuf4s15_2
