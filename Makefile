@@ -9,7 +9,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF_JOBS ?= $(shell jobs=$$(( $$(nproc) - 2 )); [ $$jobs -gt 6 ] && jobs=6; [ $$jobs -lt 1 ] && jobs=1; echo $$jobs)
 BENCHES = system noise accuracy load_step stability power_down psrr bias_startup line pushing
 
-.PHONY: all seq layout flow unit sim logic packet signoff test plots corners clean
+.PHONY: all seq layout macro flow unit sim logic packet signoff test plots corners clean
 
 all: seq
 
@@ -39,6 +39,18 @@ layout: $(foreach block,$(BLOCKS),build/layout/$(block).gds)
 build/layout/%.gds: layout/%.py layout/kit_shapes.py
 	$(PYTHON) layout/$*.py $@
 
+# Assemble the hard macro from the drawn blocks and the routed sequencer, and write its LEF abstract
+macro: build/layout/tildo.gds build/layout/tildo.lef
+
+build/layout/tildo.gds: layout/tildo.py layout/kit_shapes.py $(foreach block,$(BLOCKS),build/layout/$(block).gds) \
+		$(ROUTED)/6_final.gds $(ROUTED)/6_final.v
+	$(PYTHON) layout/tildo.py $@
+
+build/layout/tildo.lef: build/layout/tildo.gds scripts/macro_lef.tcl
+	MACRO_GDS=$< MACRO_LEF=$@ magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+		scripts/macro_lef.tcl > build/layout/tildo_lef.log 2>&1 || { tail -20 build/layout/tildo_lef.log; exit 1; }
+	@tail -1 build/layout/tildo_lef.log
+
 unit:
 	$(PYTHON) -m pytest -q tests
 
@@ -55,7 +67,7 @@ packet:
 	$(PYTHON) scripts/logic.py --packet $(PACKET_ARGS)
 
 # Run every configuration, and time each, even after one fails
-signoff: seq layout
+signoff: seq layout macro
 	status=0; for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		time $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config || status=1; \

@@ -23,7 +23,10 @@ xdut vin 0 vout vref en clk ready tildo
 iset 0 set {iload_fixed}
 xload vout 0 set oscillator_load
 
-.options klu rshunt=1e12
+* Go straight to gmin stepping for the operating point. A plain Newton start at ff_hot lands on a
+* false solution of the tail filter's res_xhigh_po chain, hundreds of megavolts, which rshunt
+* alone does not prevent.
+.options klu rshunt=1e12 noopiter
 
 .control
 set num_threads=1

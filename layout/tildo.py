@@ -36,9 +36,11 @@ STRAP = 1.6
 SIGNAL = 0.4
 SPACE = 0.6
 
-# Risers of the signal ports and the output, to metal 4 pins on the top edge. They stand over the
-# core's left half, where no stub crosses the channel, and the output's beside the core's own pin.
-RISERS = {"READY": 20.0, "CLK": 30.0, "EN": 40.0, "VREF": 50.0, "VOUT": 164.0}
+# Risers of the signal ports and the output to metal 4 pins on the top edge, each at an offset from a
+# block's left edge where no stub crosses the channel: the output's beside the core's pins, the
+# reference's in the gap before the bias, and the sequencer's beyond its last pin.
+RISERS = {"VOUT": ("tildo_core", 164.0), "VREF": ("tildo_bias", -GAP / 2), "READY": ("tildo_seq", 38.0),
+          "CLK": ("tildo_seq", 42.0), "EN": ("tildo_seq", 46.0)}
 
 # Rings on metal 4 up the sides and metal 5 across, VIN inside VSS
 RING = 4.0
@@ -126,9 +128,11 @@ def build():
     row_top = max(cell.bbox().height() for cell in cells.values()) * 1e-3
     x = 0.0
     pins = []
+    lefts = {}
     for name in ROW:
         cell = cells[name]
         box = cell.bbox()
+        lefts[name] = x
         if name == "tildo_seq":
             routed, stripes, (width, height) = routed_pins()
             shift = (x + width, row_top)
@@ -179,9 +183,13 @@ def build():
 
     # draw each track over the pins and the riser that it joins
     ends = {}
-    for net, centre in RISERS.items():
+    risers = {net: lefts[block] + offset for net, (block, offset) in RISERS.items()}
+    for net, centre in risers.items():
         half = STRAP if net == "VOUT" else 0.3
         ends[net] = (centre - half, centre + half)
+        for other, x1, x2 in spans:
+            if other != net and x1 < centre + half + 0.3 and centre - half - 0.3 < x2 and tracks[other][1] > tracks[net][0]:
+                sys.exit(f"tildo: the riser of {net} meets the stub of {other} near x = {centre:.2f} um")
     for net, x1, x2 in spans:
         left, right = ends.get(net, (x1, x2))
         ends[net] = (min(left, x1), max(right, x2))
@@ -220,7 +228,7 @@ def build():
 
     # bring the signal ports and the output up to the top edge
     edge = outer[3] + 1.0
-    for net, centre in RISERS.items():
+    for net, centre in risers.items():
         low, high = tracks[net]
         half = STRAP if net == "VOUT" else 0.3
         rect(top, "met3", centre - half, low, centre + half, high)
