@@ -9,7 +9,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF_JOBS ?= $(shell jobs=$$(( $$(nproc) - 2 )); [ $$jobs -gt 6 ] && jobs=6; [ $$jobs -lt 1 ] && jobs=1; echo $$jobs)
 BENCHES = system noise accuracy load_step stability power_down psrr bias_startup line pushing
 
-.PHONY: all seq layout macro flow unit sim logic packet signoff test plots corners clean
+.PHONY: all seq layout macro symbol flow unit sim logic packet signoff test plots corners clean
 
 all: seq
 
@@ -40,7 +40,14 @@ build/layout/%.gds: layout/%.py layout/kit_shapes.py
 	$(PYTHON) layout/$*.py $@
 
 # Assemble the hard macro from the drawn blocks and the routed sequencer, and write its LEF abstract
-macro: build/layout/tildo.gds build/layout/tildo.lef
+# and a fresh symbol to compare with the committed one
+macro: build/layout/tildo.gds build/layout/tildo.lef build/xschem/tildo.sym
+
+# Symbol of the macro for xschem
+symbol: xschem/tildo.sym
+
+xschem/tildo.sym build/xschem/tildo.sym: cells/tildo.spice scripts/tildo_symbol.py
+	$(PYTHON) scripts/tildo_symbol.py cells/tildo.spice $@
 
 build/layout/tildo.gds: layout/tildo.py layout/kit_shapes.py $(foreach block,$(BLOCKS),build/layout/$(block).gds) \
 		$(ROUTED)/6_final.gds $(ROUTED)/6_final.v
