@@ -5,8 +5,10 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 KIT_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-# One simulation a core, leaving two cores for the rest of the machine, and at most six
-SIGNOFF_JOBS ?= $(shell jobs=$$(( $$(nproc) - 2 )); [ $$jobs -gt 6 ] && jobs=6; [ $$jobs -lt 1 ] && jobs=1; echo $$jobs)
+# One simulation a core, leaving two cores for the rest of the machine, at most six, and two on a
+# machine of two cores, where make and signoff themselves need little
+SIGNOFF_JOBS ?= $(shell cores=$$(nproc); jobs=$$((cores - 2)); [ $$jobs -lt 2 ] && jobs=$$((cores < 2 ? cores : 2)); \
+	[ $$jobs -gt 6 ] && jobs=6; echo $$jobs)
 BENCHES = system noise accuracy load_step stability power_down psrr bias_startup line pushing
 
 .PHONY: all seq layout macro symbol flow unit sim logic packet signoff test plots corners clean

@@ -26,8 +26,9 @@ xdut vin 0 vout vref en clk ready tildo
 iset 0 set {iload_fixed}
 xload vout 0 set oscillator_load
 
-* Skip devices whose terminals barely moved, and shunt every node, as in the system testbench
-.options klu bypass=1 rshunt=1e12
+* Skip devices whose terminals barely moved, shunt every node and start the operating point with gmin
+* stepping, as in the system testbench
+.options klu bypass=1 rshunt=1e12 noopiter
 
 .control
 set num_threads=1

@@ -23,9 +23,9 @@ xdut vin 0 vout vref en clk ready tildo
 iset 0 set {iload_fixed}
 xload vout 0 set oscillator_load
 
-* Go straight to gmin stepping for the operating point. A plain Newton start at ff_hot lands on a
-* false solution of the tail filter's res_xhigh_po chain, hundreds of megavolts, which rshunt
-* alone does not prevent.
+* Start the operating point with gmin stepping, as in the system testbench. A plain Newton start at
+* ff_hot lands the tail filter's res_xhigh_po chain on a false solution of hundreds of megavolts, which
+* rshunt alone does not prevent.
 .options klu rshunt=1e12 noopiter
 
 .control

@@ -35,9 +35,9 @@ xload vout_load 0 set oscillator_load
 
 * Skip devices whose terminals barely moved. This cuts the run time by 40% and leaves about 0.6 mV
 * peak to peak of numerical wander on VOUT, which sets the floor of release_step_mv. Give every node
-* 1 TOhm to ground, because the operating point of the tail filter's res_xhigh_po chain with the bias
-* off otherwise strays to absurd voltages before it converges.
-.options klu bypass=1 rshunt=1e12
+* 1 TOhm to ground and start the operating point with gmin stepping, because a plain Newton start lands
+* the tail filter's res_xhigh_po chain with the bias off on a false solution of hundreds of kilovolts.
+.options klu bypass=1 rshunt=1e12 noopiter
 
 .control
 set num_threads=1

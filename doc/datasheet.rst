@@ -385,6 +385,53 @@ and each plot names its run in its title and footer.
    Layout of the drawn core (error amplifier, pass device and divider), 197.4 by 256.2 um, drawn by
    ``layout/tildo_core.py``.
 
+Physical data
+-------------
+
+The macro is one layout, 430.7 by 303.4 um (130,670 um2), assembled by ``layout/tildo.py`` from the drawn
+core, filter, bias and discharge and the sequencer as routed by the kit's stock flow. Every pin is on
+metal 4. VIN and VSS are 4 um rings round the macro, VIN inside, on metal 4 up the sides and metal 5
+across, and you can join them anywhere on either metal. The other pins are risers that end at the top
+edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Metal
+     - Position (um, from the lower left corner)
+   * - VIN
+     - metal 4 ring, 4 um
+     - inner ring, left side at x = 6.0 to 10.0
+   * - VSS
+     - metal 4 ring, 4 um
+     - outer ring, left side at x = 0 to 4.0
+   * - VOUT
+     - metal 4, 3.2 um
+     - x = 176.4 to 179.6, top edge
+   * - VREF
+     - metal 4, 0.6 um
+     - x = 273.3 to 273.9, top edge
+   * - READY
+     - metal 4, 0.6 um
+     - x = 402.0 to 402.6, top edge
+   * - CLK
+     - metal 4, 0.6 um
+     - x = 406.0 to 406.6, top edge
+   * - EN
+     - metal 4, 0.6 um
+     - x = 410.0 to 410.6, top edge
+
+``make macro`` writes the GDS (``build/layout/tildo.gds``) and a LEF abstract from Magic
+(``build/layout/tildo.lef``), in which everything but the pins is an obstruction. ``xschem/tildo.sym`` is
+the macro's symbol for xschem, with its pins in the order of ``cells/tildo.spice``, which is the netlist to
+simulate it with.
+
+.. figure:: plots/macro_layout.png
+
+   Layout of the macro, drawn by ``layout/tildo.py``: the core, the filter, the bias, the discharge and
+   the routed sequencer in one row, the channel above them, and the VIN and VSS rings.
+
 Integration notes
 -----------------
 

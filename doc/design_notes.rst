@@ -523,6 +523,86 @@ Power straps
         - -
         - 10.88
 
+Drawn blocks and the macro
+--------------------------
+
+Figures in this section are from ``signoff run`` of each block's own configuration (``signoff/tildo_filter.toml``,
+``signoff/tildo_bias.toml``, ``signoff/tildo_discharge.toml``, ``signoff/tildo_macro.toml``) and from
+``signoff sim`` runs of the named testbenches on commits b4899b8 to the last, unless another run is named.
+
+Bias start-up slowed by the wiring on kick
+   The first drawing of tildo_bias started in 0.449 us at ss_cold against 0.114 us for the schematic.
+   Removing the extracted capacitors one net at a time (scratch copies, not kept) showed that only the
+   kick node mattered: it carried about 20 fF, 7.6 fF of it to enb, which falls at enable and pulls kick
+   down while the pull-up's stored charge is shared with that capacitance. Kick and pull now cross to the
+   next row on a short metal 3 riser instead of a spine, the start-up switch and the second pull-up are
+   drawn with source and drain exchanged so that those nets face the row below (0.237 us), and the small
+   NMOS devices sit at the top of their row so that only their sources run its height (0.204 us).
+
+Riser via without its track
+   The first kick riser stood past the end of its metal 2 track, so its via2 was not enclosed and LVS
+   failed. Every track now runs to its riser.
+
+Off-grid tap contacts in the discharge
+   The n-tap strip of tildo_discharge ended at the PMOS implant edge (x = 2.705 um), so its centred
+   contacts fell on half a nanometre and rounded to a 0.169 um space (licon.2 and x.1b in both decks).
+   The well and row edges are kept on a 10 nm grid.
+
+Discharge testbench holding the output too low
+   The block's own discharge testbench holds VOUT at 1.2 V through a PMOS that opens just before LDO_EN
+   falls. A 10/0.15 device dropped VOUT to 1.160 V at ss_cold and -20 C, under the output window, because
+   the divider and bleed draw about 35 uA through it. A 40/0.15 device holds 1.19 V and still loses to a
+   discharge switch that is stuck on, which the window check then catches.
+
+Metal 3 near the filter capacitor
+   Metal 3 that is not part of a MIM's bottom plate must stay 1.34 um from the capacitor (capm.2b, also in
+   Magic's rules), so the VREF and VREF_F tracks of tildo_filter and their pin columns start 1.4 um above
+   the top unit.
+
+Filter capacitance in the extraction
+   The extraction of tildo_filter gives 897 fF of wiring, almost all of it from VREF_F to VSS. Magic's
+   rules count metal 4 over metal 3 at 84 aF/um2 under each plate (about 207 fF a unit), although the
+   capacitor's top plate lies between them at the potential of metal 4. It is probably an overcount, and
+   it adds 4.4% to C_f in every extracted run, so VREF_F settles about 4% slower (filter_settle 2.42 us at
+   ss_cold against 2.34 us on the schematic).
+
+Clock delay buffers failing Magic's rules
+   The flow's hold repair put five clkdlybuf4s15_1 cells on EN and the four outputs. Magic's full rules
+   give each of their kit layouts two licon.8a marks (ten in all), while KLayout's deck passes them. The
+   flow now keeps these cells out (``DONT_USE_CELLS`` in ``flow/tildo_seq/config.mk``), the repair picks
+   clkdlybuf4s25_1 instead, and the routed block passes both decks. The derated slack moved from 0.8112
+   and 0.2262 ns to 0.8015 and 0.2232 ns at the slow and fast corners.
+
+Clocked testbenches on the routed sequencer
+   The clocked testbenches now simulate the netlist that ``make seq`` writes from the flow's final
+   netlist, with each net loaded by its capacitance in the flow's SPEF. The synthesised netlist that they
+   used before had 55 cells and 243 transistors. The routed one has 75 cells and 347 transistors, because
+   it also holds three clkbuf_8 clock buffers, three dlygate4sd3_1 hold cells on the synchroniser and five
+   clkdlybuf4s25_1 delay cells on EN and the outputs. The system run at tt and 450 uA, with the
+   extracted core in both cases, took 27,494 accepted points and 5.5 CPU-minutes before, and 36,686
+   points and 11.2 CPU-minutes after, the second with the filter, bias and discharge extracted too and
+   three other simulations on the machine. The counting part of the first wake-up (1 to 12.3 us) grew from
+   8,077 to 11,872 points, mostly at the falling clock edges (8.5 to 19.5 points an edge), where the
+   clock tree now switches. The part in READY grew from 8,693 to 9,925 points, which is the extracted
+   blocks. READY rose 11.139 us after EN in both wake-ups.
+
+False operating point of the extracted macro
+   The power-off testbench of the whole extracted macro read -2462 uA at ff_hot. The transient's initial
+   solution had put the tail filter's res_xhigh_po chain at -8e8 V, and VIN then returned 2.46 mA. An
+   ``op`` with dynamic gmin stepping found the true point (0.07 uA from VIN). The testbench sets
+   ``noopiter``, so that the operating point starts with gmin stepping, and reads 0.49 uA at ff_hot.
+
+Output riser shorted to the core's pins
+   The first macro drawing put the output's riser over the core's VREF_F and VSS stubs, and LVS found VSS
+   and VOUT shorted. Each riser now stands where no stub crosses its track (beside the core's pins, in the
+   gap before the bias, and beyond the sequencer's last pin), and the script stops if a stub or riser
+   meets another net's.
+
+Start-up fault blind to the extraction
+   The planted fault startup_gate_grounded patched only the bias schematic. Once the bias was simulated
+   as its extraction, the patch no longer reached the netlist that bias_startup runs, so the fault moves
+   the injector's gate in ``layout/tildo_bias.py`` as well.
+
 Testbenches
 -----------
 

@@ -161,10 +161,11 @@ simulated as its extraction and the filter, bias and discharge as schematics.
    * - 15
      - R_f's well or shield on VIN would couple the supply onto the filtered reference.
      - minor
-     - R_f's legs have their body on VSS. The filter is not drawn yet, so this finding stays open until
-       it is, and psrr is then run with the filter extracted.
-     - psrr with the filter extracted (not yet run)
-     - open
+     - R_f's legs lie over the p-substrate inside a VSS tap ring, with their body on VSS and no n-well or
+       VIN metal near them. The extraction puts 0.118 fF from VIN on VREF_F, about -105 dB against
+       20 pF.
+     - psrr and line with the filter extracted
+     - PSRR15
    * - 16
      - EN falling drives X to VIN, which kicks VOUT through Cc.
      - minor
@@ -201,10 +202,11 @@ simulated as its extraction and the filter, bias and discharge as schematics.
    * - 21
      - The sequencer that the transients simulate is not the routed one.
      - serious
-     - Not fixed yet: the clocked testbenches are to simulate the transistor netlist written from the
-       flow's final netlist.
-     - system and power_down at every corner, ready_time
-     - open
+     - The clocked testbenches simulate the transistor netlist that ``make seq`` writes from the flow's
+       final netlist, with the flow's wire loads, and the flow testbench fails unless its routed netlist
+       equals that one. The macro's LVS matches the routed layout against the same netlist.
+     - system and power_down at every corner, ready_time and ready_time_early; flow; the macro's LVS
+     - READY21
    * - 22
      - No row held READY's time.
      - minor

@@ -35,13 +35,16 @@ release and ready, and READY rises about 11.2 us after EN.
 |---|---|---|
 | tildo_ea | cells/tildo_ea.spice | Symmetric OTA with a pfet_01v8_lvt pair and a 12 uA tail; a second stage that compares G2 with VREF_F in a pfet_01v8_lvt pair on a 20 uA tail, whose gate is filtered from IBIAS by 8 MOhm and 1 pF and shorted while BYPASS is high; a 20 pF Miller capacitor with a 2.6 kOhm nulling resistor from VOUT to X; a release catch that sinks VOUT once FB sits about 8 mV above VREF_F |
 | tildo_pass | cells/tildo_pass.spice | 400/0.35 pfet_01v8 pass device with its 1:25 gate diode, 120 kOhm res_high_po divider, light-load bleed of about 20 uA that fades out above about 120 uA |
-| tildo_filter | cells/tildo_filter.spice | 8 MOhm res_xhigh_po and 20 pF cap_mim_m3_1, with a transmission-gate bypass |
-| tildo_bias | cells/tildo_bias.spice | Beta multiplier with start-up, 2 uA into the amplifier's bias diode; IBIAS lifted to VIN while BIAS_EN is low |
-| tildo_discharge | cells/tildo_discharge.spice | 1.6/0.5 switch from VOUT to VSS while LDO_EN is low |
-| tildo_seq | rtl/tildo_seq.sv | Sequencer, synthesised to sky130_fd_sc_hd and simulated as the kit's transistor netlists |
+| tildo_filter | cells/tildo_filter.spice, layout/tildo_filter.py | 8 MOhm res_xhigh_po over the substrate and 20 pF cap_mim_m3_1, with a transmission-gate bypass |
+| tildo_bias | cells/tildo_bias.spice, layout/tildo_bias.py | Beta multiplier with start-up, 2 uA into the amplifier's bias diode; IBIAS lifted to VIN while BIAS_EN is low |
+| tildo_discharge | cells/tildo_discharge.spice, layout/tildo_discharge.py | 1.6/0.5 switch from VOUT to VSS while LDO_EN is low |
+| tildo_seq | rtl/tildo_seq.sv, flow/tildo_seq/ | Sequencer, placed and routed by the kit's stock flow and simulated as the routed netlist of the kit's cells |
 | tildo_core | cells/tildo_core.spice, layout/tildo_core.py | The drawn core: tildo_ea and tildo_pass in one layout cell |
 | tildo_model | model/tildo_model.sv | Real-number model of the macro around the sequencer RTL, for Icarus (`doc/model.rst`) |
-| tildo_ldo, tildo | cells/ | Levels that wire the leaves together |
+| tildo_ldo | cells/tildo_ldo.spice | The analog blocks wired together |
+| tildo | cells/tildo.spice, layout/tildo.py, xschem/tildo.sym | The hard macro: tildo_ldo and the sequencer, with its LEF abstract and symbol |
+
+Every drawn block shares the kit device shapes of `layout/kit_shapes.py`.
 
 The sequence is OFF (EN low, bypass closed, output discharged), BIAS for 16 cycles, SETTLE for 144 cycles
 with the regulator on and the bypass closed, RELEASE for 16 cycles with the bypass open, and READY. EN low
@@ -126,22 +129,62 @@ carrier error through the oscillator's own pushing K.
 | Phase noise that it adds at 1 MHz | -125.47 dBc/Hz | -124.78 dBc/Hz | -127.53 dBc/Hz |
 | Supply rejection at 100 kHz and 1 MHz | 37.8 and 27.2 dB | 32.4 and 24.2 dB | 40.8 and 28.5 dB |
 
-### Drawn core
+### Hard macro
 
-The drawn core passes its own configuration, `signoff run signoff/tildo_core.toml`, with `SIGNOFF PASS`:
-zero DRC errors in KLayout's deck and Magic's full rules, an LVS match, C-only extraction (2.95 pF of
-wiring), and the row core_level, the output of the core alone with a 2 uA bias sink and a 450 uA load, at
-1.1970 to 1.2007 V over the three corners. The core measures 197.4 by 256.2 um (50,570 um2). VIN, VOUT and
-VSS run as 1.6 um straps with via arrays rated above 4 mA, and the divider is tapped at the VOUT pin
-(`doc/design_notes.rst`, Power straps).
+The macro is one layout, `build/layout/tildo.gds`, which `make macro` assembles with `layout/tildo.py`
+from the four drawn blocks and the routed sequencer's GDS. The blocks stand in one row with their top
+edges aligned: the core, the filter beside the core's VREF_F pin, the bias, the discharge and the
+sequencer, which is turned over so that its pins face up like the others. Every block brings its pins out
+on metal 3 at its top edge. Above the row, a channel of metal 2 tracks (1.6 um for VIN, VSS and VOUT,
+0.4 um for the rest) joins them through metal 3 stubs, with VREF_F between VSS and VIN and away from the
+switching nets. VIN and VSS run as 4 um rings round the whole, VIN inside, on metal 4 up the sides and
+metal 5 across, and the sequencer's metal 5 supply stripes run out to them. The signal ports and VOUT
+rise on metal 4 to the top edge beside the pins that they serve. `make macro` also writes the LEF
+abstract `build/layout/tildo.lef` with Magic (`scripts/macro_lef.tcl`), and `make symbol` the xschem
+symbol `xschem/tildo.sym`, which is committed and written by `scripts/tildo_symbol.py` from
+`cells/tildo.spice`.
 
-![Layout of tildo_core](doc/plots/core_layout.png)
+![Layout of the macro](doc/plots/macro_layout.png)
 
-The configuration has four planted faults: a grounded start-up gate in the bias (bias_startup prints no
-start-up time), a feedback tap one unit low in both the schematic and the layout (output_level), a SETTLE
-count one bit short (the logic testbench), and the tail filter's switch with its gate on VSS, so that it
-never opens (carrier_noise, which read -115.2 dBc/Hz at tt on a patched copy). The layout fault of the core's
-configuration (a misplaced tap) is caught by LVS.
+The macro measures 430.7 by 303.4 um (130,670 um2). Its pins are all on metal 4.
+
+| Port | Pin on metal 4 | Position (um, from the lower left corner) |
+|---|---|---|
+| VIN | the inner ring, 4 um wide | left side at x = 6.0 to 10.0, and round the macro |
+| VSS | the outer ring, 4 um wide | left side at x = 0 to 4.0, and round the macro |
+| VOUT | 3.2 um riser | x = 176.4 to 179.6 at the top edge |
+| VREF | 0.6 um riser | x = 273.3 to 273.9 at the top edge |
+| READY | 0.6 um riser | x = 402.0 to 402.6 at the top edge |
+| CLK | 0.6 um riser | x = 406.0 to 406.6 at the top edge |
+| EN | 0.6 um riser | x = 410.0 to 410.6 at the top edge |
+
+Every block is signed off on its own, and the macro as a whole, each in a configuration of kind analog.
+The main configuration, `signoff/tildo.toml`, then simulates the extractions of the core, the filter,
+the bias and the discharge, and the routed sequencer as its netlist, in every testbench that holds them.
+The figures below come from `signoff run` of each configuration on commit RUNCOMMIT.
+
+| Configuration | Block | Size | Wiring | Own rows |
+|---|---|---|---|---|
+| `signoff/tildo_core.toml` | tildo_core | 197.4 by 256.2 um | 2.95 pF | core_level, the output of the core alone with a 2 uA bias sink and a 450 uA load: CORELEVEL |
+| `signoff/tildo_filter.toml` | tildo_filter | 53.2 by 211.1 um | 897 fF | filter_settle, the reference step to VREF_F within 0.1% with the bypass closed, at most 3 us: FILTERSETTLE |
+| `signoff/tildo_bias.toml` | tildo_bias | 61.8 by 53.4 um | 286 fF | bias_current, 1.4 to 2.9 uA: BIASCURRENT; bias_start, at most 1 us: BIASSTART |
+| `signoff/tildo_discharge.toml` | tildo_discharge | 14.0 by 9.7 um | 9.4 fF | discharge_time of the block alone at -20 and 85 C, at most 3 us: DISCHARGE |
+| `signoff/tildo_macro.toml` | tildo | 430.7 by 303.4 um | 5.25 pF | macro_power_off, the VIN current with EN low and the clock running, at most 2 uA: POWEROFF |
+
+Each passes zero DRC errors in KLayout's deck and Magic's full rules, an LVS match and C-only extraction.
+The macro's LVS matches 1,088 devices of the whole layout against `cells/tildo.spice`, with the routed
+sequencer as the kit's cells (`build/seq/tildo_seq_cells.spice`), its LEF abstract is checked against the
+layout, and its committed symbol against a fresh one. The core's VIN, VOUT and VSS run as 1.6 um straps
+with via arrays rated above 4 mA, and the divider is tapped at the VOUT pin (`doc/design_notes.rst`, Power
+straps). In the macro, VOUT reaches its pin through 1.6 um of metal 2 and a 3.2 um metal 4 riser, about
+2 ohm outside the loop.
+
+The main configuration has four planted faults: a grounded start-up gate in the bias, in both its
+schematic and its layout (bias_startup prints no start-up time), a feedback tap one unit low in both the
+schematic and the layout of the core (output_level), a SETTLE count one bit short (the logic testbench),
+and the tail filter's switch with its gate on VSS, so that it never opens (carrier_noise). The layout
+faults of the block configurations are a misplaced divider tap in the core and one leg of R_f shorted in
+the filter, and LVS catches both.
 
 The datasheet (`doc/datasheet.rst`) gives the ports, the operating conditions, the sequence, every row with
 its typical and worst value, and the main curves.
@@ -151,13 +194,13 @@ its typical and worst value, and the main curves.
 ![Loop gain at tt](doc/plots/loop_gain.png)
 
 The plots are made by `make plots` (`scripts/plot_figures.py`) from fresh `signoff sim` runs with the
-extracted core, and each names its run. The layout picture is drawn by `layout/tildo_core.py` from the same
-script that `make layout` runs.
+drawn blocks extracted, and each names its run. The layout pictures are drawn by `layout/tildo_core.py` and
+`layout/tildo.py`, the same scripts that `make layout` and `make macro` run.
 
 ## Using it
 
 You need the sky130A kit under `$PDK_ROOT`, ngspice, Yosys with `read_slang`, Icarus Verilog 13, OpenROAD
-with OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, netgen, KLayout, Python 3 with NumPy, pytest and the
+with OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, netgen, KLayout, xschem, Python 3 with NumPy, pytest and the
 klayout module, Matplotlib (for `make plots` and its tests), and `signoff`, the project's sign-off command. `signoff`
 runs every bench at every corner and holds each figure to the
 specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
@@ -166,11 +209,13 @@ specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed o
 |---|---|
 | `make sim` | Builds the sequencer netlist and runs every bench of the macro at the typical corner, printing its figures |
 | `make test` | Runs what CI runs: the unit tests, the build from source and `signoff run` on every configuration in `signoff/` |
-| `make seq` | Synthesises the sequencer and writes `build/seq/tildo_seq.spice` |
+| `make seq` | Places and routes the sequencer if its RTL or flow changed, and writes the routed netlist as `build/seq/tildo_seq.spice` (the kit's cells with junctions and the flow's wire loads, for the testbenches) and `build/seq/tildo_seq_cells.spice` (plain kit cells, for LVS) |
 | `make logic` | Runs the logic testbench and the reset test in Icarus and prints `failures` and `unknown_outputs` |
 | `make packet` | Runs the real-number model over one packet, with parameters in `PACKET_ARGS` (`doc/model.rst`) |
-| `make layout` | Draws the regulator core into `build/layout/tildo_core.gds` |
-| `make flow` | Places and routes the sequencer and prints its slack and violations (Sequencer layout, below) |
+| `make layout` | Draws the core, the filter, the bias and the discharge into `build/layout/` |
+| `make macro` | Assembles the macro into `build/layout/tildo.gds` and writes its LEF abstract `build/layout/tildo.lef` |
+| `make symbol` | Writes the xschem symbol `xschem/tildo.sym` from `cells/tildo.spice` |
+| `make flow` | Places and routes the sequencer into `build/flow` if its RTL or flow changed, and prints its slack and violations (Sequencer layout, below) |
 | `make corners` | Runs the analog benches at the crossings of process, supply and temperature outside the locked corners (`doc/corners.rst`) |
 | `make plots` | Renews the plots in `doc/plots` from fresh runs at tt, and at every corner for the supply rejection and the line step |
 
@@ -186,24 +231,35 @@ machines moves by up to 40% with their load.
 ## Sequencer layout
 
 `make flow` runs `scripts/flow_seq.py`, which places and routes tildo_seq with the stock
-OpenROAD-flow-scripts flow for sky130hd, from `flow/tildo_seq/config.mk` and
-`flow/tildo_seq/constraint.sdc`. Yosys reads the RTL through slang, as `make seq` does. The flow repairs
-timing at the slow and fast Liberty corners together, with a hold margin of 0.2 ns, on one core. The
-routed block is then timed in one OpenROAD session for each corner, with only that corner's Liberty
-loaded, the flow's extraction annotated and a 5% derate (`flow/tildo_seq/corner_timing.tcl`). The
+OpenROAD-flow-scripts flow for sky130hd, from `flow/tildo_seq/config.mk`, `flow/tildo_seq/constraint.sdc`
+and `flow/tildo_seq/io.tcl`, which puts every signal pin on the lower edge. Yosys reads the RTL through
+slang. The flow repairs timing at the slow and fast Liberty corners together, with a hold margin of
+0.2 ns, on one core, and keeps out the clkdlybuf4s15 delay cells, whose kit layouts break one of Magic's
+rules. The routed block is then timed in one OpenROAD session for each corner, with only that corner's
+Liberty loaded, the flow's extraction annotated and a 5% derate (`flow/tildo_seq/corner_timing.tcl`). The
 antennas are checked on the final database in the first of these sessions. Under signoff, the bench flow
-runs the script and its output goes to `$SIGNOFF_DIR/flow`, otherwise to `build/flow`. `--reports-only`
-reads the reports of the last run again.
+runs the script and its output goes to `$SIGNOFF_DIR/flow`, otherwise to `build/flow`. The bench flow also
+fails unless its final netlist equals `build/flow`'s, which is the one that the clocked testbenches
+simulate, so the slack rows and the transients judge the same cells. `--reports-only` reads the reports
+of the last run again.
+
+`make seq` reads the flow's final netlist (`6_final.v`, which leaves out only the tap and fill cells) with
+Yosys (`scripts/seq_netlist.tcl`), and `scripts/seq_spice.py` writes it as SPICE. The testbench netlist
+holds its own copy of each kit cell with junction areas, perimeters and estimated inner-net loads, and
+loads every net between cells with its capacitance in the flow's SPEF. The routed block has 75 cells: the
+logic, three clkbuf_8 clock buffers, three dlygate4sd3_1 hold cells on the synchroniser and five
+clkdlybuf4s25_1 delay cells on EN and the outputs.
 
 | Figure | Limit | Value | Source |
 |---|---|---|---|
-| slack_slow_ns | at least 0 | 0.8112 | sky130_fd_sc_hd__ss_100C_1v60, worst of setup, recovery, hold and removal |
-| slack_fast_ns | at least 0 | 0.2262 | sky130_fd_sc_hd__ff_n40C_1v95, the same checks |
+| slack_slow_ns | at least 0 | 0.8015 | sky130_fd_sc_hd__ss_100C_1v60, worst of setup, recovery, hold and removal |
+| slack_fast_ns | at least 0 | 0.2232 | sky130_fd_sc_hd__ff_n40C_1v95, the same checks |
 | violations | 0 | 0 | the detailed router's DRC report and check_antennas |
 
-The values are from the bench flow in `make signoff` on a clean clone of commit 88a9ee7. One run of
-the script took 2.2 CPU-minutes, and two runs gave the same databases at every stage. The block has 16 flops, because synthesis merges the
-LDO_EN flop with the state bit that always equals it, and is placed in a 52.4 by 52.4 um die.
+The values are from the bench flow in `signoff run signoff/tildo.toml` on commit RUNCOMMIT. One run of the
+script took 2.0 CPU-minutes, and two runs gave the same final netlist. The block has 16 flops, because
+synthesis merges the LDO_EN flop with the state bit that always equals it, and is placed in a 52.4 by
+52.4 um die.
 
 | Constraint | Value | Reason |
 |---|---|---|
@@ -249,6 +305,10 @@ values must lie in the window.
 | bias_startup | tildo_bias loading IBIAS of tildo_core in the BIAS state (LDO_EN low, BYPASS high), so the bias drives the input diode, both tails' gates and the shorted tail filter | t_start_us, ibias_ua |
 | discharge | tildo_ldo in quiet mode with a 10 uA sink, then at 2 us LDO_EN and BIAS_EN fall and BYPASS rises through kit buffers and the sink turns off, VOUT tested before the edge | discharge_us (LDO_EN's fall to 10 mV) |
 | core_level | tildo_core alone with a 2 uA bias sink and X tied to G2 (`signoff/tildo_core.toml`) | vout_v |
+| filter_settle | tildo_filter alone with the bypass closed, VREF stepped from 0 V at 1 us, VREF_F loaded by the amplifier inputs that it feeds (`signoff/tildo_filter.toml`) | t_settle_us (to within 0.1% of VREF_F's final value, printed only within 1% of VREF) |
+| bias_alone | tildo_bias alone, BIAS_EN rising through a kit buffer, IBIAS loaded by the core's input diode and the gates of both tails (`signoff/tildo_bias.toml`) | ibias_ua, t_start_us |
+| discharge_alone | tildo_discharge alone, VOUT held at 1.2 V with the macro's loads on it in kit devices, then LDO_EN falling through a kit buffer (`signoff/tildo_discharge.toml`) | discharge_us |
+| power_off | the extracted macro with EN low through a kit buffer and the clock running, 3 us (`signoff/tildo_macro.toml`) | ipd_ua (mean VIN current over the last 2 us, printed only when VOUT stays below 10 mV, READY low and the clock pin takes charge), clock_pin_ff |
 | model | `benches/model.py`: block runs at the corner set the real-number model's parameters, the model runs over a 368 us packet in Icarus, and its own transistor run of tildo from EN to 1.16 us past READY judges the model's wake-up (tt only) | wakeup_error_pct, t_wake_us, vout_v, vn_uvrms, t_wake_transistor_us |
 | logic | `scripts/logic.py`: the logic testbench and the reset test in Icarus, around the sequencer RTL and the model, no corners | failures, unknown_outputs |
 | flow | `scripts/flow_seq.py`: the stock OpenROAD flow on tildo_seq, timed at the slow and fast Liberty corners with a 5% derate, no corners | slack_slow_ns, slack_fast_ns, violations |
@@ -287,13 +347,12 @@ The line step starts from the corner's supply or from 1.88 V, whichever is lower
 inside the VIN range (from 1.88 V at ff_hot). Each oscillator run takes about 2 CPU-seconds and the whole testbench about 30. At tt, a 0.25 ps step moved K
 by 0.03% and the frequency by 2 ppm.
 
-The clocked testbenches (system, power_down) simulate the sequencer as the netlist that `make seq` writes.
-It holds its own copy of each kit cell, with junction areas, perimeters and estimated wire loads added,
-because the kit's cell netlists carry none. Zero-volt pulse sources in series with the buffered clock put a
-breakpoint in every clock edge while the sequencer counts, because ngspice otherwise steps over the edges
-and the flops lose them. The transient uses KLU and device bypass, which leaves about 0.6 mV peak to peak
-of numerical wander on VOUT, so the release step is good to a few tenths of a millivolt
-(`doc/design_notes.rst`, Sequencer).
+The clocked testbenches (system, power_down and the model bench's own wake-up) simulate the sequencer as
+the routed netlist that `make seq` writes (Sequencer layout). Zero-volt pulse sources in series with the
+buffered clock put a breakpoint in every clock edge while the sequencer counts, because ngspice otherwise
+steps over the edges and the flops lose them. The transient uses KLU and device bypass, which leaves about
+0.6 mV peak to peak of numerical wander on VOUT, so the release step is good to a few tenths of a
+millivolt (`doc/design_notes.rst`, Sequencer).
 
 ## Documents
 
