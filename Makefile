@@ -88,15 +88,16 @@ test: unit signoff
 # step. The stability mismatch samples and the system run at 10 uA are left out because no plot uses them.
 RUNS = build/signoff/tildo.sim
 PLOT_SIM = $(SIGNOFF) sim signoff/tildo.toml --corner tt -j $(SIGNOFF_JOBS)
-plots: seq layout
+plots: seq layout macro
 	$(PYTHON) layout/tildo_core.py build/layout/tildo_core.gds doc/plots/core_layout.png
+	$(PYTHON) layout/tildo.py build/layout/tildo.gds doc/plots/macro_layout.png
 	$(PLOT_SIM) stability --samples 0
 	$(PLOT_SIM) load_step
 	$(PLOT_SIM) noise
 	$(PLOT_SIM) system --at iload=450u
 	$(SIGNOFF) sim signoff/tildo.toml psrr -j $(SIGNOFF_JOBS)
 	$(SIGNOFF) sim signoff/tildo.toml line --at vdd=1.62 -j $(SIGNOFF_JOBS)
-	$(PYTHON) scripts/plot_figures.py --label "signoff sim, extracted core, commit $(shell git rev-parse --short HEAD), $(shell date +%F)" \
+	$(PYTHON) scripts/plot_figures.py --label "signoff sim, extracted blocks, commit $(shell git rev-parse --short HEAD), $(shell date +%F)" \
 		--system $(RUNS).system/spec/system/tt_iload_450u \
 		--load-step $(RUNS).load_step/spec/load_step/tt_iload_10u_iload_high_450u_t_edge_1u \
 		--noise $(RUNS).noise/spec/noise/tt_iload_450u \

@@ -161,21 +161,21 @@ while EN is high and READY is low, so the sequencer draws no clock power in READ
      - until EN falls
 
 READY rises 11.14 us after EN, including the synchroniser. The output is within 1% of its final value
-about 5.4 us after EN at tt (7.4 us at ss_cold), so the release of the bypass finds it settled. Between
+about 5.4 us after EN at tt (7.6 us at ss_cold), so the release of the bypass finds it settled. Between
 packets, EN must stay low for at least 3 us, which is the time that the discharge has been shown to take
 at every corner.
 
 Electrical characteristics
 --------------------------
 
-Every figure below comes from ``signoff sim`` runs at every corner of each row on commits 846bfcc and
-adcc633 (2026-12-20), as listed in Tildo, Results. The logic and sequencer rows are from ``make signoff``
-on a clean clone of commit 88a9ee7, because neither the sequencer nor the model changed since. Typical is
-the tt corner. Worst is the worst over the corners that the row names, with the corner in parentheses.
-The Source column says what was simulated. "Extracted core" means the drawn core (error amplifier, pass
-device and divider) as its C-only extraction and every other block as its schematic. Rows marked as own
-rows are the project's own, and the last two rows are stretch goals, which gate nothing. The output level
-of the core alone comes from the core's own configuration.
+Every figure below comes from the whole ``signoff run`` of every configuration in the CI run on a clean
+clone of commit ea5e762 (2026-12-20), as listed in Tildo, Results. Typical is the tt corner. Worst is the
+worst over the corners that the row names, with the corner in parentheses. The Source column says what
+was simulated. "Extracted blocks" means the core (error amplifier, pass device and divider), the filter,
+the bias and the discharge each as its C-only extraction, and the sequencer as its routed netlist of the
+kit's cells with the flow's wire loads. Block rows come from each block's own configuration and the macro
+row from the whole macro's extraction. Rows marked as own rows are the project's own, and the last two
+rows are stretch goals, which gate nothing.
 
 .. list-table::
    :header-rows: 1
@@ -188,79 +188,79 @@ of the core alone comes from the core's own configuration.
      - Source
    * - Output noise, 10 kHz to 1 MHz, quiet mode, 450 uA
      - at most 120 uVrms
-     - 59.4 uVrms
-     - 64.6 uVrms (ff_hot)
-     - extracted core
+     - 59.3 uVrms
+     - 64.4 uVrms (ff_hot)
+     - extracted blocks
    * - Enable to within 1% of final, bypass closed, 450 uA
      - at most 10 us
-     - 5.43 us
-     - 7.44 us (ss_cold)
-     - extracted core
+     - 5.45 us
+     - 7.58 us (ss_cold)
+     - extracted blocks
    * - Highest output from enable to the end of the run, 450 uA
      - at most 1.26 V
-     - 1.1995 V
-     - 1.2005 V (ss_cold)
-     - extracted core
+     - 1.1993 V
+     - 1.2004 V (ss_cold)
+     - extracted blocks
    * - Output level, quiet mode, 10 and 450 uA, 1.62 and 1.98 V
      - 1.164 to 1.236 V
      - 1.1979 to 1.2011 V
-     - 1.1978 to 1.2014 V (ff_hot)
-     - extracted core
+     - 1.1978 to 1.2015 V
+     - extracted blocks
    * - Output level with mismatch, mean and 3 sigma of 30 samples
      - 1.164 to 1.236 V
-     - 1.1854 to 1.2108 V
-     - 1.1848 to 1.2129 V (ff_hot, ss_cold)
-     - extracted core
+     - 1.1882 to 1.2100 V
+     - 1.1876 to 1.2120 V
+     - extracted blocks
    * - Undershoot, 10 to 450 uA in 1 us
      - at most 100 mV
      - 64.8 mV
-     - 76.2 mV (ss_cold)
-     - extracted core
+     - 76.7 mV (ss_cold)
+     - extracted blocks
    * - Phase margin at 10, 70 and 450 uA
      - at least 45 deg
      - 52.4, 56.3 and 64.5 deg
-     - 47.4 deg (ff_hot, 10 uA)
-     - extracted core
+     - 47.3 deg (ff_hot, 10 uA)
+     - extracted blocks
    * - Phase margin at 10 uA with mismatch, 30 samples
      - at least 45 deg
-     - 46.0 deg (worst sample)
-     - 46.0 deg (tt, sample 22)
-     - extracted core
+     - 50.1 deg (worst sample)
+     - 50.1 deg (tt, sample 24)
+     - extracted blocks
    * - Quiescent current in READY
      - at most 100 uA
-     - 84.9 uA (10 uA), 88.1 uA (450 uA)
+     - 84.9 uA (10 uA), 88.0 uA (450 uA)
      - tt only
-     - extracted core
+     - extracted blocks
    * - Power-down current, clock running
      - at most 2 uA
      - 
-     - 0.86 uA (ff_hot only)
-     - extracted core
+     - 0.84 uA (ff_hot only)
+     - extracted blocks
    * - Output error from READY on
      - at most 1%
      - 0.042%
-     - 0.052% (ff_hot)
-     - extracted core
+     - 0.044% (ss_cold)
+     - extracted blocks
    * - Bias start-up to within 10%, IBIAS loaded by the core
      - at most 1 us
-     - 0.110 us
-     - 0.122 us (ss_cold)
-     - extracted core
+     - 0.125 us
+     - 0.201 us (ss_cold)
+     - extracted blocks
    * - Bias start-up with mismatch, 30 samples
      - at most 1 us
-     - 0.124 us (worst sample)
-     - 0.124 us (tt, sample 8)
-     - extracted core
+     - 0.153 us (worst sample)
+     - 0.153 us (tt, sample 16)
+     - extracted blocks
    * - Discharge to 10 mV, tildo_ldo, -20 and 85 C
      - at most 3 us
      - 1.15 and 1.70 us
      - 2.24 us (ss_cold, 85 C)
-     - extracted core
+     - extracted blocks
    * - Model wake-up time against the transistors
      - at most 10%
-     - 1.50% (5.50 against 5.42 us)
+     - 1.50%
      - tt only
-     - model against extracted core
+     - model against the extracted blocks
    * - Logic testbench failures
      - 0
      - 0
@@ -274,58 +274,83 @@ of the core alone comes from the core's own configuration.
    * - Sequencer slack, slow corner, 5% derate
      - at least 0 ns
      - 
-     - 0.811 ns (ss, 100 C, 1.60 V)
+     - 0.801 ns (ss, 100 C, 1.60 V)
      - routed sequencer
    * - Sequencer slack, fast corner, 5% derate
      - at least 0 ns
      - 
-     - 0.226 ns (ff, -40 C, 1.95 V)
+     - 0.223 ns (ff, -40 C, 1.95 V)
      - routed sequencer
    * - Routing, DRC and antenna violations of the sequencer
      - 0
      - 
      - 0
      - routed sequencer
-   * - Output level of the core alone, 450 uA
+   * - Output level of the core alone, 450 uA (block row)
      - 1.164 to 1.236 V
      - 1.1989 V
-     - 1.1970 V (ff_hot)
+     - 1.1970 to 1.2007 V
      - extracted core
+   * - VREF_F settling to 0.1% with the bypass closed (block row)
+     - at most 3 us
+     - 1.78 us
+     - 2.42 us (ss_cold)
+     - extracted filter
+   * - Bias current on the core's load (block row)
+     - 1.4 to 2.9 uA
+     - 2.009 uA
+     - 1.419 to 2.837 uA
+     - extracted bias
+   * - Bias start-up on the core's load (block row)
+     - at most 1 us
+     - 0.120 us
+     - 0.204 us (ss_cold)
+     - extracted bias
+   * - Discharge of the block alone, -20 and 85 C (block row)
+     - at most 3 us
+     - 0.65 and 1.10 us
+     - 1.51 us (ss_cold, 85 C)
+     - extracted discharge
+   * - VIN current with EN low and the clock running (macro row)
+     - at most 2 uA
+     - 0.24 uA
+     - 0.49 uA (ff_hot)
+     - macro extracted whole
    * - Highest output after the load falls from 450 to 10 uA in 1 us (own row)
      - at most 1.26 V
-     - 1.2489 V
-     - 1.2534 V (ss_cold)
-     - extracted core
+     - 1.2488 V
+     - 1.2537 V (ss_cold)
+     - extracted blocks
    * - EN to READY, both wake-ups (own rows)
      - 11.0 to 11.3 us
      - 11.139 us
-     - 11.140 us (ss_cold)
-     - extracted core
+     - 11.139 to 11.140 us
+     - extracted blocks
    * - Output step for 100 mV on VIN, 1 us edges, from 1.62 and 1.88 V (own row)
      - at most 10 mV
-     - 2.43 mV
-     - 3.25 mV (ss_cold, from 1.62 V)
-     - extracted core
+     - 2.50 mV
+     - 3.39 mV (ss_cold, from 1.62 V)
+     - extracted blocks
    * - Carrier shift from that step at the oscillator's current (own row)
      - at most 50 kHz
-     - 36.3 kHz
-     - 70.5 kHz (ss_cold), missed
-     - extracted core
+     - 37.6 kHz
+     - 73.4 kHz (ss_cold), missed
+     - extracted blocks
    * - Carrier phase noise at 1 MHz from the output noise (own row)
      - at most -124.5 dBc/Hz
      - -125.47 dBc/Hz
-     - -124.78 dBc/Hz (ss_cold)
-     - extracted core
+     - -124.77 dBc/Hz (ss_cold)
+     - extracted blocks
    * - Supply rejection at 100 kHz, 450 uA (stretch)
      - at least 30 dB
-     - 37.8 dB
-     - 32.4 dB (ss_cold)
-     - extracted core
+     - 37.5 dB
+     - 32.0 dB (ss_cold)
+     - extracted blocks
    * - Release step over 20 us after release (stretch)
      - at most 1 mV
-     - 0.114 mV
-     - 0.245 mV (ss_cold)
-     - extracted core
+     - 0.038 mV
+     - 0.581 mV (ss_cold)
+     - extracted blocks
 
 Power modes
 -----------
@@ -338,7 +363,7 @@ Power modes
      - VIN current
    * - Off
      - EN low, clock running
-     - 0.86 uA at ff_hot
+     - 0.84 uA at ff_hot 4 to 6 us after EN falls, 0.49 uA in the macro held off
    * - Wake-up
      - EN high, before READY
      - the quiescent current plus the charge of the output (120 pC into 100 pF)
@@ -347,14 +372,14 @@ Power modes
      - 84.9 uA at tt plus the load
    * - Ready
      - EN high, READY high, load 450 uA
-     - 88.1 uA at tt plus the load
+     - 88.0 uA at tt plus the load
 
 Curves
 ------
 
 Every curve below was made by ``make plots`` (``scripts/plot_figures.py``) from ``signoff sim`` runs at tt,
-and at every corner for the supply rejection and the line step, with the extracted core on 2026-12-20,
-and each plot names its run in its title and footer.
+and at every corner for the supply rejection and the line step, with the drawn blocks extracted, and each
+plot names its run in its title and footer.
 
 .. figure:: plots/wake_up.png
 
@@ -439,13 +464,13 @@ Integration notes
   sequencer would only recover at the next EN fall.
 - Place the 100 pF decoupling of the load next to VOUT. The loop is compensated for it, and its phase
   margin was shown for 100 pF only.
-- The supply rejection is 37.8 dB at 100 kHz and 27.2 dB at 1 MHz at tt (32.4 and 24.2 dB at ss_cold). A
-  100 mV step on VIN with 1 us edges moves the output by up to 3.3 mV, which the oscillator's pushing
-  turns into up to 70 kHz of carrier at ss_cold, more than the 50 kHz that a packet allows. Keep VIN
+- The supply rejection is 37.5 dB at 100 kHz and 27.2 dB at 1 MHz at tt (32.0 and 24.1 dB at ss_cold). A
+  100 mV step on VIN with 1 us edges moves the output by up to 3.4 mV, which the oscillator's pushing
+  turns into up to 73 kHz of carrier at ss_cold, more than the 50 kHz that a packet allows. Keep VIN
   steps during the packet well below 100 mV per microsecond.
 - Release of the bypass moves the output by about 0.1 mV. Start the ADPLL lock on READY.
 - When the load falls from 450 to 10 uA in 1 us, the output overshoots by 48.8 mV at tt (to 1.249 V) and
   settles within about 1 us. The release catch holds the peak under the 1.26 V of the wake-up row at every
-  corner (1.253 V at ss_cold).
+  corner (1.254 V at ss_cold).
 - The real-number model in ``model/tildo_model.sv`` stands in for the macro in a digital simulation.
   Its parameters and their sources are given in Real-number model and logic testbenches, Parameters.

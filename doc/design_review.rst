@@ -5,7 +5,8 @@ The plan was reviewed before design by reviewers who had no part in it, each wor
 it by hand. A second review of the plan added one more case. The table keeps each finding with its failing
 case, its severity, the fix that the design carries, and the testbench and row that cover it. The figures
 are the worst over the row's corners and loads in ``make signoff`` on a clean clone of commit 88a9ee7
-(2026-12-20), with the core simulated as its extraction.
+(2026-12-20), with the core simulated as its extraction, except rows 15 and 21, whose figures come from
+the CI run on a clean clone of commit ea5e762 with every drawn block extracted.
 
 .. list-table::
    :header-rows: 1
@@ -165,7 +166,7 @@ simulated as its extraction and the filter, bias and discharge as schematics.
        VIN metal near them. The extraction puts 0.118 fF from VIN on VREF_F, about -105 dB against
        20 pF.
      - psrr and line with the filter extracted
-     - PSRR15
+     - psrr 32.0 dB and line step 3.39 mV (ss_cold)
    * - 16
      - EN falling drives X to VIN, which kicks VOUT through Cc.
      - minor
@@ -206,7 +207,7 @@ simulated as its extraction and the filter, bias and discharge as schematics.
        final netlist, with the flow's wire loads, and the flow testbench fails unless its routed netlist
        equals that one. The macro's LVS matches the routed layout against the same netlist.
      - system and power_down at every corner, ready_time and ready_time_early; flow; the macro's LVS
-     - READY21
+     - READY 11.139 to 11.140 us after EN in both wake-ups at every corner; macro LVS match of 1,088 devices
    * - 22
      - No row held READY's time.
      - minor

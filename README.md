@@ -8,7 +8,7 @@ opens once the output has settled. A sequencer on the 16 MHz clock steps the mac
 release and ready, and READY rises about 11.2 us after EN.
 
 ```
- VREF --[10k, bench]--+--[ R_f 8 MOhm ]--+-- VREF_F --> EA (+)                VIN
+ VREF --[10k, bench]--+--[ 0.044 8 MOhm ]--+-- VREF_F --> EA (+)                VIN
                       +----[ bypass ]----+                |                    |
                                      C_f 20 pF            EA -- X/G2 --> VG --> pass --+-- VOUT
                                                           (-) FB <-- divider <---------+    |
@@ -52,59 +52,59 @@ resets every flop at once. The clock passes a kit clock-gate cell and stops whil
 
 ## Results
 
-The figures below come from `signoff sim` runs of the sign-off testbenches at every corner of each row,
-on commit 846bfcc (noise, stability and its mismatch samples, psrr, load_step, line and pushing) and on
-commit adcc633 (system, power_down, model, discharge, accuracy and bias_startup), both on 2026-12-20. The
-second commit changed only the discharge switch and the model's rise run, which the first group of
-testbenches does not exercise. Each figure is the worst over the corners that the row names: tt (1.8 V,
+The figures below come from the whole `signoff run` of every configuration in the CI run on a clean clone
+of commit ea5e762 (2026-12-20). Each figure is the worst over the corners that the row names: tt (1.8 V,
 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low). "Extracted
-core" means that tildo_core was simulated as its C-only extraction and the other blocks (filter, bias,
-discharge, sequencer) as schematics. The logic and flow rows were not run again, because the sequencer and
-the model did not change. Their figures are from `make signoff` on a clean clone of commit 88a9ee7. The
-pushing figures at ff_hot are from a run on commit 6e94f4a, where its line step starts from 1.88 V.
+blocks" means that the core, the filter, the bias and the discharge were each simulated as their C-only
+extraction and the sequencer as its routed netlist of the kit's cells, with the flow's wire loads. Only
+the testbenches' own drivers (the kit buffers on the enables and the clock, the load and the reference
+source) are not part of a layout, which is why signoff labels these rows "on the schematic".
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| Output noise, 10 kHz to 1 MHz, quiet mode, 450 uA | at most 120 uVrms | 64.6 uVrms | ff_hot | extracted core | met |
-| Enable to within 1% of final, 450 uA | at most 10 us | 7.44 us | ss_cold | extracted core | met |
-| Highest output from enable to the end of the run, 450 uA | at most 1.26 V | 1.2005 V | ss_cold | extracted core | met |
-| Output level over load and supply | 1.164 to 1.236 V | 1.1978 to 1.2014 V | ff_hot, 450 uA, 1.98 V | extracted core | met |
-| Output level with mismatch, mean and 3 sigma of 30 samples | 1.164 to 1.236 V | 1.1848 to 1.2129 V | ff_hot, 450 uA | extracted core | met |
-| Undershoot, 10 to 450 uA in 1 us | at most 100 mV | 76.2 mV | ss_cold | extracted core | met |
-| Phase margin, 10 to 450 uA | at least 45 deg | 47.4 deg | ff_hot, 10 uA | extracted core | met |
-| Phase margin at 10 uA with mismatch, 30 samples at tt | at least 45 deg | 46.0 deg | tt, sample 22 | extracted core | met |
-| Quiescent current in READY, tt | at most 100 uA | 88.1 uA | tt, 450 uA | extracted core | met |
-| Power-down current, clock running | at most 2 uA | 0.86 uA | ff_hot | extracted core | met |
-| Output error from READY on, tt (function_tt) | at most 1% | 0.042% | tt, 450 uA | extracted core | met |
-| Output error from READY on (function) | at most 1% | 0.052% | ff_hot, 450 uA | extracted core | met |
-| Bias start-up to within 10%, IBIAS loaded by the core | at most 1 us | 0.122 us | ss_cold | extracted core | met |
-| Bias start-up with mismatch, 30 samples at tt | at most 1 us | 0.124 us | tt, sample 8 | extracted core | met |
-| Discharge to 10 mV at -20 and 85 C, tildo_ldo | at most 3 us | 2.24 us | ss_cold, 85 C | extracted core | met |
-| Model wake-up time against the transistors, tt | at most 10% | 1.50% (model 5.50 us, transistors 5.42 us) | tt | model against the extracted core | met |
+| Output noise, 10 kHz to 1 MHz, quiet mode, 450 uA | at most 120 uVrms | 64.4 uVrms | ff_hot | extracted blocks | met |
+| Enable to within 1% of final, 450 uA | at most 10 us | 7.58 us | ss_cold | extracted blocks | met |
+| Highest output from enable to the end of the run, 450 uA | at most 1.26 V | 1.2004 V | ss_cold | extracted blocks | met |
+| Output level over load and supply | 1.164 to 1.236 V | 1.1978 to 1.2015 V | ff_hot, 450 uA, 1.98 V | extracted blocks | met |
+| Output level with mismatch, mean and 3 sigma of 30 samples | 1.164 to 1.236 V | 1.1876 to 1.2120 V | ff_hot, 450 uA | extracted blocks | met |
+| Undershoot, 10 to 450 uA in 1 us | at most 100 mV | 76.7 mV | ss_cold | extracted blocks | met |
+| Phase margin, 10 to 450 uA | at least 45 deg | 47.3 deg | ff_hot, 10 uA | extracted blocks | met |
+| Phase margin at 10 uA with mismatch, 30 samples at tt | at least 45 deg | 50.1 deg | tt, sample 24 | extracted blocks | met |
+| Quiescent current in READY, tt | at most 100 uA | 88.0 uA | tt, 450 uA | extracted blocks | met |
+| Power-down current, clock running | at most 2 uA | 0.84 uA | ff_hot | extracted blocks | met |
+| Output error from READY on, tt (function_tt) | at most 1% | 0.042% | tt, 450 uA | extracted blocks | met |
+| Output error from READY on (function) | at most 1% | 0.044% | ss_cold, 450 uA | extracted blocks | met |
+| Bias start-up to within 10%, IBIAS loaded by the core | at most 1 us | 0.201 us | ss_cold | extracted blocks | met |
+| Bias start-up with mismatch, 30 samples at tt | at most 1 us | 0.153 us | tt, sample 16 | extracted blocks | met |
+| Discharge to 10 mV at -20 and 85 C, tildo_ldo | at most 3 us | 2.24 us | ss_cold, 85 C | extracted blocks | met |
+| Model wake-up time against the transistors, tt | at most 10% | 1.50% | tt | model against the extracted blocks | met |
 | Logic testbench failures and unknown outputs after reset | 0 | 0 and 0 | | model and RTL in Icarus | met |
-| Sequencer slack at slow and fast corners, 5% derate, and flow violations | at least 0 ns, 0 | 0.811 ns slow, 0.226 ns fast, 0 violations | fast corner | routed sequencer | met |
-| Load release, highest output after 450 to 10 uA in 1 us | at most 1.26 V | 1.2534 V | ss_cold | extracted core | met |
-| READY time, both wake-ups | 11.0 to 11.3 us | 11.139 to 11.140 us | every corner | extracted core | met |
-| Line step, 100 mV on VIN with 1 us edges, from 1.62 and 1.88 V | at most 10 mV | 3.25 mV | ss_cold, from 1.62 V | extracted core | met |
-| Carrier shift from the line step at the oscillator's current | at most 50 kHz | 70.5 kHz | ss_cold | extracted core | missed, on the pending list |
-| Carrier phase noise at 1 MHz from the output noise | at most -124.5 dBc/Hz | -124.78 dBc/Hz | ss_cold | extracted core | met |
-| Supply rejection at 100 kHz, 450 uA (stretch) | at least 30 dB | 32.4 dB | ss_cold | extracted core | met |
-| Release step (stretch) | at most 1 mV | 0.245 mV | ss_cold | extracted core | met |
+| Sequencer slack at slow and fast corners, 5% derate, and flow violations | at least 0 ns, 0 | 0.8015 ns slow, 0.2232 ns fast, 0 violations | fast corner | routed sequencer | met |
+| Load release, highest output after 450 to 10 uA in 1 us | at most 1.26 V | 1.2537 V | ss_cold | extracted blocks | met |
+| READY time, both wake-ups | 11.0 to 11.3 us | 11.139 to 11.140 us | every corner | extracted blocks | met |
+| Line step, 100 mV on VIN with 1 us edges, from 1.62 and 1.88 V | at most 10 mV | 3.39 mV | ss_cold, from 1.62 V | extracted blocks | met |
+| Carrier shift from the line step at the oscillator's current | at most 50 kHz | 73.4 kHz | ss_cold | extracted blocks | missed, on the pending list |
+| Carrier phase noise at 1 MHz from the output noise | at most -124.5 dBc/Hz | -124.77 dBc/Hz | ss_cold | extracted blocks | met |
+| Supply rejection at 100 kHz, 450 uA (stretch) | at least 30 dB | 32.0 dB | ss_cold | extracted blocks | met |
+| Release step (stretch) | at most 1 mV | 0.581 mV | ss_cold | extracted blocks | met |
+| Power-off current of the extracted macro, EN low, clock running | at most 2 uA | 0.49 uA | ff_hot | macro extracted whole | met |
 
-The five rows from the load release to the carrier phase noise are the project's own rows in
+The rows from the load release to the carrier phase noise are the project's own rows in
 `signoff/tildo.toml` (the READY time row stands for ready_time and ready_time_early), as are the two
-mismatch rows and discharge_time. Note that the output error from READY on and the release step
-carry about 0.6 mV peak to peak of numerical wander from the device bypass that the clocked testbenches
-use (Testbenches, below).
+mismatch rows and discharge_time, and the last row is the macro's own row in `signoff/tildo_macro.toml`.
+Note that the output error from READY on and the release step carry about 0.6 mV peak to peak of
+numerical wander from the device bypass that the clocked testbenches use (Testbenches, below). The
+release step at ss_cold is mostly the tail of the wake-up, because the output still rises about 0.4 mV
+in the microsecond before the bypass opens.
 
 The one unmet row is carrier_line at ss_cold. It is listed in `signoff/pending` with its best figure and
 three recorded attempts (Supply rejection attempts, Carrier shift from a line step). It follows the loop
 gain near 100 to 300 kHz, which the phase margin at 10 uA bounds from above and the carrier noise at
-1 MHz bounds from below. The macro also misses three design targets that gate nothing: a quiescent current
-of at most 80 uA (88.1 uA at 450 uA and 84.9 uA at 10 uA), because the second stage needs its 20 uA tail
-for the noise at 1 MHz; a phase margin of at least 50 deg (47.4 deg at ff_hot and 10 uA, and 46.0 deg in
-the worst mismatch sample); and 40 dB of rejection at 100 kHz (37.8 dB at tt and 32.4 dB at ss_cold). The
-noise target of 80 uVrms is met (64.6 uVrms).
+1 MHz bounds from below. With the filter and bias extracted it grew from 70.5 to 73.4 kHz. The macro also
+misses three design targets that gate nothing: a quiescent current of at most 80 uA (88.0 uA at 450 uA and
+84.9 uA at 10 uA), because the second stage needs its 20 uA tail for the noise at 1 MHz; a phase margin
+of at least 50 deg (47.3 deg at ff_hot and 10 uA); and 40 dB of rejection at 100 kHz (37.5 dB at tt and
+32.0 dB at ss_cold). The noise target of 80 uVrms is met (64.4 uVrms).
 
 ### Supply rejection and the oscillator
 
@@ -123,11 +123,13 @@ carrier error through the oscillator's own pushing K.
 | Oscillator frequency at 1.2 V | 2.4022 GHz | 2.4025 GHz | 2.4006 GHz |
 | Oscillator current at 1.2 V | 452 uA | 399 uA | 503 uA |
 | Pushing K | 18.3 MHz/V | 22.5 MHz/V | 12.4 MHz/V |
-| Output step for 100 mV on VIN at that current, from the corner's supply or 1.88 V | 1.98 mV | 3.14 mV | 1.57 mV |
-| Carrier shift from that step | 36.3 kHz | 70.5 kHz | 19.6 kHz |
-| Output noise density at 1 MHz | 41.2 nV/rtHz | 36.3 nV/rtHz | 47.8 nV/rtHz |
-| Phase noise that it adds at 1 MHz | -125.47 dBc/Hz | -124.78 dBc/Hz | -127.53 dBc/Hz |
-| Supply rejection at 100 kHz and 1 MHz | 37.8 and 27.2 dB | 32.4 and 24.2 dB | 40.8 and 28.5 dB |
+| Output step for 100 mV on VIN at that current, from the corner's supply or 1.88 V | 2.06 mV | 3.26 mV | 1.62 mV |
+| Carrier shift from that step | 37.6 kHz | 73.4 kHz | 20.2 kHz |
+| Output noise density at 1 MHz | 41.1 nV/rtHz | 36.4 nV/rtHz | 47.8 nV/rtHz |
+| Phase noise that it adds at 1 MHz | -125.47 dBc/Hz | -124.77 dBc/Hz | -127.53 dBc/Hz |
+| Supply rejection at 100 kHz and 1 MHz | 37.5 and 27.2 dB | 32.0 and 24.1 dB | 40.6 and 28.4 dB |
+
+The oscillator's figures and the supply rejection come from the CI run named in Results.
 
 ### Hard macro
 
@@ -161,15 +163,15 @@ The macro measures 430.7 by 303.4 um (130,670 um2). Its pins are all on metal 4.
 Every block is signed off on its own, and the macro as a whole, each in a configuration of kind analog.
 The main configuration, `signoff/tildo.toml`, then simulates the extractions of the core, the filter,
 the bias and the discharge, and the routed sequencer as its netlist, in every testbench that holds them.
-The figures below come from `signoff run` of each configuration on commit RUNCOMMIT.
+The figures below come from `signoff run` of each configuration in the CI run on a clean clone of commit ea5e762.
 
 | Configuration | Block | Size | Wiring | Own rows |
 |---|---|---|---|---|
-| `signoff/tildo_core.toml` | tildo_core | 197.4 by 256.2 um | 2.95 pF | core_level, the output of the core alone with a 2 uA bias sink and a 450 uA load: CORELEVEL |
-| `signoff/tildo_filter.toml` | tildo_filter | 53.2 by 211.1 um | 897 fF | filter_settle, the reference step to VREF_F within 0.1% with the bypass closed, at most 3 us: FILTERSETTLE |
-| `signoff/tildo_bias.toml` | tildo_bias | 61.8 by 53.4 um | 286 fF | bias_current, 1.4 to 2.9 uA: BIASCURRENT; bias_start, at most 1 us: BIASSTART |
-| `signoff/tildo_discharge.toml` | tildo_discharge | 14.0 by 9.7 um | 9.4 fF | discharge_time of the block alone at -20 and 85 C, at most 3 us: DISCHARGE |
-| `signoff/tildo_macro.toml` | tildo | 430.7 by 303.4 um | 5.25 pF | macro_power_off, the VIN current with EN low and the clock running, at most 2 uA: POWEROFF |
+| `signoff/tildo_core.toml` | tildo_core | 197.4 by 256.2 um | 2.95 pF | core_level, the output of the core alone with a 2 uA bias sink and a 450 uA load: 1.1970 to 1.2007 V |
+| `signoff/tildo_filter.toml` | tildo_filter | 53.2 by 211.1 um | 897 fF | filter_settle, the reference step to VREF_F within 0.1% with the bypass closed, at most 3 us: 2.42 us at ss_cold (1.78 us at tt) |
+| `signoff/tildo_bias.toml` | tildo_bias | 61.8 by 53.4 um | 286 fF | bias_current, 1.4 to 2.9 uA: 1.419 to 2.837 uA (2.009 uA at tt); bias_start, at most 1 us: 0.204 us at ss_cold |
+| `signoff/tildo_discharge.toml` | tildo_discharge | 14.0 by 9.7 um | 9.4 fF | discharge_time of the block alone at -20 and 85 C, at most 3 us: 1.51 us at ss_cold and 85 C |
+| `signoff/tildo_macro.toml` | tildo | 430.7 by 303.4 um | 5.25 pF | macro_power_off, the VIN current with EN low and the clock running, at most 2 uA: 0.49 uA at ff_hot (0.24 uA at tt) |
 
 Each passes zero DRC errors in KLayout's deck and Magic's full rules, an LVS match and C-only extraction.
 The macro's LVS matches 1,088 devices of the whole layout against `cells/tildo.spice`, with the routed
@@ -183,7 +185,7 @@ The main configuration has four planted faults: a grounded start-up gate in the 
 schematic and its layout (bias_startup prints no start-up time), a feedback tap one unit low in both the
 schematic and the layout of the core (output_level), a SETTLE count one bit short (the logic testbench),
 and the tail filter's switch with its gate on VSS, so that it never opens (carrier_noise). The layout
-faults of the block configurations are a misplaced divider tap in the core and one leg of R_f shorted in
+faults of the block configurations are a misplaced divider tap in the core and one leg of 0.044 shorted in
 the filter, and LVS catches both.
 
 The datasheet (`doc/datasheet.rst`) gives the ports, the operating conditions, the sequence, every row with
@@ -256,7 +258,7 @@ clkdlybuf4s25_1 delay cells on EN and the outputs.
 | slack_fast_ns | at least 0 | 0.2232 | sky130_fd_sc_hd__ff_n40C_1v95, the same checks |
 | violations | 0 | 0 | the detailed router's DRC report and check_antennas |
 
-The values are from the bench flow in `signoff run signoff/tildo.toml` on commit RUNCOMMIT. One run of the
+The values are from the bench flow in the CI run on a clean clone of commit ea5e762. One run of the
 script took 2.0 CPU-minutes, and two runs gave the same final netlist. The block has 16 flops, because
 synthesis merges the LDO_EN flop with the state bit that always equals it, and is placed in a 52.4 by
 52.4 um die.
@@ -317,8 +319,8 @@ The block testbenches in `benches/blocks` were used to size each block on its ow
 sign-off.
 
 Note that the kit's res_xhigh_po is noiseless in ngspice's .noise, so the noise testbenches add the thermal
-noise of the reference filter's R_f and of the second stage's tail filter, each from its conductance and
-its gain to the output. R_f's conductance is taken on a spare filter and the tail filter's on a spare core
+noise of the reference filter's 0.044 and of the second stage's tail filter, each from its conductance and
+its gain to the output. 0.044's conductance is taken on a spare filter and the tail filter's on a spare core
 held off, with 10 mV across each.
 
 ### Oscillator pushing
