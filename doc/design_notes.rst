@@ -584,13 +584,20 @@ Clocked testbenches on the routed sequencer
    three other simulations on the machine. The counting part of the first wake-up (1 to 12.3 us) grew from
    8,077 to 11,872 points, mostly at the falling clock edges (8.5 to 19.5 points an edge), where the
    clock tree now switches. The part in READY grew from 8,693 to 9,925 points, which is the extracted
-   blocks. READY rose 11.139 us after EN in both wake-ups.
+   blocks. READY rose 11.139 us after EN in both wake-ups. The same run at ff_hot took 35,502 points and
+   about 12.5 CPU-minutes with nothing else on the machine, a little over the 12 CPU-minutes that a
+   clocked run was to take. Tolerances were not loosened to win it back, because the lost clock edges of
+   the first cut came from exactly such savings.
 
-False operating point of the extracted macro
-   The power-off testbench of the whole extracted macro read -2462 uA at ff_hot. The transient's initial
-   solution had put the tail filter's res_xhigh_po chain at -8e8 V, and VIN then returned 2.46 mA. An
-   ``op`` with dynamic gmin stepping found the true point (0.07 uA from VIN). The testbench sets
-   ``noopiter``, so that the operating point starts with gmin stepping, and reads 0.49 uA at ff_hot.
+False operating point with the bias extracted
+   With the bias drawn, the system testbench at ff_hot printed no figure, because VOUT never left 0 V
+   while READY rose on time. The transient's initial solution had put the tail filter's res_xhigh_po
+   chain at -570 kV and IBIAS at 2.96 V, and VIN delivered 2.46 mA for the whole run, although rshunt
+   = 1e12 was set. The power-off testbench of the extracted macro read -2462 uA at ff_hot for the same
+   reason. An ``op`` with dynamic gmin stepping found the true point (0.08 uA from VIN), so the system,
+   power-down, power-off and model wake-up testbenches set ``noopiter``, which starts the operating point
+   with gmin stepping. The system run at ff_hot then settled in 4.30 us with READY at 11.139 us, and the
+   macro held off reads 0.49 uA there.
 
 Output riser shorted to the core's pins
    The first macro drawing put the output's riser over the core's VREF_F and VSS stubs, and LVS found VSS

@@ -222,8 +222,9 @@ Model bench
 
 The sign-off bench ``model`` (``benches/model.py``) sets the model's parameters from block runs at the
 corner, runs the model over one packet, and compares its wake-up time with its own transistor run of the
-whole macro. The blocks come from the sign-off netlist, so the core is its C-only extraction and the
-other blocks are schematics. Each run is a deck in ``benches/model``.
+whole macro. The blocks come from the sign-off netlist, so the core, the filter, the bias and the
+discharge are their C-only extractions and the sequencer is its routed netlist. Each run is a deck in
+``benches/model``.
 
 .. list-table::
    :header-rows: 1
@@ -272,3 +273,9 @@ f_noise_hz = 179 kHz, t_bias_us = 0.082, tau_bypass_us = 0.233, t_rise_us = 3.36
 and tau_discharge_us = 0.071. The model settled 5.503 us after EN against 5.421 us on the transistors, an
 error of 1.50%. Before the rise run enabled the bias 1 us ahead of LDO_EN, the model read 4.52 us, 16.7%
 short (design notes, Model wake-up with a slow IBIAS).
+
+With the filter, the bias and the discharge extracted and the routed sequencer in the transistor run, the
+CI run on a clean clone of commit ea5e762 gave vout_v = 1.1988 V, vn_uvrms = 59.33 as the parameter
+(61.00 uVrms over the packet), t_bias_us = 0.104, tau_bypass_us = 0.243, t_rise_us = 3.392,
+tau_settle_us = 0.431 and tau_discharge_us = 0.071. The model settled 5.528 us after EN against
+5.446 us on the transistors, an error of 1.50%.

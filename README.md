@@ -223,12 +223,15 @@ specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed o
 
 CI runs `.ci/run`, which checks for every tool, calls `make test`, prints `signoff/pending` and ends with a
 line of passed and failed counts. `make test` runs one simulation a core, leaving two cores for the rest of
-the machine and at most six at once (`SIGNOFF_JOBS`, one on a 2-core machine), and prints the time of each
-configuration's run. The clocked testbenches (system at four operating points, power_down and the model
-bench's own wake-up) take most of it, at about 8 to 10 CPU-minutes each. The `signoff sim` run of system,
-power_down, model, discharge, accuracy and bias_startup with their mismatch samples on commit adcc633 took
-11 minutes 26 seconds and 58 CPU-minutes at six simulations at a time. Note that CPU time on these
-machines moves by up to 40% with their load.
+the machine and at most six at once (`SIGNOFF_JOBS`, two on a machine of two to four cores), and prints
+the time of each configuration's run. The clocked testbenches (system at four operating points,
+power_down and the model bench's own wake-up) take most of it. On the routed sequencer with every block
+extracted, the system run took 11.2 CPU-minutes at tt and 450 uA with three other simulations on the
+machine, and 12.5 CPU-minutes at ff_hot with nothing else running. The whole CI run on a clean clone of
+commit ea5e762 took 24 minutes 22 seconds and 101 CPU-minutes, of which `signoff run signoff/tildo.toml`
+took 18 minutes 22 seconds and 89 CPU-minutes, the macro's configuration 3 minutes and 8.7 CPU-minutes,
+and the flow of `make seq` 2 minutes. Note that CPU time on these machines moves by up to 40% with their
+load.
 
 ## Sequencer layout
 
