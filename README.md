@@ -8,7 +8,7 @@ opens once the output has settled. A sequencer on the 16 MHz clock steps the mac
 release and ready, and READY rises about 11.2 us after EN.
 
 ```
- VREF --[10k, bench]--+--[ 0.044 8 MOhm ]--+-- VREF_F --> EA (+)                VIN
+ VREF --[10k, bench]--+--[ R_f 8 MOhm ]--+-- VREF_F --> EA (+)                VIN
                       +----[ bypass ]----+                |                    |
                                      C_f 20 pF            EA -- X/G2 --> VG --> pass --+-- VOUT
                                                           (-) FB <-- divider <---------+    |
@@ -171,7 +171,7 @@ The figures below come from `signoff run` of each configuration in the CI run on
 | `signoff/tildo_filter.toml` | tildo_filter | 53.2 by 211.1 um | 897 fF | filter_settle, the reference step to VREF_F within 0.1% with the bypass closed, at most 3 us: 2.42 us at ss_cold (1.78 us at tt) |
 | `signoff/tildo_bias.toml` | tildo_bias | 61.8 by 53.4 um | 286 fF | bias_current, 1.4 to 2.9 uA: 1.419 to 2.837 uA (2.009 uA at tt); bias_start, at most 1 us: 0.204 us at ss_cold |
 | `signoff/tildo_discharge.toml` | tildo_discharge | 14.0 by 9.7 um | 9.4 fF | discharge_time of the block alone at -20 and 85 C, at most 3 us: 1.51 us at ss_cold and 85 C |
-| `signoff/tildo_macro.toml` | tildo | 430.7 by 303.4 um | 5.25 pF | macro_power_off, the VIN current with EN low and the clock running, at most 2 uA: 0.49 uA at ff_hot (0.24 uA at tt) |
+| `signoff/tildo_macro.toml` | tildo | 430.7 by 303.4 um | 5.17 pF | macro_power_off, the VIN current with EN low and the clock running, at most 2 uA: 0.49 uA at ff_hot (0.24 uA at tt) |
 
 Each passes zero DRC errors in KLayout's deck and Magic's full rules, an LVS match and C-only extraction.
 The macro's LVS matches 1,088 devices of the whole layout against `cells/tildo.spice`, with the routed
@@ -185,7 +185,7 @@ The main configuration has four planted faults: a grounded start-up gate in the 
 schematic and its layout (bias_startup prints no start-up time), a feedback tap one unit low in both the
 schematic and the layout of the core (output_level), a SETTLE count one bit short (the logic testbench),
 and the tail filter's switch with its gate on VSS, so that it never opens (carrier_noise). The layout
-faults of the block configurations are a misplaced divider tap in the core and one leg of 0.044 shorted in
+faults of the block configurations are a misplaced divider tap in the core and one leg of R_f shorted in
 the filter, and LVS catches both.
 
 The datasheet (`doc/datasheet.rst`) gives the ports, the operating conditions, the sequence, every row with
@@ -322,8 +322,8 @@ The block testbenches in `benches/blocks` were used to size each block on its ow
 sign-off.
 
 Note that the kit's res_xhigh_po is noiseless in ngspice's .noise, so the noise testbenches add the thermal
-noise of the reference filter's 0.044 and of the second stage's tail filter, each from its conductance and
-its gain to the output. 0.044's conductance is taken on a spare filter and the tail filter's on a spare core
+noise of the reference filter's R_f and of the second stage's tail filter, each from its conductance and
+its gain to the output. R_f's conductance is taken on a spare filter and the tail filter's on a spare core
 held off, with 10 mV across each.
 
 ### Oscillator pushing
