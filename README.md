@@ -58,7 +58,8 @@ of commit ea5e762 (2026-12-20). Each figure is the worst over the corners that t
 blocks" means that the core, the filter, the bias and the discharge were each simulated as their C-only
 extraction and the sequencer as its routed netlist of the kit's cells, with the flow's wire loads. Only
 the testbenches' own drivers (the kit buffers on the enables and the clock, the load and the reference
-source) are not part of a layout, which is why signoff labels these rows "on the schematic".
+source) are not part of a layout, which is why signoff labels these rows "on the schematic". A second CI
+run on a clean clone of commit 3679230, which changed only documents, gave every figure to the digit.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
