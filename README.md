@@ -98,6 +98,11 @@ numerical wander from the device bypass that the clocked testbenches use (Testbe
 release step at ss_cold is mostly the tail of the wake-up, because the output still rises about 0.4 mV
 in the microsecond before the bypass opens.
 
+The two mismatch rows run at tt. At the corner where each figure is worst, `signoff sim` on commit 3679230
+gave a phase margin of 45.45 to 52.74 deg over the 30 samples at ff_hot and 10 uA (sample 7 the lowest),
+and a bias start-up of 0.089 to 0.211 us over the 30 samples at ss_cold. The phase margin at ff_hot is
+thin, and the next work on the loop holds it in a row at every corner.
+
 The one unmet row is carrier_line at ss_cold. It is listed in `signoff/pending` with its best figure and
 three recorded attempts (Supply rejection attempts, Carrier shift from a line step). It follows the loop
 gain near 100 to 300 kHz, which the phase margin at 10 uA bounds from above and the carrier noise at
