@@ -138,7 +138,7 @@ def build():
             shift = (x + width, row_top)
             top.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Trans.R180, um(shift[0]), um(shift[1]))))
             for pin, (metal, (x1, y1, x2, y2)) in routed.items():
-                pins.append((NETS[name][pin], shift[0] - x2, shift[0] - x1, row_top - y2 + y1, metal))
+                pins.append((NETS[name][pin], shift[0] - x2, shift[0] - x1, shift[1] - y2, metal))
             seq_stripes = {net: [(shift[0] - x2, shift[1] - y2, shift[0] - x1, shift[1] - y1)
                                  for x1, y1, x2, y2 in boxes] for net, boxes in stripes.items()}
             x += width
@@ -166,10 +166,11 @@ def build():
     for net, x1, x2, y_pin, metal in pins:
         low, high = tracks[net]
         if metal == "met2":
-            # Step the sequencer's metal 2 pin up to metal 3 just above its edge.
+            # Step the sequencer's metal 2 pin, turned over so that y_pin is its lower end, up to metal 3
+            # just above its edge.
             centre = (x1 + x2) / 2
             x1, x2 = centre - 0.2, centre + 0.2
-            rect(top, "met2", centre - 0.07, y_pin - 0.2, centre + 0.07, row_top + 0.6)
+            rect(top, "met2", centre - 0.07, y_pin, centre + 0.07, row_top + 0.6)
             rect(top, "met2", x1, row_top + 0.3, x2, row_top + 0.8)
             rect(top, "via2", centre - 0.1, row_top + 0.45, centre + 0.1, row_top + 0.65)
             y_pin = row_top + 0.3
