@@ -101,7 +101,10 @@ in the microsecond before the bypass opens.
 The two mismatch rows run at tt. At the corner where each figure is worst, `signoff sim` on commit 3679230
 gave a phase margin of 45.45 to 52.74 deg over the 30 samples at ff_hot and 10 uA (sample 7 the lowest),
 and a bias start-up of 0.089 to 0.211 us over the 30 samples at ss_cold. The phase margin at ff_hot is
-thin, and the next work on the loop holds it in a row at every corner.
+thin, and the next work on the loop holds it in a row at every corner. The bias alone
+(`signoff sim signoff/tildo_bias.toml bias_alone --corner ss_cold --samples 30`) gave 1.200 to 1.703 uA
+over its 30 samples, so the block row bias_current (1.4 to 2.9 uA) holds the nominal design only, and no
+row holds the bias current in mismatch.
 
 The one unmet row is carrier_line at ss_cold. It is listed in `signoff/pending` with its best figure and
 three recorded attempts (Supply rejection attempts, Carrier shift from a line step). It follows the loop
