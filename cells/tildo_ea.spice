@@ -2,8 +2,33 @@
 .subckt tildo_ea VIN VSS VOUT VREF_F FB X G2 VG IBIAS QUIET_BIAS LDO_EN BYPASS
 
 * bias input and tail
+* The tail tracks the load. A fixed part keeps gm1 low at light load, a copy of the
+* pass current raises it at full load, and a boost part slews X at wake-up.
 xbias IBIAS IBIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same load as in the bias start-up bench
-xtail tail IBIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ six bias units, 12 uA
+xtail tail IBIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt w=6 l=2 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ 3 uA, low gm1 at light load for the phase margin
+xboost tail IBIAS boost VIN sky130_fd_pr__pfet_01v8_lvt w=54 l=2 nf=18 ad=7.83 as=8.7 pd=62.22 ps=69.6 $ 27 uA more, to slew X down from VIN in about 0.7 us at ss_cold
+xboost_switch boost bypass_b boost_timed VIN sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ closed while BYPASS is high
+xboost_timer boost_timed boost_gate VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ opens 2 to 4 us after LDO_EN rises, lvt so that the boost lasts at ss_cold
+xtrack tail VG VIN VIN sky130_fd_pr__pfet_01v8 w=7.5 l=0.35 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ 1:53 of the pass array, 9 uA at full load for the line step
+
+* boost timer
+* End the boost a few us into SETTLE rather than at RELEASE. Its current moves
+* the first stage's offset by a few mV, which would otherwise land on the release.
+xtimer_res1 LDO_EN timer1 VIN sky130_fd_pr__res_xhigh_po w=0.35 l=20 $ fourteen 147 kOhm legs, 2.1 MOhm
+xtimer_res2 timer1 timer2 VIN sky130_fd_pr__res_xhigh_po w=0.35 l=20 $ same leg
+xtimer_res3 timer2 timer3 VIN sky130_fd_pr__res_xhigh_po w=0.35 l=20 $ same leg
+xtimer_res4 timer3 timer4 VIN sky130_fd_pr__res_xhigh_po w=0.35 l=20 $ same leg
+xtimer_res5 timer4 timer5 VIN sky130_fd_pr__res_xhigh_po w=0.35 l=20 $ same leg
+xtimer_res6 timer5 timer6 VIN sky130_fd_pr__res_xhigh_po w=0.35 l=20 $ same leg
+xtimer_res7 timer6 timer7 VIN sky130_fd_pr__res_xhigh_po w=0.35 l=20 $ same leg
+xtimer_res8 timer7 timer8 VIN sky130_fd_pr__res_xhigh_po w=0.35 l=20 $ same leg
+xtimer_res9 timer8 timer9 VIN sky130_fd_pr__res_xhigh_po w=0.35 l=20 $ same leg
+xtimer_res10 timer9 timer10 VIN sky130_fd_pr__res_xhigh_po w=0.35 l=20 $ same leg
+xtimer_res11 timer10 timer11 VIN sky130_fd_pr__res_xhigh_po w=0.35 l=20 $ same leg
+xtimer_res12 timer11 timer12 VIN sky130_fd_pr__res_xhigh_po w=0.35 l=20 $ same leg
+xtimer_res13 timer12 timer13 VIN sky130_fd_pr__res_xhigh_po w=0.35 l=20 $ same leg
+xtimer_res14 timer13 boost_gate VIN sky130_fd_pr__res_xhigh_po w=0.35 l=20 $ same leg
+xtimer_cap boost_gate VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF, 2.1 us with the legs
 
 * input pair
 * The pair sits in its own n-well tied to the tail, which keeps the tail
@@ -35,7 +60,7 @@ xpull_up X up VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 p
 xcatch_up catch up VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of xpull_up, 3 uA
 xcatch_down catch down_fb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=12 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ 0.625 of xpull_down, holds catch low in regulation
 xcatch_diode catch catch VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ takes only the excess of xcatch_up
-xcatch VOUT catch VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=5 ad=7.25 as=8.7 pd=52.9 ps=63.48 $ 100 diode units, a few hundred uA at full imbalance
+xcatch VOUT catch VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=6 ad=8.7 as=10.44 pd=63.48 ps=76.18 $ 120 diode units, a few hundred uA at full imbalance
 
 * second stage
 * The pair compares G2 with the quiet VREF_F, so VIN ripple reaches the drive
@@ -66,10 +91,14 @@ xbypass_p bypass_b BYPASS VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=
 * Keep the capacitor on X. On a low-impedance mirror node the inner loop
 * rings near 10 MHz.
 xzero VOUT comp VSS sky130_fd_pr__res_high_po w=1.41 l=10 $ 2.6 kOhm, best phase margin over load
-xmiller comp X sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ 20 pF, low enough crossover for the noise at 1 MHz
+xmiller comp X sky130_fd_pr__cap_mim_m3_1 w=86.6 l=86.6 $ 15 pF, with C_ff across the divider, for the line step
 
-* hold VG at VIN and X a diode drop below it while disabled
+* hold VG and X at VIN while disabled
 xhold_x x_hold LDO_EN VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weaker than xhold_vg, so VG clamps first
-xhold_x_diode X X x_hold VIN sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds X a diode drop below VIN, near where the pair turns on, to shorten the slew at enable
+xhold_x_diode X X x_hold VIN sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lifts X to a diode drop below VIN at once
+* Park X at VIN once the timer has run down, because the diode alone charges the
+* Miller capacitor with a current that falls only as 1/t.
+xpark_enable x_park LDO_EN VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ conducts while LDO_EN is low
+xpark X boost_gate x_park VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ closes 0.4 to 2 us after LDO_EN falls, once VG is clamped
 xhold_vg VG LDO_EN VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns the pass device off first when LDO_EN falls
 .ends tildo_ea

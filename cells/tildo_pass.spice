@@ -2,7 +2,7 @@
 .subckt tildo_pass VIN VSS VG VOUT FB
 
 * gate diode and pass array
-xgate VG VG VIN VIN sky130_fd_pr__pfet_01v8 w=16 l=0.35 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 1:25 of the pass array, which saves 5 uA at full load over 1:20
+xgate VG VG VIN VIN sky130_fd_pr__pfet_01v8 w=14 l=0.35 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 1:28.6 of the pass array, 2.5 uA less at full load than 1:25 for 2 deg of margin
 xpass VOUT VG VIN VIN sky130_fd_pr__pfet_01v8 w=400 l=0.35 nf=20 ad=58 as=63.8 pd=405.8 ps=446.38 $ 20 units, 460 uA at 1.13 V source-gate at ss_cold
 
 * divider
@@ -19,6 +19,9 @@ xdiv9 bottom2 bottom3 VSS sky130_fd_pr__res_high_po w=1.41 l=42.2 $ 10 kOhm unit
 xdiv10 bottom3 bottom4 VSS sky130_fd_pr__res_high_po w=1.41 l=42.2 $ 10 kOhm unit
 xdiv11 bottom4 bottom5 VSS sky130_fd_pr__res_high_po w=1.41 l=42.2 $ 10 kOhm unit
 xdiv12 bottom5 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=42.2 $ 10 kOhm unit
+
+* feed-forward across the divider's top half
+xfeed_forward FB VOUT sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7 $ 10 pF, 265 kHz zero with the top half, at most 10 pF for the wake-up tail
 
 * light-load bleed
 * The bleed mirrors the set current less the replica current and fades out

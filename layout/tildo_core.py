@@ -39,10 +39,12 @@ top = layout.create_cell("tildo_core")
 
 
 class Row:
-    def __init__(self, name, devices, tap=None):
+    def __init__(self, name, devices, tap=None, right=False, channel_well=False):
         self.name = name
         self.devices = devices
         self.tap = tap
+        self.right = right
+        self.channel_well = channel_well
 
 
 def track_order(net):
@@ -69,9 +71,18 @@ def place(rows):
             row.placed.append((device, x - left))
             x += right - left + GAP
         row.width = x - GAP
+        row.x0 = 0.0
         boxes = [device.box() for device in row.devices]
         row.bottom = min(box[1] for box in boxes) - (1.4 if row.tap else 0)
         row.top = max(box[3] for box in boxes)
+
+    # Push the rows above the capacitors against the spine, so that their
+    # tracks stay as short as the narrower rows allow.
+    widest = max(row.width for row in rows)
+    for row in rows:
+        if row.right:
+            row.x0 = widest - row.width
+            row.placed = [(device, x + row.x0) for device, x in row.placed]
 
     # assign one track to each net of each channel
     nets = {}
@@ -117,11 +128,17 @@ def place(rows):
                 pins.append((number, net, x + px, row.y + py, direction, width, metal))
         if row.tap:
             kind, net = row.tap
-            px, py = tap_strip(top, kind, 0.2, row.width, row.y - 1.0)
+            px, py = tap_strip(top, kind, row.x0 + 0.2, row.x0 + row.width, row.y - 1.0)
             pins.append((number, net, px, py, "down", 0.29, "met1"))
             if kind == "n":
-                top_edge = max(device.box()[3] for device in row.devices)
-                rect(top, "nwell", -0.1, row.y - 1.3, row.width + 0.3, row.y + top_edge + 0.3)
+                low, high = row.y - 1.3, row.y + max(device.box()[3] for device in row.devices) + 0.3
+                left, right = row.x0 - 0.1, row.x0 + row.width + 0.3
+                if row.channel_well:
+                    below = rows[number - 1]
+                    low = below.y + below.top + 0.5
+                    high = max(tracks[key] for key in tracks if key[:2] == (number, "up")) + 0.5
+                    right = max(row.width for row in rows) + 2.0
+                rect(top, "nwell", left, low, right, high)
     return pins, tracks, spine_nets, height
 
 
@@ -227,7 +244,7 @@ def pass_array():
     devices = [
         mos(layout, "pass_dummy_left", "p", 20, 0.35, 1, "VIN", "VIN", "VIN"),
         mos(layout, "pass_left", "p", 20, 0.35, 10, "VOUT", "vg", "VIN"),
-        mos(layout, "gate", "p", 16, 0.35, 1, "vg", "vg", "VIN"),
+        mos(layout, "gate", "p", 14, 0.35, 1, "vg", "vg", "VIN"),
         mos(layout, "replica", "p", 2, 0.35, 1, "replica", "vg", "VIN"),
         mos(layout, "pass_right", "p", 20, 0.35, 10, "VOUT", "vg", "VIN"),
         mos(layout, "pass_dummy_right", "p", 20, 0.35, 1, "VIN", "VIN", "VIN"),
@@ -243,6 +260,15 @@ def pass_array():
     return array
 
 
+def raised(device, lift):
+    """A device lifted within its row, with its pins."""
+    wrapper = Device(layout, f"{device.cell.name}_raised")
+    wrapper.cell.insert(db.CellInstArray(device.cell.cell_index(), db.Trans(0, um(lift))))
+    for net, x, y, direction, width, metal in device.pins:
+        wrapper.pin(net, x, y + lift, direction, width, metal)
+    return wrapper
+
+
 def quiet_filter(width, length, count):
     """Tail-gate filter legs lying in one folded chain, from IBIAS to quiet_bias, bridged at alternate ends."""
     chain = ["IBIAS"] + [f"quiet{index}" for index in range(1, count)] + ["quiet_bias"]
@@ -256,33 +282,63 @@ def quiet_filter(width, length, count):
         low, high = (-2.05, -1.45) if index % 2 == 0 else (length + 1.45, length + 2.05)
         rect(legs.cell, "met1", index * pitch + 0.05, low, (index + 1) * pitch + width - 0.05, high)
 
-    # Lay the legs down, upper ends to the left, and bring out the chain's two
-    # ends. The legs sit 0.2 um up so that the marker stays 0.525 um clear of
-    # the row's n-tap (rpm.3).
+    # Lay the legs down, upper ends to the right beside the tail, and bring out
+    # the chain's two ends there. A long quiet_bias track over the substrate
+    # couples VSS onto the tail gate and costs about 3 dB of supply rejection.
+    # The legs sit 0.2 um up so that the marker stays 0.525 um clear of the
+    # row's n-tap (rpm.3).
     device = Device(layout, "quiet_filter")
     lift = 0.2
-    device.cell.insert(db.CellInstArray(legs.cell.cell_index(), db.Trans(db.Trans.R90, 0, um(lift))))
-    device.pin("IBIAS", -(length + 1.0), lift + 0.3, "down", 0.32)
-    device.pin("quiet_bias", -(length + 1.0), lift + (count - 1) * pitch + 0.05, "up", 0.32)
+    device.cell.insert(db.CellInstArray(legs.cell.cell_index(), db.Trans(db.Trans.M45, 0, um(lift))))
+    device.pin("IBIAS", length + 1.0, lift + 0.3, "down", 0.32)
+    device.pin("quiet_bias", length + 1.0, lift + (count - 1) * pitch + 0.05, "up", 0.32)
+    return device
+
+
+def timer_legs(width, length, count):
+    """Boost timer legs standing in one folded chain from LDO_EN to boost_gate, both ends at the top."""
+    chain = ["LDO_EN"] + [f"timer{index}" for index in range(1, count)] + ["boost_gate"]
+    units = [(chain[index], chain[index + 1]) if index % 2 == 0 else (chain[index + 1], chain[index])
+             for index in range(count)]
+    legs = resistors(layout, "timer_legs", width, length, units, xhigh=True)
+
+    # join each pair of neighbours that share a node
+    pitch = width + 0.6
+    for index in range(count - 1):
+        low, high = (-2.05, -1.45) if index % 2 == 0 else (length + 1.45, length + 2.05)
+        rect(legs.cell, "met1", index * pitch + 0.05, low, (index + 1) * pitch + width - 0.05, high)
+
+    # Lift the legs so that their marker stays 0.525 um clear of the row's n-tap (rpm.3).
+    device = Device(layout, "boost_timer_legs")
+    lift = 2.4
+    device.cell.insert(db.CellInstArray(legs.cell.cell_index(), db.Trans(0, um(lift))))
+    device.pin("LDO_EN", width / 2, lift + length + 2.05, "up", 0.32)
+    device.pin("boost_gate", (count - 1) * pitch + width / 2, lift + length + 2.05, "up", 0.32)
     return device
 
 
 def build():
+    # Raise the tail filter's capacitor to the top of the row, so that its
+    # plate reaches the channel without a long stub over the substrate.
+    miller_side = 86.6
     passives = Row("passives", [
-        capacitor(layout, "miller", 100, "comp", "X"),
+        capacitor(layout, "miller", miller_side, "comp", "X"),
         resistors(layout, "zero", 1.41, 10, [("comp", "VOUT")]),
+        capacitor(layout, "feed_forward", 70.7, "fb", "VOUT"),
         divider(),
         resistors(layout, "set", 0.35, 80, [("VOUT", "bleed_gate")], xhigh=True),
-        capacitor(layout, "quiet_cap", 22.4, "quiet_bias", "VIN"),
+        raised(capacitor(layout, "quiet_cap", 22.4, "quiet_bias", "VIN"), miller_side - 22.4),
     ])
 
     # Keep the filter legs over an n-well on VIN, clear of substrate noise, and
     # put the tail and the switch in the same well, so quiet_bias stays short.
+    # The well also runs under the channels on either side, where the
+    # quiet_bias tracks would otherwise couple to the substrate.
     quiet = Row("filter", [
         quiet_filter(0.35, 135, 8),
         mos(layout, "stage_tail", "p", 4, 2, 10, "stage_tail", "quiet_bias", "VIN", lvt=True),
         mos(layout, "quiet_switch", "p", 2, 0.35, 1, "quiet_bias", "bypass_b", "IBIAS", lvt=True),
-    ], tap=("n", "VIN"))
+    ], tap=("n", "VIN"), right=True, channel_well=True)
     nmos = Row("nmos", [
         mos(layout, "mirror_dummy_left", "n", 12, 12, 1, "VSS", "VSS", "VSS", lvt=True),
         mos(layout, "diode_ref", "n", 12, 12, 1, "down_ref", "down_ref", "VSS", lvt=True),
@@ -290,8 +346,6 @@ def build():
         mos(layout, "diode_fb", "n", 12, 12, 1, "down_fb", "down_fb", "VSS", lvt=True),
         mos(layout, "pull_down", "n", 12, 12, 1, "X", "down_fb", "VSS", lvt=True),
         mos(layout, "mirror_dummy_right", "n", 12, 12, 1, "VSS", "VSS", "VSS", lvt=True),
-        mos(layout, "diode_drive", "n", 1, 2, 1, "drive", "drive", "VSS", lvt=True),
-        mos(layout, "sink", "n", 4, 2, 1, "vg", "drive", "VSS", lvt=True),
         mos(layout, "bypass_n", "n", 0.42, 0.15, 1, "bypass_b", "BYPASS", "VSS"),
         mos(layout, "replica_diode", "n", 1, 1, 1, "replica", "replica", "VSS"),
         mos(layout, "replica_sink", "n", 1, 1, 1, "bleed_gate", "replica", "VSS"),
@@ -299,29 +353,41 @@ def build():
         mos(layout, "bleed", "n", 6, 0.5, 4, "VOUT", "bleed_gate", "VSS"),
         mos(layout, "catch_down", "n", 7.5, 12, 1, "catch", "down_fb", "VSS", lvt=True),
         mos(layout, "catch_diode", "n", 0.5, 0.5, 1, "catch", "catch", "VSS"),
-        mos(layout, "catch", "n", 10, 0.5, 5, "VOUT", "catch", "VSS"),
-    ], tap=("p", "VSS"))
+        mos(layout, "catch", "n", 10, 0.5, 6, "VOUT", "catch", "VSS"),
+        mos(layout, "diode_drive", "n", 1, 2, 1, "drive", "drive", "VSS", lvt=True),
+        mos(layout, "sink", "n", 4, 2, 1, "vg", "drive", "VSS", lvt=True),
+    ], tap=("p", "VSS"), right=True)
+    # The drive node's pole sets the light-load margin, so its branch sits at
+    # the spine end of its rows.
     stage = Row("stage", [
-        mos(layout, "stage_g2", "p", 8, 1, 8, "drive", "G2", "stage_tail", lvt=True),
         mos(layout, "stage_ref", "p", 8, 1, 8, "VSS", "VREF_F", "stage_tail", lvt=True),
-    ], tap=("n", "stage_tail"))
+        mos(layout, "stage_g2", "p", 8, 1, 8, "drive", "G2", "stage_tail", lvt=True),
+    ], tap=("n", "stage_tail"), right=True)
     pmos = Row("pmos", [
         mos(layout, "bias", "p", 4, 2, 1, "IBIAS", "IBIAS", "VIN", lvt=True),
-        mos(layout, "tail", "p", 4, 2, 6, "tail", "IBIAS", "VIN", lvt=True),
+        mos(layout, "tail", "p", 3, 2, 2, "tail", "IBIAS", "VIN", lvt=True),
+        mos(layout, "boost", "p", 3, 2, 18, "tail", "IBIAS", "boost", lvt=True),
+        mos(layout, "boost_switch", "p", 4, 0.15, 1, "boost", "bypass_b", "boost_timed"),
+        mos(layout, "boost_timer", "p", 4, 0.35, 1, "boost_timed", "boost_gate", "VIN", lvt=True),
+        timer_legs(0.35, 20, 14),
+        capacitor(layout, "timer_cap", 22.4, "boost_gate", "VSS"),
+        mos(layout, "track", "p", 7.5, 0.35, 1, "tail", "vg", "VIN"),
         mos(layout, "diode_up", "p", 4, 4, 1, "up", "up", "VIN", lvt=True),
         mos(layout, "pull_up", "p", 4, 4, 1, "X", "up", "VIN", lvt=True),
         mos(layout, "catch_up", "p", 2, 4, 1, "catch", "up", "VIN", lvt=True),
         mos(layout, "hold_x", "p", 0.42, 0.15, 1, "x_hold", "LDO_EN", "VIN"),
         mos(layout, "hold_x_diode", "p", 2, 0.5, 1, "X", "X", "x_hold"),
+        mos(layout, "park_enable", "p", 1, 0.15, 1, "x_park", "LDO_EN", "VIN"),
+        mos(layout, "park", "p", 1, 0.15, 1, "X", "boost_gate", "x_park"),
         mos(layout, "hold_vg", "p", 1, 0.15, 1, "vg", "LDO_EN", "VIN"),
         mos(layout, "bypass_p", "p", 0.42, 0.15, 1, "bypass_b", "BYPASS", "VIN"),
-    ] + pass_array(), tap=("n", "VIN"))
+    ] + pass_array(), tap=("n", "VIN"), right=True)
 
     # place the input pair common-centroid, ABBA over BAAB, in the tail well
     pair_lower = Row("pair lower", [pair_unit(f"pair_{index}", side) for index, side in
-                      enumerate(["dummy", "ref", "fb", "fb", "ref", "dummy"])], tap=("n", "tail"))
+                      enumerate(["dummy", "ref", "fb", "fb", "ref", "dummy"])], tap=("n", "tail"), right=True)
     pair_upper = Row("pair upper", [pair_unit(f"pair_{index + 6}", side) for index, side in
-                      enumerate(["dummy", "fb", "ref", "ref", "fb", "dummy"])], tap=("n", "tail"))
+                      enumerate(["dummy", "fb", "ref", "ref", "fb", "dummy"])], tap=("n", "tail"), right=True)
 
     # Put the pass row on top, so that the output strap runs straight from
     # the pass array to the pins along the top edge.
@@ -330,7 +396,7 @@ def build():
     straps = route(rows, pins, tracks, spine_nets, height)
 
     # join the two pair rows into one well
-    rect(top, "nwell", -0.1, pair_lower.y - 1.3, pair_lower.width + 0.3, pair_upper.y)
+    rect(top, "nwell", pair_lower.x0 - 0.1, pair_lower.y - 1.3, pair_lower.x0 + pair_lower.width + 0.3, pair_upper.y)
     start = min(x for device, x in pmos.placed if device.cell.name.startswith("pass"))
     top.flatten(True)
     return straps, start
