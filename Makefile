@@ -11,7 +11,7 @@ SIGNOFF_JOBS ?= $(shell cores=$$(nproc); jobs=$$((cores - 2)); [ $$jobs -lt 2 ] 
 	[ $$jobs -gt 6 ] && jobs=6; echo $$jobs)
 BENCHES = system noise accuracy load_step stability power_down psrr bias_startup line pushing
 
-.PHONY: all seq layout macro symbol flow unit sim logic packet signoff test plots corners clean
+.PHONY: all seq layout macro symbol flow unit sim logic packet signoff test plots characterise corners clean
 
 all: seq
 
@@ -104,6 +104,23 @@ plots: seq layout macro
 		--stability $(foreach load,10u 70u 450u,$(RUNS).stability/spec/stability/tt_iload_$(load)) \
 		--psrr $(foreach corner,tt ss_cold ff_hot,$(RUNS).psrr/spec/psrr/$(corner)_iload_450u) \
 		--line $(foreach corner,tt ss_cold ff_hot,$(RUNS).line/spec/line/$(corner)_iload_450u_vdd_1.62)
+
+# Datasheet figures at the three corners, which no row gates. signoff sim fails where a figure misses a
+# row's limit, as the undershoot does with 100 ns edges, so its status is ignored here and the table script
+# fails instead on any run or figure that is missing. The runs are removed first, so that none is stale.
+CHARACTERISE_BENCHES = dropout zout load_step stability power_down
+CHARACTERISE_SIM = $(SIGNOFF) sim signoff/tildo.toml --corner tt,ss_cold,ff_hot -j $(SIGNOFF_JOBS)
+CHARACTERISE_LABEL = signoff sim, extracted blocks, commit $(shell git rev-parse --short HEAD), $(shell date +%F)
+characterise: seq layout
+	rm -rf $(foreach bench,$(CHARACTERISE_BENCHES),$(RUNS).$(bench))
+	-$(CHARACTERISE_SIM) dropout --at iload=450u
+	-$(CHARACTERISE_SIM) zout --at iload=10u,450u
+	-$(CHARACTERISE_SIM) load_step --at iload=10u --at iload_high=450u --at t_edge=100n
+	-$(CHARACTERISE_SIM) stability --samples 30 --at iload=10u
+	-$(CHARACTERISE_SIM) power_down --at clock_stop=0,1
+	$(PYTHON) scripts/characterise.py --label "$(CHARACTERISE_LABEL)"
+	$(PYTHON) scripts/plot_figures.py --label "$(CHARACTERISE_LABEL)" \
+		--zout $(foreach corner,tt ss_cold ff_hot,$(foreach load,10u 450u,$(RUNS).zout/spec/zout/$(corner)_iload_$(load)))
 
 # Crossings of supply, temperature and process outside the locked corners, without the clocked benches
 corners: seq layout

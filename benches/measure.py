@@ -36,8 +36,21 @@ OFF_SPAN = 2e-6
 OFF_VOUT = 0.01
 OFF_CLOCK_FF = 1.0
 
+# Clock period of the clocked testbenches, and the power-down windows in whole periods
+CLOCK_PERIOD = 62.5e-9
+SETTLED_SPAN = 32 * CLOCK_PERIOD
+SLIDING_SPAN = 16 * CLOCK_PERIOD
+SETTLED_DRIFT = 0.05
+POWER_DOWN_BAND = 0.1
+
 # Offset of the carrier noise figure
 CARRIER_OFFSET = 1e6
+
+# Fall of VOUT that marks dropout
+DROPOUT_FALL = 0.01
+
+# Top of an impedance run, where the decoupling sets VOUT's impedance
+ZOUT_TOP = 100e6
 
 
 class MeasureError(Exception):
@@ -332,8 +345,8 @@ def load_step(columns):
         "vout_max_v": highest,
     }
     band = max(0.5e-3, 0.02 * figures["undershoot_mv"] * 1e-3)
-    figures["ring_cycles"] = max(schmitt_cycles(window(time, vout, tops[0], falls[0]) - held, band),
-                                 schmitt_cycles(window(time, vout, bottoms[0], stop) - after, band))
+    figures["ring_cycles"] = schmitt_cycles(window(time, vout, tops[0], falls[0]) - held, band)
+    figures["ring_cycles_release"] = schmitt_cycles(window(time, vout, bottoms[0], stop) - after, band)
     return figures, []
 
 
@@ -416,6 +429,64 @@ def line(columns):
     return figures, notes
 
 
+def dropout(columns):
+    """VIN minus VOUT where VOUT, with VIN swept down, first falls 1% below its value at the top of the sweep."""
+    supply, vout = need(columns, "vin", "vout")
+    if len(supply) < 3 or not np.all(np.diff(supply) < 0):
+        raise MeasureError("VIN must fall from each point of the sweep to the next")
+    top = float(vout[0])
+    note = window_note({"VOUT at the top of the sweep": top})
+    if note:
+        return {}, [note]
+
+    # First fall through 99% of the top value, with VIN as the axis
+    level = (1 - DROPOUT_FALL) * top
+    falls = crossings(supply, vout, level, False)
+    if not falls:
+        return {}, [f"VOUT never fell {DROPOUT_FALL:.0%} below {top:.4f} V from VIN {supply[0]:.3f} down to {supply[-1]:.3f} V"]
+    edge = float(falls[0])
+    notes = [f"VOUT {top:.5f} V at VIN {supply[0]:.3f} V falls to {level:.5f} V at VIN {edge:.4f} V"]
+    return {"dropout_mv": (edge - level) * 1e3, "vin_dropout_v": edge}, notes
+
+
+def zout(columns):
+    """Output impedance at 1 kHz, 100 kHz and 1 MHz, and its peak, from the response to 1 A into VOUT."""
+    frequency, magnitude, phase = need(columns, "frequency", "zout_ohm", "zout_deg")
+    level = operating_output(columns)
+    if np.iscomplexobj(magnitude) or np.iscomplexobj(phase) or np.any(magnitude <= 0):
+        raise MeasureError("zout_ohm must hold the positive magnitude and zout_deg the phase of the impedance")
+    if not (frequency[0] <= 1e3 * (1 + 1e-9) and frequency[-1] >= ZOUT_TOP * (1 - 1e-9)) or np.any(np.diff(frequency) <= 0):
+        raise MeasureError(f"the impedance run must rise in frequency from 1 kHz to {ZOUT_TOP / 1e6:g} MHz")
+
+    # Take the sign of the test current from the top of the run, where the decoupling makes VOUT capacitive.
+    # The low end can't tell, because the loop may leave a negative output resistance there.
+    highest, lowest = ((float(phase[index]) + 180) % 360 - 180 for index in (-1, 0))
+    if not -180 < highest < 0:
+        raise MeasureError(f"the impedance has a phase of {highest:.0f} deg at {frequency[-1]:.3g} Hz, where the "
+                           "decoupling makes it capacitive, so the test current flows out of VOUT")
+    notes = []
+    if abs(lowest) > 90:
+        notes.append(f"the impedance has a phase of {lowest:.0f} deg at {frequency[0]:.3g} Hz, so VOUT rises with "
+                     "the load current there")
+
+    axis, decibels = np.log10(frequency), 20 * np.log10(magnitude)
+    figures = {name: float(10 ** (np.interp(math.log10(point), axis, decibels) / 20))
+               for name, point in (("zout_1khz_ohm", 1e3), ("zout_100khz_ohm", 100e3), ("zout_1mhz_ohm", 1e6))}
+
+    # Peak, refined by a parabola through the highest sample and its neighbours
+    top = int(np.argmax(magnitude))
+    if 0 < top < len(magnitude) - 1:
+        left, middle, right = decibels[top - 1:top + 2]
+        bend = left - 2 * middle + right
+        shift = 0.5 * (left - right) / bend if bend < 0 else 0.0
+        step = 0.5 * (axis[top + 1] - axis[top - 1])
+        figures["zout_peak_ohm"] = float(10 ** ((middle - 0.25 * (left - right) * shift) / 20))
+        figures["zout_peak_khz"] = float(10 ** (axis[top] + shift * step)) / 1e3
+    else:
+        notes.append(f"|Z| is highest at an end of the run ({frequency[top]:.4g} Hz), so it shows no peak")
+    return guarded(figures, notes, {"the operating output": level})
+
+
 def oscillation(columns):
     """Frequency, swing and supply current of an oscillator once its swing has settled.
 
@@ -474,8 +545,50 @@ def carrier_noise(slope, density, offset):
     return 10 * math.log10((slope * density) ** 2 / (2 * offset ** 2))
 
 
+def sliding_mean(time, value, span, start, stop):
+    """Centres and means of a window of span slid from start to stop, one for each sample in reach."""
+    charge = np.concatenate(([0.0], np.cumsum(np.diff(time) * (value[1:] + value[:-1]) / 2)))
+    centres = time[(time >= start + span / 2) & (time <= stop - span / 2)]
+    if len(centres) < 2:
+        raise MeasureError(f"too few samples from {start:.4g} to {stop:.4g} s to slide a {span:.4g} s window")
+    means = (np.interp(centres + span / 2, time, charge) - np.interp(centres - span / 2, time, charge)) / span
+    return centres, means
+
+
+def power_down_settling(time, current, fall):
+    """Settled input current after EN fell, and the time until the current stays within 10% of it.
+
+    X's clamp charges the Miller capacitor with a current that falls as 1/t, so two windows side by side
+    agree long before it ends. The settled current is the mean over the last 2 us, and it counts only when
+    the 2 us ending halfway from EN's fall to the end of the run lie within 5% of it. Halfway back, a 1/t
+    tail stands above the end by what is left of it at the end, and a faster decay by more.
+    """
+    stop = float(time[-1])
+    halfway = 0.5 * (fall + stop)
+    if stop - halfway < SETTLED_SPAN:
+        return {}, [f"the run ends {(stop - fall) * 1e6:.3g} us after EN fell, too soon to judge the settled current"]
+    final = window_mean(time, current, stop - SETTLED_SPAN, stop)
+    earlier = window_mean(time, current, halfway - SETTLED_SPAN, halfway)
+    span_us = SETTLED_SPAN * 1e6
+    note = (f"VIN carried {final * 1e6:.4g} uA over the last {span_us:g} us and {earlier * 1e6:.4g} uA over the "
+            f"{span_us:g} us to {halfway * 1e6:.4g} us")
+    if abs(earlier - final) > SETTLED_DRIFT * abs(final):
+        return {}, [f"{note}, more than {SETTLED_DRIFT:.0%} apart, so the current has not settled and no settled "
+                    f"figure is printed"]
+    figures = {"ipd_settled_ua": final * 1e6}
+
+    # Time into the band, on whole-period means
+    centres, means = sliding_mean(time, current, SLIDING_SPAN, fall, stop)
+    try:
+        figures["t_pd_settle_us"] = settle_time(centres, means, fall, stop, final, POWER_DOWN_BAND) * 1e6
+    except NeverSettles:
+        return figures, [note, f"the {SLIDING_SPAN * 1e6:g} us mean never stays within {POWER_DOWN_BAND:.0%} of "
+                               f"the settled current"]
+    return figures, [note]
+
+
 def power_down(columns):
-    """Input current from 18 to 20 us, printed only after a wake-up that reached READY and the window."""
+    """Input current from 18 to 20 us and once settled, printed only after a wake-up that reached READY and the window."""
     time, supply, vout, enable, ready = need(columns, "time", "ivin", "vout", "en", "ready")
     level = half_swing(enable)
     rises, falls = crossings(time, enable, level, True), crossings(time, enable, level, False)
@@ -487,8 +600,11 @@ def power_down(columns):
     if not readies:
         return {}, ["READY never rose while EN was high, so no power-down current is printed"]
     before = window_mean(time, vout, falls[0] - 1e-6, falls[0])
-    return guarded({"ipd_ua": window_mean(time, -supply, 18e-6, 20e-6) * 1e6}, [],
-                   {"the output over the 1 us before EN fell": before})
+
+    # Current in the row's window, and once settled
+    figures = {"ipd_ua": window_mean(time, -supply, 18e-6, 20e-6) * 1e6}
+    settled, notes = power_down_settling(time, -supply, falls[0])
+    return guarded({**figures, **settled}, notes, {"the output over the 1 us before EN fell": before})
 
 
 def power_off(columns):
@@ -580,7 +696,7 @@ def from_folder(bench, folder, temperature):
 
 BENCHES = {"bias_startup": bias_startup, "system": system, "stability": stability, "load_step": load_step, "noise": noise,
            "psrr": psrr, "power_down": power_down, "line": line, "discharge": discharge, "power_off": power_off,
-           "filter_settle": filter_settle}
+           "filter_settle": filter_settle, "dropout": dropout, "zout": zout}
 
 
 def main(argv=None):

@@ -4,7 +4,7 @@
 .include include/load.spice
 
 * The sink is fixed at 10 uA here, because the power-down row sets no load.
-.param vdd=1.8 vref=0.6 iload_fixed=10u
+.param vdd=1.8 vref=0.6 iload_fixed=10u clock_stop=0
 
 * supplies and reference
 vin vin 0 {vdd}
@@ -12,8 +12,8 @@ vdrive drive 0 {vdd}
 vref_source vref_bench 0 {vref}
 rref_source vref_bench vref 10k
 
-* clock throughout, enable from 1 to 14 us
-vclock clock_source 0 pulse(0 {vdd} 13n 2n 2n 29.25n 62.5n)
+* Clock throughout, or with clock_stop=1 for its first 16 cycles after EN falls, and enable from 1 to 14 us
+vclock clock_source 0 pulse(0 {vdd} 13n 2n 2n 29.25n 62.5n {clock_stop ? 240 : 0})
 xclock_buffer clock_bench 0 0 drive drive clk sky130_fd_sc_hd__buf_2
 venable enable_bench 0 pwl(0 0 1u 0 1.002u {vdd} 14u {vdd} 14.002u 0)
 xenable_buffer enable_bench 0 0 drive drive en sky130_fd_sc_hd__buf_2
@@ -30,12 +30,23 @@ xload vout 0 set oscillator_load
 * stepping, as in the system testbench
 .options klu bypass=1 rshunt=1e12 noopiter
 
+* Run until the supply current has settled. X is parked at VIN a few us after EN falls, so with the clock
+* running 40 us is enough. With the clock stopped the current falls to a few nA, and the slow tails of
+* the remaining nodes take longer, so that run goes to 4 ms, where the steps grow to 1 us. Over such steps
+* the trapezoidal rule leaves VIN's current alternating by tens of nA from one step to the next, so the run
+* with the clock stopped integrates with Gear's method.
+.csparam clock_stop = {clock_stop}
+.csparam run_stop = {clock_stop ? 4m : 40u}
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save vin#branch vout en ready
-tran 1n 20u 0 1u
+if clock_stop > 0
+  option method=gear
+end
+tran 1n $&run_stop 0 1u
 let ivin = i(vin)
 wrdata power_down.dat ivin vout en ready
 .endc

@@ -199,6 +199,31 @@ def line_step(folders, output, label):
     finish(figure, output, f"VIN stepped by 100 mV with 1 us edges, 450 uA load, {label}", folders)
 
 
+def output_impedance(folders, output, label):
+    figure, (magnitude_axis, phase_axis) = plt.subplots(2, 1, figsize=(7, 5), sharex=True, height_ratios=[3, 1.4])
+    corners, loads = {}, {}
+    for folder in folders:
+        columns = read(folder / "zout.dat", "frequency", "zout_ohm", "zout_deg", "vout_op")
+        figures = printed(measure.zout(columns), folder / "zout.dat", "zout_peak_ohm", "zout_peak_khz")
+        color = COLORS[corners.setdefault(corner_name(folder), len(corners)) % len(COLORS)]
+        style = ("-", "--", ":")[loads.setdefault(load_name(folder), len(loads)) % 3]
+        frequency, phase = columns["frequency"], columns["zout_deg"]
+        phase = phase - 360 * round(phase[0] / 360)
+        magnitude_axis.loglog(frequency, columns["zout_ohm"], color=color, linestyle=style,
+                              label=f"{corner_name(folder)}, {load_name(folder)}, peak {figures['zout_peak_ohm']:.0f} Ohm "
+                                    f"at {figures['zout_peak_khz'] / 1e3:.2f} MHz")
+        magnitude_axis.plot(figures["zout_peak_khz"] * 1e3, figures["zout_peak_ohm"], "o", color=color, markersize=4)
+        phase_axis.semilogx(frequency, phase, color=color, linestyle=style)
+    magnitude_axis.set_ylabel("|Z| (Ohm)")
+    magnitude_axis.grid(which="both", color="0.9", linewidth=0.5)
+    magnitude_axis.legend(loc="upper left", fontsize=7)
+    phase_axis.axhline(0, color="gray", linewidth=0.6)
+    phase_axis.set_ylabel("phase (deg)")
+    phase_axis.set_xlabel("frequency (Hz)")
+    phase_axis.grid(which="both", color="0.9", linewidth=0.5)
+    finish(figure, output, f"Output impedance, quiet mode, {label}", folders)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--system", type=Path, help="run folder of the system bench")
@@ -207,6 +232,8 @@ def main():
     parser.add_argument("--stability", type=Path, nargs="*", default=[], help="run folders of the stability bench")
     parser.add_argument("--psrr", type=Path, nargs="*", default=[], help="run folders of the psrr bench, one a corner")
     parser.add_argument("--line", type=Path, nargs="*", default=[], help="run folders of the line bench, one a corner")
+    parser.add_argument("--zout", type=Path, nargs="*", default=[],
+                        help="run folders of the zout bench, one a corner and load")
     parser.add_argument("--label", required=True, help="the run that made the data")
     parser.add_argument("--out", type=Path, default=Path("doc/plots"))
     args = parser.parse_args()
@@ -224,6 +251,8 @@ def main():
             psrr(args.psrr, args.out / "psrr.png", args.label)
         if args.line:
             line_step(args.line, args.out / "line_step.png", args.label)
+        if args.zout:
+            output_impedance(args.zout, args.out / "output_impedance.png", args.label)
     except (measure.MeasureError, ValueError) as error:
         sys.exit(f"plot_figures: {error}")
 

@@ -337,7 +337,26 @@ def test_load_step_of_a_dead_output_prints_no_figure(when):
 def test_load_step_without_ringing():
     figures, _ = measure.load_step(step_data(0.02, 0.2))
     assert figures["ring_cycles"] == 0
+    assert figures["ring_cycles_release"] == 0
     assert figures["undershoot_mv"] == pytest.approx(20.0, rel=0.01)
+
+
+def test_ringing_after_the_release_is_its_own_figure():
+    # 20 mV rings after the fall at 25 us, with no ringing after the step
+    data = step_data(0.02, 0.2)
+    time = data["time"]
+    after = time > 26e-6
+    data["vout"] = data["vout"] + np.where(after, 0.02 * np.cos(2 * math.pi * (time - 26e-6) / 1e-6)
+                                           * np.exp(-(time - 26e-6) / 1e-6), 0.0)
+    figures, _ = measure.load_step(data)
+    assert figures["ring_cycles"] == 0
+    assert 2 <= figures["ring_cycles_release"] <= 5
+
+
+def test_ringing_after_the_step_leaves_the_release_figure():
+    figures, _ = measure.load_step(step_data(0.05, 3))
+    assert 2 <= figures["ring_cycles"] <= 5
+    assert figures["ring_cycles_release"] == 0
 
 
 def test_load_without_a_step_fails():
@@ -494,6 +513,98 @@ def test_power_down_without_an_enable_pulse_fails():
     data["en"] = np.zeros_like(data["time"])
     with pytest.raises(measure.MeasureError):
         measure.power_down(data)
+
+
+def settling_run(tail, floor, stop, ripple=5e-6):
+    """power_down_run to stop, with floor plus tail(seconds after EN falls) once off, and a 16 MHz ripple.
+
+    The ripple is far larger than the floor, so only a mean over whole clock periods reads the floor.
+    """
+    time = np.arange(0, stop + 1e-12, 62.5e-9 / 16)
+    data = power_down_run()
+    data = {name: np.interp(time, data["time"], values) for name, values in data.items()}
+    data["time"] = time
+    after = np.clip(time - 14e-6, 0, None)
+    phase = 2 * math.pi * time / 62.5e-9
+    off = floor + tail(after) + ripple * (np.sin(phase) + 0.5 * np.sin(2 * phase + 1))
+    data["ivin"] = -np.where(time < 14e-6, 80e-6, off)
+    return data
+
+
+def exponential(amplitude, tau):
+    return lambda after: amplitude * np.exp(-after / tau)
+
+
+def reciprocal(charge, offset):
+    return lambda after: charge / (after + offset)
+
+
+def test_power_down_settles_from_an_exponential():
+    # 20 uA falling with 5 us onto 0.5 uA comes within 0.05 uA when 20 exp(-t / 5 us) = 0.05
+    figures, notes = measure.power_down(settling_run(exponential(20e-6, 5e-6), 0.5e-6, 94e-6))
+    print(f"power-down from an exponential: {figures}")
+    assert figures["ipd_ua"] == pytest.approx(0.5 + 20 * 2.5 * (math.exp(-0.8) - math.exp(-1.2)), rel=1e-4)
+    assert figures["ipd_settled_ua"] == pytest.approx(0.5, rel=1e-3)
+    assert figures["t_pd_settle_us"] == pytest.approx(5 * math.log(400), abs=0.02)
+    assert any("0.5 uA over the last 2 us" in note for note in notes)
+
+
+def test_power_down_settles_from_a_reciprocal():
+    # 0.5 pC / (t + 1 us) onto 0.3 uA, which still carries 5 nA at the end of 100 us
+    charge, offset, floor = 0.5e-12, 1e-6, 0.3e-6
+    figures, _ = measure.power_down(settling_run(reciprocal(charge, offset), floor, 114e-6))
+    print(f"power-down from a reciprocal: {figures}")
+    settled = floor + charge * math.log((100e-6 + offset) / (98e-6 + offset)) / 2e-6
+    assert figures["ipd_settled_ua"] == pytest.approx(settled * 1e6, rel=1e-4)
+    expected = charge / (1.1 * settled - floor) - offset
+    assert figures["t_pd_settle_us"] == pytest.approx(expected * 1e6, rel=2e-3)
+
+
+@pytest.mark.parametrize("tail, stop", [(reciprocal(5e-12, 1e-6), 114e-6), (exponential(20e-6, 10e-6), 54e-6)])
+def test_power_down_that_has_not_settled_prints_no_settled_current(tail, stop):
+    # The reciprocal's last two 2 us windows differ by 0.3% of the floor, yet it still carries 50 nA
+    figures, notes = measure.power_down(settling_run(tail, 0.3e-6, stop))
+    assert "ipd_settled_ua" not in figures and "t_pd_settle_us" not in figures
+    assert "ipd_ua" in figures
+    assert any("has not settled" in note for note in notes)
+
+
+def test_power_down_settling_waits_for_a_late_excursion():
+    # 0.2 uA from 60 to 61 us keeps the 1 us mean out of the band until its centre passes 61.25 us
+    data = settling_run(exponential(20e-6, 5e-6), 0.5e-6, 94e-6)
+    data["ivin"] = np.where((data["time"] > 60e-6) & (data["time"] < 61e-6), data["ivin"] - 0.2e-6, data["ivin"])
+    figures, _ = measure.power_down(data)
+    assert figures["t_pd_settle_us"] == pytest.approx(61.25 - 14, abs=0.02)
+
+
+def test_power_down_settling_of_a_short_run_prints_no_figure():
+    time = np.linspace(0, 17e-6, 1701)
+    figures, notes = measure.power_down_settling(time, np.full_like(time, 0.3e-6), 14e-6)
+    assert figures == {}
+    assert any("too soon" in note for note in notes)
+
+
+def test_power_down_without_a_supply_current_fails():
+    data = settling_run(exponential(20e-6, 5e-6), 0.5e-6, 94e-6)
+    del data["ivin"]
+    with pytest.raises(measure.MeasureError):
+        measure.power_down(data)
+
+
+def test_main_prints_the_settled_power_down_current(tmp_path, capsys):
+    write_table(tmp_path / "power_down.dat", settling_run(exponential(20e-6, 5e-6), 0.5e-6, 94e-6))
+    assert measure.main(["power_down", "--folder", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["ipd_settled_ua"]) == pytest.approx(0.5, rel=1e-3)
+    assert float(printed["t_pd_settle_us"]) == pytest.approx(5 * math.log(400), abs=0.02)
+
+
+def test_main_fails_on_a_power_down_run_cut_short(tmp_path):
+    # A run stopped while writing leaves its last row short
+    path = write_table(tmp_path / "power_down.dat", settling_run(exponential(20e-6, 5e-6), 0.5e-6, 94e-6))
+    text = path.read_text()
+    path.write_text(text[:text.rindex(" ")])
+    assert measure.main(["power_down", "--folder", str(tmp_path)]) == 1
 
 
 def power_off_run(vout=0.0, ready=0.0, pin_ff=5.0):
