@@ -31,13 +31,15 @@ Block diagram
    * - Block
      - Contents
    * - Error amplifier
-     - Symmetric OTA with a pfet_01v8_lvt pair and a 12 uA tail. A second stage that compares G2 with
-       VREF_F in a pfet_01v8_lvt pair on a 20 uA tail, whose gate is filtered from IBIAS by 8 MOhm and 1 pF
-       and shorted while BYPASS is high. A 20 pF Miller capacitor with a 2.6 kOhm nulling resistor from VOUT
-       to X, and a release catch that sinks VOUT once FB sits about 8 mV above VREF_F
+     - Symmetric OTA with a pfet_01v8_lvt pair on a tail that tracks the load (3 uA fixed, 27 uA more for the
+       first few us of SETTLE, and a 1:53 copy of the pass current). A second stage that compares G2 with VREF_F in a
+       pfet_01v8_lvt pair on a 20 uA tail, whose gate is filtered from IBIAS by 8 MOhm and 1 pF and shorted
+       while BYPASS is high. A 15 pF Miller capacitor with a 2.6 kOhm nulling resistor from VOUT to X, and a
+       release catch that sinks VOUT once FB sits about 8 mV above VREF_F
    * - Pass device and divider
-     - 400/0.35 pfet_01v8 pass device with a 1:25 gate diode, 120 kOhm res_high_po divider, and a light-load
-       bleed of about 20 uA that fades out above about 120 uA
+     - 400/0.35 pfet_01v8 pass device with a 1:28.6 gate diode, 120 kOhm res_high_po divider with a 10 pF
+       feed-forward capacitor across its top half, and a light-load bleed of about 20 uA that fades out above
+       about 120 uA
    * - Reference filter
      - 8 MOhm res_xhigh_po and 20 pF cap_mim_m3_1, with a transmission-gate bypass
    * - Bias

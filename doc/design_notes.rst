@@ -610,6 +610,222 @@ Start-up fault blind to the extraction
    as its extraction, the patch no longer reached the netlist that bias_startup runs, so the fault moves
    the injector's gate in ``layout/tildo_bias.py`` as well.
 
+Loop margins at the oscillator's load
+------------------------------------
+
+The first stage's tail now tracks the load (3 uA fixed, 27 uA more for the first few us of SETTLE, and a
+1:53 copy of the pass current), a 10 pF C_ff spans the divider's top half, the Miller capacitor is 15 pF and the gate
+ratio 1:28.6. Supply rejection attempts (Loop levers at the oscillator's load) records every lever tried,
+with its figures. Figures here are from ``signoff sim`` runs on the extracted blocks unless the schematic is
+named.
+
+Light-load margin lost in the extraction
+   On the first drawing the phase margin at ff_hot and 10 uA was 55.7 deg on the schematic and 47.2 deg on
+   the extraction. Deleting the extracted capacitors of one net at a time showed 5.5 deg on the drive node
+   (67 fF of wiring against about 100 fF of devices, at 0.3 uA of drive current) and 2.1 deg on VG. The
+   drive branch now sits at the spine end of the NMOS and stage rows, and every row above the capacitors
+   is pushed against the spine, so the drive node carries 33 fF. The extraction now costs about 5 deg
+   there (57.4 deg on the schematic, 52.2 deg extracted).
+
+Supply rejection lost in the extraction
+   The extracted core lost 3.2 dB of rejection at 100 kHz at every corner. All of it came from quiet_bias,
+   whose track ran the length of the filter row over the substrate and whose capacitor plate reached the
+   channel through an 80 um stub, so it had 23.5 fF to VSS on 1 pF to VIN. The filter legs now end beside
+   the tail, an n-well on VIN runs under the channels either side of the filter row, and the capacitor sits
+   at the top of its row. quiet_bias has 5.6 fF to VSS, and the extraction costs 0.97, 0.76 and 0.57 dB at
+   ss_cold, tt and ff_hot.
+
+Load release with a tracking tail
+   With the tracking tail alone the release reached 1.269 V at ss_cold on the schematic, because at 10 uA
+   the first stage has about a third of its former tail to answer the ramp. C_ff raises the feedback
+   factor above its zero (265 kHz), which brings it to 1.254 V, and a release catch of 120 units instead
+   of 100 to 1.2465 V (tt, extracted). No ringing follows the release at any corner.
+
+Release step from the wake-up boost
+   With the boost switched off by BYPASS, the release step (a stretch row, at most 1 mV) read 1.50 mV at tt
+   and 2.36 mV at ff_hot on the extracted blocks, against 0.04 and 0.58 mV before. Operating points with
+   BYPASS high and low showed why: the boost's 9 uA moved the first stage's systematic offset, and with it
+   VOUT, by 0.84 mV at tt and 1.12 mV at ff_hot, and its loss at RELEASE kicked the loop as well. A timer
+   (2.1 MOhm of res_xhigh_po and 1 pF from LDO_EN) now opens a second switch in the boost's source a few us
+   into SETTLE, so the offset moves while the output still settles. Without any boost the wake-up took
+   9.58 us at ss_cold (schematic) and the release step 13.5 mV, so the boost stays.
+
+Power-down current falling as 1/t
+   The diode that lifts X when LDO_EN falls charges the Miller capacitor with a current that falls only as
+   C n Ut / t, so the power-down current had not settled in the row's window (0.62 uA at tt, 18 to 20 us)
+   and took 29 us at ff_hot and 41 us at tt to come within 10% of its settled value (0.35 and 0.25 uA), and
+   about 1 ms at tt with the clock stopped. X is now parked at VIN by a switch that the same timer closes
+   0.4 to 2 us after LDO_EN falls, once VG is clamped and VOUT mostly discharged. On the schematic the
+   current then settles about 4 us after EN falls (0.29 uA at tt and 0.39 uA at ff_hot in the row's window).
+
+Wake-up from a parked X
+   With X parked at VIN, the first stage has to slew it about 1 V at wake-up instead of about 0.2 V, and the
+   wake-up at ss_cold took 9.34 us with a release step of 7.65 mV (schematic). The boost was raised from 9
+   to 27 uA and its timer switch made pfet_01v8_lvt, whose lower threshold keeps the boost on for about
+   1.1 time constants at ss_cold instead of 0.7. That gives 6.16 us and 0.21 mV at ss_cold and 4.83 us and
+   0.37 mV at ff_hot on the schematic. The boost costs no quiescent current, because the timer has ended it
+   before READY.
+
+Tracking loop
+   The copy of the pass current closes a loop of its own (pass current, tail, gm1, pass current), whose
+   gain is about k (C_L + Cc) / Cc, or 0.2 at 1:53. At ten times that ratio the extracted core ran its
+   output to within 30 to 50 mV of VIN at every corner, and the planted fault track_ratio keeps that slip
+   in view (row core_level of tildo_core).
+
+Output resistance below zero at low frequency
+   The tracked tail moves the first stage's systematic offset with the load, so the output rises by about
+   0.8 mV from 10 to 450 uA at tt (schematic). The output impedance at 450 uA reads with a phase near
+   -176 deg at 100 Hz. It is a few ohms and leaves the output level well inside its window.
+
+The operating point of each corner is in the table below (schematic, VIN at the corner's supply). A
+margin is the source-drain voltage less the saturation voltage. gm1 is the input pair's transconductance,
+both sides together.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, load
+     - X (V)
+     - VG (V)
+     - First-stage tail (uA)
+     - Tracked part (uA)
+     - gm1 (uS)
+     - Pair margin (mV)
+     - Tail margin (mV)
+     - G2 side margin (mV)
+     - Pass device margin (mV)
+   * - tt, 10 uA
+     - 0.837
+     - 0.920
+     - 4.16
+     - 0.89
+     - 37.3
+     - 395
+     - 608
+     - 586
+     - 545
+   * - tt, 450 uA
+     - 0.680
+     - 0.765
+     - 12.86
+     - 9.60
+     - 105.3
+     - 338
+     - 541
+     - 336
+     - 484
+   * - ss_cold, 10 uA
+     - 0.797
+     - 0.619
+     - 3.03
+     - 0.76
+     - 29.4
+     - 550
+     - 319
+     - 682
+     - 370
+   * - ss_cold, 450 uA
+     - 0.640
+     - 0.479
+     - 11.45
+     - 9.20
+     - 104.4
+     - 504
+     - 248
+     - 446
+     - 310
+   * - ff_hot, 10 uA
+     - 0.886
+     - 1.241
+     - 5.72
+     - 1.04
+     - 46.6
+     - 220
+     - 890
+     - 484
+     - 717
+   * - ff_hot, 450 uA
+     - 0.726
+     - 1.073
+     - 14.61
+     - 9.94
+     - 106.9
+     - 152
+     - 827
+     - 218
+     - 656
+
+The noise breakdown below comes from ``signoff sim signoff/tildo.toml noise_breakdown --corner
+tt,ss_cold,ff_hot`` (450 uA, quiet mode, extracted blocks). It gives each device's share of the output
+noise power at 1 MHz and over 10 kHz to 1 MHz, and adds R_f and the tail filter's resistor, which .noise
+treats as noiseless. At 1 MHz the drive diode leads at every corner, because the inner Miller loop refers
+its noise current to the output through the second-stage pair. Over the band the divider leads, and the
+first stage's mirrors follow, with R_f (5 to 9 uVrms) and the tail filter (about 5 uVrms) well below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rank
+     - tt, 1 MHz (nV/rtHz, share)
+     - ss_cold, 1 MHz
+     - ff_hot, 1 MHz
+   * - 1
+     - xdiode_drive 14.9 (21%)
+     - xdiode_drive 14.3 (23%)
+     - xdiode_drive 16.4 (19%)
+   * - 2
+     - xpull_down 9.4 (8%)
+     - xpull_down 8.2 (8%)
+     - xpull_down 11.1 (9%)
+   * - 3
+     - xstage_g2 9.3 (8%)
+     - xstage_g2 8.0 (7%)
+     - xcopy_ref 10.8 (8%)
+   * - 4
+     - xcopy_ref 9.2 (8%)
+     - xcopy_ref 7.9 (7%)
+     - xstage_g2 10.7 (8%)
+   * - 5
+     - xdiode_ref 8.7 (7%)
+     - xdiode_fb 7.5 (6%)
+     - xdiode_ref 9.9 (7%)
+   * - Total
+     - 32.7
+     - 29.7
+     - 37.3
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rank
+     - tt, 10 kHz to 1 MHz (uVrms, share)
+     - ss_cold
+     - ff_hot
+   * - 1
+     - divider 22.3 (23%)
+     - divider 19.7 (22%)
+     - divider 25.2 (22%)
+   * - 2
+     - xpull_down 15.1 (10%)
+     - xpull_down 13.3 (10%)
+     - xpull_down 17.5 (11%)
+   * - 3
+     - xcopy_ref 14.9 (10%)
+     - xcopy_ref 13.1 (10%)
+     - xcopy_ref 17.3 (11%)
+   * - 4
+     - xdiode_fb 14.3 (9%)
+     - xdiode_fb 12.7 (9%)
+     - xdiode_fb 16.1 (9%)
+   * - 5
+     - xdiode_ref 14.2 (9%)
+     - xdiode_ref 12.5 (9%)
+     - xdiode_ref 16.0 (9%)
+   * - Total
+     - 46.7
+     - 41.6
+     - 53.3
+
 Testbenches
 -----------
 

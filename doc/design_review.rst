@@ -229,3 +229,81 @@ simulated as its extraction and the filter, bias and discharge as schematics.
        system bench, the model bench's transistor run and the model's packet.
      - model bench (model_wakeup)
      - 1.50% (model 5.50 us, transistors 5.42 us)
+   * - 25
+     - The quiescent budget counted the tracked tail once, although the first stage draws about 2.25
+       times its tail from VIN.
+     - serious
+     - A fixed tail of 3 uA and tracking at 1:53 of the pass current, with the gate ratio raised to
+       1:28.6 to pay for it. The aims are at most 88 uA at 450 uA and 70 uA at 10 uA.
+     - system at tt, 10 and 450 uA (quiescent)
+     - FIGURE_25
+   * - 26
+     - C_ff's noise saving at 1 MHz was taken at the in-band noise gain.
+     - serious
+     - Noise is budgeted source by source from a .noise breakdown by device at each corner (design notes,
+       Loop margins at the oscillator's load). The drive diode leads at 1 MHz, and the second-stage tail
+       stays at 20 uA.
+     - pushing at every corner (carrier_noise); noise_breakdown
+     - FIGURE_26
+   * - 27
+     - C_ff and a larger fixed tail would lower the light-load margin instead of raising it.
+     - serious
+     - The fixed tail is 3 uA (gm1 at 10 uA about 0.35 of the first design's), raised by 27 uA only for the
+       first few us of SETTLE. The drive node's wiring was shortened in the drawing.
+     - stability at every corner (phase_margin, phase_margin_mismatch)
+     - FIGURE_27
+   * - 28
+     - C_ff adds a settling tail to the wake-up.
+     - minor
+     - C_ff is 10 pF (0.6 us with the divider's top half), and the boost of the first few us of SETTLE
+       shortens the slew.
+     - system at every corner (wakeup_time)
+     - FIGURE_28
+   * - 29
+     - C_ff and a larger tail raise the release catch's loop gain, which could ring.
+     - minor
+     - The own rows step_ringing and release_ringing hold the ring cycles after the load's rise and fall at
+       0.
+     - load_step at every corner
+     - FIGURE_29
+   * - 30
+     - Two divider noise figures were slightly off.
+     - minor
+     - corrected in the plan
+     - none needed
+     - 
+   * - 31
+     - The light-load margin failed in mismatch at the worst corner, and the mismatch row ran only at tt.
+     - serious
+     - phase_margin_mismatch runs its 30 samples at ss_cold, tt and ff_hot, with the levers of row 27.
+     - stability, 30 samples at every corner
+     - FIGURE_31
+   * - 32
+     - The 100 ns load edge was nowhere in the datasheet.
+     - minor
+     - The datasheet gives load_step at t_edge = 100 ns at the three corners as a characterisation figure.
+     - ``make characterise``
+     - FIGURE_32
+   * - 33
+     - The drawn core lost about 3.2 dB of supply rejection against its schematic.
+     - minor
+     - The path was quiet_bias's wiring to VSS. The filter legs end beside the tail, an n-well on VIN runs
+       under its channels, and its capacitor sits at the top of its row (design notes, Supply rejection
+       lost in the extraction).
+     - psrr and line on the extracted core
+     - FIGURE_33
+   * - 34
+     - The bias current follows VIN.
+     - minor
+     - An ideal bias current in its place gained only 0.1 to 0.2 dB at ss_cold, so tildo_bias keeps its
+       output device (Supply rejection attempts, Loop levers at the oscillator's load, change 5).
+     - psrr, line and pushing (carrier_line)
+     - FIGURE_34
+   * - 35
+     - The power-down figure is taken while X's clamp still charges the Miller capacitor.
+     - minor
+     - X is parked at VIN a few us after LDO_EN falls, so the current settles within a few us. power_down
+       also prints the settled current and the time to settle within 10% of it, and the datasheet gives both
+       with the clock running and stopped.
+     - power_down at every corner
+     - FIGURE_35

@@ -4,7 +4,8 @@ Supply rejection attempts
 The stretch row psrr asks for at least 30 dB of rejection from VIN to VOUT at 100 kHz in quiet mode with a
 450 uA load, at tt, ss_cold and ff_hot. The first design read 13.3, 10.6 and 13.6 dB on the schematic. This
 page gives the cause, the three design changes that were tried against it, and the third as it was
-adopted (What was adopted, at the end).
+adopted (What was adopted). The later sections record the attempts on the carrier shift from a line step
+and the loop levers that met it.
 
 Every figure of the three attempts was taken on the schematic. You can rerun the signoff figures with these
 commands, with CORNER replaced by tt, ss_cold or ff_hot.
@@ -354,10 +355,11 @@ between 23 and 28 dB from 1 to 10 MHz, with its lowest point (23.4 dB at ss_cold
 Carrier shift from a line step
 ------------------------------
 
-The own row carrier_line holds the carrier shift that a 100 mV supply step with 1 us edges gives through
-the oscillator's pushing, K times the output excursion, to at most 50 kHz. It is met at tt (36.3 kHz) and
-ff_hot (19.6 kHz, stepping from 1.88 V) and missed at ss_cold, where K is largest (22.5 MHz/V) and the loop gain near 100 to
-300 kHz smallest. These attempts were recorded on the extracted core with the pushing testbench at ss_cold.
+The row carrier_line holds the carrier shift that a 100 mV supply step with 1 us edges gives through
+the oscillator's pushing, K times the output excursion, to at most 50 kHz. With the error amplifier of What
+was adopted it was met at tt (36.3 kHz) and ff_hot (19.6 kHz, stepping from 1.88 V) and missed at
+ss_cold, where K is largest (22.5 MHz/V) and the loop gain near 100 to 300 kHz smallest. These attempts
+were recorded on the extracted core with the pushing testbench at ss_cold.
 
 .. list-table::
    :header-rows: 1
@@ -378,6 +380,89 @@ ff_hot (19.6 kHz, stepping from 1.88 V) and missed at ss_cold, where K is larges
      - 49.7
      - dropped, 44.5 deg of phase margin at ff_hot and 10 uA, under the locked 45 deg
 
-The product reads 70.5 kHz at ss_cold (3.14 mV at 22.5 MHz/V). The figure follows the loop gain near 100
-to 300 kHz, which the phase margin at 10 uA bounds from above and the carrier noise at 1 MHz, which has
-0.3 dB of margin at ss_cold, bounds from below. The row stays on the pending list with these records.
+With every drawn block extracted the design of that time read 73.4 kHz at ss_cold (3.26 mV at
+22.5 MHz/V). The figure followed the loop gain near 100 to 300 kHz, which the phase margin at 10 uA
+bounded from above and the carrier noise at 1 MHz, which had 0.3 dB of margin at ss_cold, bounded from
+below. The loop levers below met it.
+
+Loop levers at the oscillator's load
+------------------------------------
+
+The light-load margin, the line step and the carrier noise pull the loop's gain in opposite directions,
+so the levers were taken one at a time and each was kept or dropped on its figures. Unless a
+``signoff sim`` run is named, the figures come from ngspice decks built on the same cells, the extracted
+filter, bias and discharge and the kit models of each corner, which are not kept. "Schematic" or
+"extracted" names the core that they simulated. The line step is the larger excursion of a 100 mV VIN
+step up and back down with 1 us edges at ss_cold and 450 uA, and the quiescent current is the operating
+point's VIN current less the load, which reads about 6 uA above the system testbench's figure because the
+testbench subtracts the sink's own current.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 44 22
+
+   * - Change
+     - Figures
+     - Result
+   * - 1. First-stage tail of 3 uA fixed, 9 uA more while BYPASS is high, and a 1:50 copy of the pass
+       current (lever 1), schematic
+     - phase margin at ff_hot and 10 uA 55.2 to 69.8 deg; line step 2.38 to 1.95 mV; rejection at 100 kHz
+       35.2 to 37.3 dB; quiescent current at tt +1.9 uA at 450 uA and -19.0 uA at 10 uA; but the load
+       release reached 1.269 V and the undershoot 86.5 mV at ss_cold
+     - kept, with lever 3 for the release
+   * - 2. C_ff of 10 pF across the divider's top half, with 1 (lever 3), schematic
+     - phase margin at ff_hot and 10 uA 69.8 to 63.7 deg; line step 1.95 to 1.66 mV; device noise at 1 MHz
+       at ff_hot 47.4 to 34.6 nV/rtHz and over the band 64.3 to 50.6 uVrms; load release 1.254 V and
+       undershoot 75.2 mV at ss_cold
+     - kept
+   * - 3. Miller capacitor 20 to 16 pF, with 1 and 2, schematic
+     - line step 1.66 to 1.43 mV; phase margin at ff_hot and 10 uA 63.7 to 61.4 deg
+     - kept
+   * - 4. Tracking at 1:33 instead of 1:50, schematic
+     - line step 1.33 mV; quiescent current at tt and 450 uA +10.3 uA
+     - dropped, over the quiescent aim
+   * - 5. An ideal current in place of the bias output, so nothing on IBIAS follows VIN (lever 2), on the
+       first design
+     - rejection at 100 kHz at ss_cold +0.1 dB on the schematic and +0.2 dB on the extracted core
+     - dropped, so tildo_bias keeps its output device
+   * - 6. The extraction's supply path (lever 2), found by deleting the extracted capacitors of one net at
+       a time from the first design's core
+     - only quiet_bias's capacitors mattered: without them the rejection at ss_cold rose from 32.0 to 35.0
+       dB (the schematic's 35.2). quiet_bias had 23.5 fF to VSS and 55 fF to VIN on 1 pF, so the
+       second-stage tail's source-gate voltage followed VIN by about 3%. The drawing now turns the filter
+       legs so that their ends lie beside the tail, runs an n-well on VIN under the channels either side
+       of the filter row, and raises the filter capacitor to the top of its row, so its plate reaches the
+       channel without a long stub. quiet_bias then has 5.6 fF to VSS, and the extraction costs 0.97,
+       0.76 and 0.57 dB at ss_cold, tt and ff_hot (39.97 against 39.00, 42.92 against 42.16, 43.78
+       against 43.21 dB), against 3.2 dB before
+     - kept
+   * - 7. The drive node's wiring, found the same way at ff_hot and 10 uA
+     - on the first design's extraction the drive node's 67 fF of wiring cost 5.5 deg and VG's 2.1 deg of
+       the 8.5 deg that the extraction lost (55.7 against 47.2 deg). The drive branch now sits at the
+       spine end of its rows, and every row above the capacitors is pushed against the spine, which
+       leaves the drive node 33 fF
+     - kept
+   * - 8. Gate ratio 1:25 to 1:28.6 (lever 4), schematic
+     - quiescent current -2.5 uA at 450 uA; line step 1.38 to 1.33 mV; undershoot 70.2 to 67.2 mV;
+       phase margin at ff_hot and 10 uA -2.1 deg
+     - kept
+   * - 9. Second-stage tail 20 to 16 uA, schematic
+     - quiescent current -4.0 uA; line step +6%; noise at 1 MHz at ss_cold 28.4 to 30.4 nV/rtHz
+     - dropped, for the noise
+   * - 10. First-stage up branch at half current (copy 6/12, pull-up 8/4), schematic
+     - quiescent current -3.4 uA; the output moved by up to +15 mV (ss_cold, 10 uA) from the mirror's
+       ratio error; noise at 1 MHz +5%
+     - dropped
+   * - 11. Miller capacitor 16 to 15 pF and the release catch 100 to 120 units, schematic
+     - line step -4.4%; load release at tt 1.2487 to 1.2454 V; phase margin at ff_hot and 10 uA -0.9 deg
+     - kept
+   * - 12. Tracking at 1:53 instead of 1:50
+     - quiescent current -1.5 uA at 450 uA, for the quiescent aim of 88 uA
+     - kept
+
+The extracted core of the adopted design gives, in ``signoff sim`` runs of load_step, psrr, line, noise,
+accuracy, pushing and stability at the three corners: carrier_line 34.6 kHz at ss_cold (19.5 at tt, 11.9
+at ff_hot), carrier_noise -126.19 dBc/Hz, rejection at 100 kHz 39.5 dB, phase margin at least 52.2 deg
+and at least 49.6 deg in the 90 mismatch samples at 10 uA, and the load release at most 1.2465 V. The row
+left the pending list. The design notes (Loop margins at the oscillator's load) give the operating point
+and the noise breakdown.

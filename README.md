@@ -33,8 +33,8 @@ release and ready, and READY rises about 11.2 us after EN.
 
 | Cell | File | Contents |
 |---|---|---|
-| tildo_ea | cells/tildo_ea.spice | Symmetric OTA with a pfet_01v8_lvt pair and a 12 uA tail; a second stage that compares G2 with VREF_F in a pfet_01v8_lvt pair on a 20 uA tail, whose gate is filtered from IBIAS by 8 MOhm and 1 pF and shorted while BYPASS is high; a 20 pF Miller capacitor with a 2.6 kOhm nulling resistor from VOUT to X; a release catch that sinks VOUT once FB sits about 8 mV above VREF_F |
-| tildo_pass | cells/tildo_pass.spice | 400/0.35 pfet_01v8 pass device with its 1:25 gate diode, 120 kOhm res_high_po divider, light-load bleed of about 20 uA that fades out above about 120 uA |
+| tildo_ea | cells/tildo_ea.spice | Symmetric OTA with a pfet_01v8_lvt pair on a tail that tracks the load (3 uA fixed, 27 uA more for the first few us of SETTLE, and a 1:53 copy of the pass current); a second stage that compares G2 with VREF_F in a pfet_01v8_lvt pair on a 20 uA tail, whose gate is filtered from IBIAS by 8 MOhm and 1 pF and shorted while BYPASS is high; a 15 pF Miller capacitor with a 2.6 kOhm nulling resistor from VOUT to X; a release catch that sinks VOUT once FB sits about 8 mV above VREF_F |
+| tildo_pass | cells/tildo_pass.spice | 400/0.35 pfet_01v8 pass device with its 1:28.6 gate diode, 120 kOhm res_high_po divider with a 10 pF feed-forward capacitor across its top half, light-load bleed of about 20 uA that fades out above about 120 uA |
 | tildo_filter | cells/tildo_filter.spice, layout/tildo_filter.py | 8 MOhm res_xhigh_po over the substrate and 20 pF cap_mim_m3_1, with a transmission-gate bypass |
 | tildo_bias | cells/tildo_bias.spice, layout/tildo_bias.py | Beta multiplier with start-up, 2 uA into the amplifier's bias diode; IBIAS lifted to VIN while BIAS_EN is low |
 | tildo_discharge | cells/tildo_discharge.spice, layout/tildo_discharge.py | 1.6/0.5 switch from VOUT to VSS while LDO_EN is low |
@@ -229,6 +229,7 @@ specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed o
 | `make flow` | Places and routes the sequencer into `build/flow` if its RTL or flow changed, and prints its slack and violations (Sequencer layout, below) |
 | `make corners` | Runs the analog benches at the crossings of process, supply and temperature outside the locked corners (`doc/corners.rst`) |
 | `make plots` | Renews the plots in `doc/plots` from fresh runs at tt, and at every corner for the supply rejection and the line step |
+| `make characterise` | Runs the datasheet's characterisation at the three corners (dropout, output impedance, the 100 ns load edge, the phase margin with mismatch and the power-down current with the clock running and stopped), and writes `doc/characterisation.csv` and the output impedance plot |
 
 CI runs `.ci/run`, which checks for every tool, calls `make test`, prints `signoff/pending` and ends with a
 line of passed and failed counts. `make test` runs one simulation a core, leaving two cores for the rest of
@@ -310,9 +311,9 @@ values must lie in the window.
 | system | tildo with the sequencer, VREF held at 0 V until EN first rises, two wake-ups with EN low from 31.5 to 34.5 us, to 1.9 us past the second READY | t_settle_us, vout_peak_v, ready_error_pct, release_step_mv, iq_ua, t_ready_us and t_ready_early_us (the later and the earlier wake-up), vout_final_v |
 | noise | leaves wired as tildo_ldo, quiet mode, .noise | vn_uvrms (10 kHz to 1 MHz) |
 | accuracy | tildo_ldo, quiet mode, operating point | vout_v |
-| load_step | tildo_ldo, quiet mode, 10 to 450 uA with 1 us edges, VOUT tested before the step and over the last 1 us | undershoot_mv, overshoot_mv, vout_max_v (from the load's fall on), ring_cycles |
+| load_step | tildo_ldo, quiet mode, 10 to 450 uA with 1 us edges (t_edge), VOUT tested before the step and over the last 1 us | undershoot_mv, overshoot_mv, vout_max_v (from the load's fall on), ring_cycles (after the rise), ring_cycles_release (after the fall) |
 | stability | leaves wired as tildo_ldo, loop broken between X and G2 | pm_deg, gm_db, ugf_khz |
-| power_down | tildo, EN high from 1 to 14 us, clock running, 10 uA sink, READY and VOUT tested before EN falls | ipd_ua (18 to 20 us) |
+| power_down | tildo, EN high from 1 to 14 us, clock running (or stopped 16 cycles after EN falls, with clock_stop=1), 10 uA sink, READY and VOUT tested before EN falls | ipd_ua (18 to 20 us), ipd_settled_ua (the last 2 us, printed only when the 2 us halfway from EN's fall lie within 5% of it), t_pd_settle_us (EN's fall to the last exit of the 1 us mean from +/-10% of the settled current) |
 | psrr | tildo_ldo, quiet mode, AC on VIN | psrr_db at 100 kHz, psrr_1mhz_db at 1 MHz |
 | line | tildo_ldo, quiet mode, VIN stepped up by 100 mV at 5 us and back at 45 us with 1 us edges | vout_step_mv (both edges, against VOUT before the first) |
 | pushing | `benches/pushing.py`: the oscillator load at three supplies, then tildo_ldo at its current for a line step and .noise (below) | pushing_mhz_per_v, f_osc_ghz, iosc_ua, vout_step_mv, vn_1mhz_nv, carrier_line_khz, carrier_noise_dbc |
@@ -324,11 +325,15 @@ values must lie in the window.
 | discharge_alone | tildo_discharge alone, VOUT held at 1.2 V with the macro's loads on it in kit devices, then LDO_EN falling through a kit buffer (`signoff/tildo_discharge.toml`) | discharge_us |
 | power_off | the extracted macro with EN low through a kit buffer and the clock running, 3 us (`signoff/tildo_macro.toml`) | ipd_ua (mean VIN current over the last 2 us, printed only when VOUT stays below 10 mV, READY low and the clock pin takes charge), clock_pin_ff |
 | model | `benches/model.py`: block runs at the corner set the real-number model's parameters, the model runs over a 368 us packet in Icarus, and its own transistor run of tildo from EN to 1.16 us past READY judges the model's wake-up (tt only) | wakeup_error_pct, t_wake_us, vout_v, vn_uvrms, t_wake_transistor_us |
+| dropout | tildo_ldo, quiet mode, 450 uA, VIN swept down from 1.98 V with the enables driven from VIN (no row) | dropout_mv (VIN less VOUT where VOUT first falls 1% below its value at 1.98 V), vin_dropout_v |
+| zout | tildo_ldo, quiet mode, 1 A of AC into VOUT from 100 Hz to 100 MHz (no row) | zout_1khz_ohm, zout_100khz_ohm, zout_1mhz_ohm, zout_peak_ohm and zout_peak_khz |
+| noise_breakdown | `benches/noise_breakdown.py`: the noise testbench with a per-device summary, the extracted devices matched to the schematic's, R_f and the tail filter added as in the noise testbench (no row) | breakdown.csv in the run folder, vn_1mhz_nv, vn_uvrms, and the sources' sums against both totals |
 | logic | `scripts/logic.py`: the logic testbench and the reset test in Icarus, around the sequencer RTL and the model, no corners | failures, unknown_outputs |
 | flow | `scripts/flow_seq.py`: the stock OpenROAD flow on tildo_seq, timed at the slow and fast Liberty corners with a 5% derate, no corners | slack_slow_ns, slack_fast_ns, violations |
 
 The block testbenches in `benches/blocks` were used to size each block on its own and are not part of
-sign-off.
+sign-off. signoff runs only the benches that a row names, so dropout, zout and noise_breakdown cost CI
+nothing. They serve the datasheet and the design notes.
 
 Note that the kit's res_xhigh_po is noiseless in ngspice's .noise, so the noise testbenches add the thermal
 noise of the reference filter's R_f and of the second stage's tail filter, each from its conductance and
