@@ -30,13 +30,15 @@ xload vout 0 set oscillator_load
 * stepping, as in the system testbench
 .options klu bypass=1 rshunt=1e12 noopiter
 
-* Run until the supply current has settled. X is parked at VIN a few us after EN falls, so with the clock
-* running 40 us is enough. With the clock stopped the current falls to a few nA, and the slow tails of
-* the remaining nodes take longer, so that run goes to 4 ms, where the steps grow to 1 us. Over such steps
+* Run until X's clamp has charged the Miller capacitor, whose current falls as 1/t. With the clock running
+* 90 us leaves the 2 us halfway back within 2 to 4% of the last 2 us at tt and ff_hot. With the clock
+* stopped the current falls to a few nA and takes about 3 ms, where the steps grow to 1 us. Over such steps
 * the trapezoidal rule leaves VIN's current alternating by tens of nA from one step to the next, so the run
-* with the clock stopped integrates with Gear's method.
+* with the clock stopped integrates with Gear's method. Note that ngspice takes some clock edges in fewer
+* steps from 61 to 122 us, between two powers of two in seconds, and reads the clock's share about 2% lower
+* there.
 .csparam clock_stop = {clock_stop}
-.csparam run_stop = {clock_stop ? 4m : 40u}
+.csparam run_stop = {clock_stop ? 4m : 90u}
 
 .control
 set num_threads=1

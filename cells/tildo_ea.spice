@@ -6,7 +6,7 @@
 * pass current raises it at full load, and a boost part slews X at wake-up.
 xbias IBIAS IBIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same load as in the bias start-up bench
 xtail tail IBIAS VIN VIN sky130_fd_pr__pfet_01v8_lvt w=6 l=2 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ 3 uA, low gm1 at light load for the phase margin
-xboost tail IBIAS boost VIN sky130_fd_pr__pfet_01v8_lvt w=54 l=2 nf=18 ad=7.83 as=8.7 pd=62.22 ps=69.6 $ 27 uA more, to slew X down from VIN in about 0.7 us at ss_cold
+xboost tail IBIAS boost VIN sky130_fd_pr__pfet_01v8_lvt w=54 l=2 nf=18 ad=7.83 as=8.7 pd=62.22 ps=69.6 $ 27 uA more, so X slews fast at wake-up
 xboost_switch boost bypass_b boost_timed VIN sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ closed while BYPASS is high
 xboost_timer boost_timed boost_gate VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ opens 2 to 4 us after LDO_EN rises, lvt so that the boost lasts at ss_cold
 xtrack tail VG VIN VIN sky130_fd_pr__pfet_01v8 w=7.5 l=0.35 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ 1:53 of the pass array, 9 uA at full load for the line step
@@ -93,12 +93,8 @@ xbypass_p bypass_b BYPASS VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=
 xzero VOUT comp VSS sky130_fd_pr__res_high_po w=1.41 l=10 $ 2.6 kOhm, best phase margin over load
 xmiller comp X sky130_fd_pr__cap_mim_m3_1 w=86.6 l=86.6 $ 15 pF, with C_ff across the divider, for the line step
 
-* hold VG and X at VIN while disabled
+* hold VG at VIN and X a diode drop below it while disabled
 xhold_x x_hold LDO_EN VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weaker than xhold_vg, so VG clamps first
-xhold_x_diode X X x_hold VIN sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lifts X to a diode drop below VIN at once
-* Park X at VIN once the timer has run down, because the diode alone charges the
-* Miller capacitor with a current that falls only as 1/t.
-xpark_enable x_park LDO_EN VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ conducts while LDO_EN is low
-xpark X boost_gate x_park VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ closes 0.4 to 2 us after LDO_EN falls, once VG is clamped
+xhold_x_diode X X x_hold VIN sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds X a diode drop below VIN, near where the pair turns on, to shorten the slew at enable
 xhold_vg VG LDO_EN VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns the pass device off first when LDO_EN falls
 .ends tildo_ea

@@ -652,19 +652,25 @@ Release step from the wake-up boost
 
 Power-down current falling as 1/t
    The diode that lifts X when LDO_EN falls charges the Miller capacitor with a current that falls only as
-   C n Ut / t, so the power-down current had not settled in the row's window (0.62 uA at tt, 18 to 20 us)
-   and took 29 us at ff_hot and 41 us at tt to come within 10% of its settled value (0.35 and 0.25 uA), and
-   about 1 ms at tt with the clock stopped. X is now parked at VIN by a switch that the same timer closes
-   0.4 to 2 us after LDO_EN falls, once VG is clamped and VOUT mostly discharged. On the schematic the
-   current then settles about 4 us after EN falls (0.29 uA at tt and 0.39 uA at ff_hot in the row's window).
+   C n Ut / t. The power-down current is therefore still falling in the row's window (18 to 20 us, 4 to
+   6 us after EN falls), and comes within 10% of its settled value only after about 30 us at ff_hot and
+   40 us at tt with the clock running, and about 1 ms at tt with it stopped. power_down therefore runs to
+   90 us with the clock running and to 4 ms with it stopped (Testbenches in the README).
 
-Wake-up from a parked X
-   With X parked at VIN, the first stage has to slew it about 1 V at wake-up instead of about 0.2 V, and the
-   wake-up at ss_cold took 9.34 us with a release step of 7.65 mV (schematic). The boost was raised from 9
-   to 27 uA and its timer switch made pfet_01v8_lvt, whose lower threshold keeps the boost on for about
-   1.1 time constants at ss_cold instead of 0.7. That gives 6.16 us and 0.21 mV at ss_cold and 4.83 us and
-   0.37 mV at ff_hot on the schematic. The boost costs no quiescent current, because the timer has ended it
-   before READY.
+   A switch that parked X at VIN was tried and dropped. Closed by the boost timer 0.4 to 2 us after LDO_EN
+   fell, it settled the current within about 5 us at tt and ff_hot (0.31 and 0.46 uA in the row's window),
+   but at ss_cold it closed so late that the window read 3.80 uA, and in the CI run the discharge at
+   ss_cold and 85 C took 3.86 us against its 3 us limit, because the charge that the park drove through the
+   Miller capacitor lifted VOUT from 15 mV back to 23.6 mV. A slow park from LDO_EN (0.42/2 pfet_01v8)
+   kept the discharge at 2.11 us but left 1.51 uA in the window at tt (schematic). With X parked at VIN the
+   first stage also had to slew X about 1 V at wake-up instead of about 0.2 V, which took the wake-up at
+   ss_cold to 9.34 us until the boost was raised.
+
+Boost of 27 uA
+   The boost was raised from 9 to 27 uA and its timer switch made pfet_01v8_lvt, whose lower threshold
+   keeps the boost on for about 1.1 time constants at ss_cold instead of 0.7. With X parked at VIN that
+   gave 6.16 us at ss_cold and a release step of 0.21 mV (schematic). Both were kept when the park was
+   dropped, because the boost costs no quiescent current, the timer having ended it before READY.
 
 Tracking loop
    The copy of the pass current closes a loop of its own (pass current, tail, gm1, pass current), whose

@@ -377,8 +377,6 @@ def build():
         mos(layout, "catch_up", "p", 2, 4, 1, "catch", "up", "VIN", lvt=True),
         mos(layout, "hold_x", "p", 0.42, 0.15, 1, "x_hold", "LDO_EN", "VIN"),
         mos(layout, "hold_x_diode", "p", 2, 0.5, 1, "X", "X", "x_hold"),
-        mos(layout, "park_enable", "p", 1, 0.15, 1, "x_park", "LDO_EN", "VIN"),
-        mos(layout, "park", "p", 1, 0.15, 1, "X", "boost_gate", "x_park"),
         mos(layout, "hold_vg", "p", 1, 0.15, 1, "vg", "LDO_EN", "VIN"),
         mos(layout, "bypass_p", "p", 0.42, 0.15, 1, "bypass_b", "BYPASS", "VIN"),
     ] + pass_array(), tap=("n", "VIN"), right=True)
