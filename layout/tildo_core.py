@@ -269,18 +269,24 @@ def raised(device, lift):
     return wrapper
 
 
-def quiet_filter(width, length, count):
-    """Tail-gate filter legs lying in one folded chain, from IBIAS to quiet_bias, bridged at alternate ends."""
-    chain = ["IBIAS"] + [f"quiet{index}" for index in range(1, count)] + ["quiet_bias"]
+def folded_chain(name, first, stem, last, width, length, count):
+    """Poly legs in one chain from first to last, bridged at alternate ends, so both ends share a side."""
+    chain = [first] + [f"{stem}{index}" for index in range(1, count)] + [last]
     units = [(chain[index], chain[index + 1]) if index % 2 == 0 else (chain[index + 1], chain[index])
              for index in range(count)]
-    legs = resistors(layout, "quiet_legs", width, length, units, xhigh=True)
+    legs = resistors(layout, name, width, length, units, xhigh=True)
 
     # join each pair of neighbours that share a node
     pitch = width + 0.6
     for index in range(count - 1):
         low, high = (-2.05, -1.45) if index % 2 == 0 else (length + 1.45, length + 2.05)
         rect(legs.cell, "met1", index * pitch + 0.05, low, (index + 1) * pitch + width - 0.05, high)
+    return legs, pitch
+
+
+def quiet_filter(width, length, count):
+    """Tail-gate filter legs lying in one folded chain, from IBIAS to quiet_bias."""
+    legs, pitch = folded_chain("quiet_legs", "IBIAS", "quiet", "quiet_bias", width, length, count)
 
     # Lay the legs down, upper ends to the right beside the tail, and bring out
     # the chain's two ends there. A long quiet_bias track over the substrate
@@ -297,16 +303,7 @@ def quiet_filter(width, length, count):
 
 def timer_legs(width, length, count):
     """Boost timer legs standing in one folded chain from LDO_EN to boost_gate, both ends at the top."""
-    chain = ["LDO_EN"] + [f"timer{index}" for index in range(1, count)] + ["boost_gate"]
-    units = [(chain[index], chain[index + 1]) if index % 2 == 0 else (chain[index + 1], chain[index])
-             for index in range(count)]
-    legs = resistors(layout, "timer_legs", width, length, units, xhigh=True)
-
-    # join each pair of neighbours that share a node
-    pitch = width + 0.6
-    for index in range(count - 1):
-        low, high = (-2.05, -1.45) if index % 2 == 0 else (length + 1.45, length + 2.05)
-        rect(legs.cell, "met1", index * pitch + 0.05, low, (index + 1) * pitch + width - 0.05, high)
+    legs, pitch = folded_chain("timer_legs", "LDO_EN", "timer", "boost_gate", width, length, count)
 
     # Lift the legs so that their marker stays 0.525 um clear of the row's n-tap (rpm.3).
     device = Device(layout, "boost_timer_legs")
