@@ -171,7 +171,7 @@ Electrical characteristics
 --------------------------
 
 Every figure below comes from the whole ``signoff run`` of every configuration in the CI run on a clean
-clone of commit ea5e762 (2026-12-20), as listed in Tildo, Results. Typical is the tt corner. Worst is the
+clone of commit 1c3699c (2026-12-21), as listed in Tildo, Results. Typical is the tt corner. Worst is the
 worst over the corners that the row names, with the corner in parentheses. The Source column says what
 was simulated. "Extracted blocks" means the core (error amplifier, pass device and divider), the filter,
 the bias and the discharge each as its C-only extraction, and the sequencer as its routed netlist of the
@@ -190,77 +190,77 @@ rows are stretch goals, which gate nothing.
      - Source
    * - Output noise, 10 kHz to 1 MHz, quiet mode, 450 uA
      - at most 120 uVrms
-     - 59.3 uVrms
-     - 64.4 uVrms (ff_hot)
+     - 46.7 uVrms
+     - 53.3 uVrms (ff_hot)
      - extracted blocks
    * - Enable to within 1% of final, bypass closed, 450 uA
      - at most 10 us
-     - 5.45 us
-     - 7.58 us (ss_cold)
+     - 4.49 us
+     - 6.04 us (ss_cold)
      - extracted blocks
    * - Highest output from enable to the end of the run, 450 uA
      - at most 1.26 V
-     - 1.1993 V
-     - 1.2004 V (ss_cold)
+     - 1.2000 V
+     - 1.2016 V (ss_cold)
      - extracted blocks
    * - Output level, quiet mode, 10 and 450 uA, 1.62 and 1.98 V
      - 1.164 to 1.236 V
-     - 1.1979 to 1.2011 V
-     - 1.1978 to 1.2015 V
+     - 1.1968 to 1.2001 V
+     - 1.1965 to 1.2005 V
      - extracted blocks
    * - Output level with mismatch, mean and 3 sigma of 30 samples
      - 1.164 to 1.236 V
-     - 1.1882 to 1.2100 V
-     - 1.1876 to 1.2120 V
+     - 1.1887 to 1.2108 V
+     - 1.1873 to 1.2126 V
      - extracted blocks
    * - Undershoot, 10 to 450 uA in 1 us
      - at most 100 mV
-     - 64.8 mV
-     - 76.7 mV (ss_cold)
+     - 62.8 mV
+     - 68.8 mV (ss_cold)
      - extracted blocks
    * - Phase margin at 10, 70 and 450 uA
      - at least 45 deg
-     - 52.4, 56.3 and 64.5 deg
-     - 47.3 deg (ff_hot, 10 uA)
+     - 57.2, 57.7 and 57.3 deg
+     - 52.0 deg (ff_hot, 10 uA)
      - extracted blocks
-   * - Phase margin at 10 uA with mismatch, 30 samples
+   * - Phase margin at 10 uA with mismatch, 30 samples at each corner
      - at least 45 deg
-     - 50.1 deg (worst sample)
-     - 50.1 deg (tt, sample 24)
+     - 52.5 deg (worst sample)
+     - 48.1 deg (ff_hot, sample 17)
      - extracted blocks
    * - Quiescent current in READY
      - at most 100 uA
-     - 84.9 uA (10 uA), 88.0 uA (450 uA)
+     - 66.7 uA (10 uA), 87.2 uA (450 uA)
      - tt only
      - extracted blocks
    * - Power-down current, clock running
      - at most 2 uA
      - 
-     - 0.84 uA (ff_hot only)
+     - 0.73 uA (ff_hot only)
      - extracted blocks
    * - Output error from READY on
      - at most 1%
-     - 0.042%
-     - 0.044% (ss_cold)
+     - 0.028%
+     - 0.036% (ff_hot)
      - extracted blocks
    * - Bias start-up to within 10%, IBIAS loaded by the core
      - at most 1 us
-     - 0.125 us
-     - 0.201 us (ss_cold)
+     - 0.128 us
+     - 0.200 us (ss_cold)
      - extracted blocks
    * - Bias start-up with mismatch, 30 samples
      - at most 1 us
-     - 0.153 us (worst sample)
-     - 0.153 us (tt, sample 16)
+     - 0.156 us (worst sample)
+     - 0.156 us (tt, sample 16)
      - extracted blocks
    * - Discharge to 10 mV, tildo_ldo, -20 and 85 C
      - at most 3 us
-     - 1.15 and 1.70 us
-     - 2.24 us (ss_cold, 85 C)
+     - 1.03 and 1.50 us
+     - 1.99 us (ss_cold, 85 C)
      - extracted blocks
    * - Model wake-up time against the transistors
      - at most 10%
-     - 1.50%
+     - 0.90%
      - tt only
      - model against the extracted blocks
    * - Logic testbench failures
@@ -290,8 +290,8 @@ rows are stretch goals, which gate nothing.
      - routed sequencer
    * - Output level of the core alone, 450 uA (block row)
      - 1.164 to 1.236 V
-     - 1.1989 V
-     - 1.1970 to 1.2007 V
+     - 1.1990 V
+     - 1.1971 to 1.2008 V
      - extracted core
    * - VREF_F settling to 0.1% with the bypass closed (block row)
      - at most 3 us
@@ -316,12 +316,17 @@ rows are stretch goals, which gate nothing.
    * - VIN current with EN low and the clock running (macro row)
      - at most 2 uA
      - 0.24 uA
-     - 0.49 uA (ff_hot)
+     - 0.55 uA (ff_hot)
      - macro extracted whole
    * - Highest output after the load falls from 450 to 10 uA in 1 us (own row)
      - at most 1.26 V
-     - 1.2488 V
-     - 1.2537 V (ss_cold)
+     - 1.2464 V
+     - 1.2464 V (tt)
+     - extracted blocks
+   * - Ring cycles after the load's rise and after its fall, 1 us edges (own rows)
+     - 0
+     - 0 and 0
+     - 0 and 0
      - extracted blocks
    * - EN to READY, both wake-ups (own rows)
      - 11.0 to 11.3 us
@@ -330,29 +335,131 @@ rows are stretch goals, which gate nothing.
      - extracted blocks
    * - Output step for 100 mV on VIN, 1 us edges, from 1.62 and 1.88 V (own row)
      - at most 10 mV
-     - 2.50 mV
-     - 3.39 mV (ss_cold, from 1.62 V)
+     - 1.27 mV
+     - 1.48 mV (ss_cold, from 1.62 V)
      - extracted blocks
    * - Carrier shift from that step at the oscillator's current (own row)
      - at most 50 kHz
-     - 37.6 kHz
-     - 73.4 kHz (ss_cold), missed
+     - 19.4 kHz
+     - 34.6 kHz (ss_cold)
      - extracted blocks
    * - Carrier phase noise at 1 MHz from the output noise (own row)
      - at most -124.5 dBc/Hz
-     - -125.47 dBc/Hz
-     - -124.77 dBc/Hz (ss_cold)
+     - -127.47 dBc/Hz
+     - -126.19 dBc/Hz (ss_cold)
      - extracted blocks
    * - Supply rejection at 100 kHz, 450 uA (stretch)
      - at least 30 dB
-     - 37.5 dB
-     - 32.0 dB (ss_cold)
+     - 42.5 dB
+     - 39.5 dB (ss_cold)
      - extracted blocks
    * - Release step over 20 us after release (stretch)
      - at most 1 mV
-     - 0.038 mV
-     - 0.581 mV (ss_cold)
+     - 0.003 mV
+     - 0.285 mV (ff_hot)
      - extracted blocks
+
+Characterisation
+----------------
+
+The figures below are characterisation, and no row holds them. ``make characterise`` ran them with
+``signoff sim`` at the three corners on commit 1c3699c (2026-12-21), with every drawn block extracted,
+and they are taken from each run's log. ``scripts/characterise.py`` then stopped without writing
+``doc/characterisation.csv``, because the power-down current with the clock running had not settled within
+the run's 90 us at tt and ss_cold: the diode that holds X charges the Miller capacitor with a current that
+falls as 1/t, and at those corners the clock's share is small enough that the tail still counts. The
+row's corner, ff_hot, settles.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Undershoot, 10 to 450 uA in 100 ns
+     - 153.4 mV
+     - 150.3 mV
+     - 158.4 mV
+   * - Overshoot, 450 to 10 uA in 100 ns
+     - 132.4 mV
+     - 129.5 mV
+     - 135.0 mV
+   * - Highest output after that fall
+     - 1.3305 V
+     - 1.3298 V
+     - 1.3314 V
+   * - Ring cycles after the rise and the fall, 100 ns edges
+     - 0 and 0
+     - 0 and 0
+     - 0 and 0
+   * - Dropout at 450 uA (VIN less VOUT at a 1% fall)
+     - 59.5 mV
+     - 80.5 mV
+     - 254.4 mV
+   * - VIN at that point
+     - 1.246 V
+     - 1.267 V
+     - 1.440 V
+   * - Output impedance at 1 kHz, 100 kHz and 1 MHz, 10 uA
+     - 3.9, 460 and 1163 Ohm
+     - 6.7, 557 and 1066 Ohm
+     - 2.6, 371 and 1239 Ohm
+   * - Peak output impedance, 10 uA
+     - 1170 Ohm at 1.13 MHz
+     - 1068 Ohm at 0.92 MHz
+     - 1308 Ohm at 1.35 MHz
+   * - Output impedance at 1 kHz, 100 kHz and 1 MHz, 450 uA
+     - 2.2, 33.1 and 129.9 Ohm
+     - 1.5, 35.3 and 131.1 Ohm
+     - 2.5, 32.4 and 133.9 Ohm
+   * - Peak output impedance, 450 uA
+     - 200 Ohm at 7.1 MHz
+     - 186 Ohm at 5.6 MHz
+     - 224 Ohm at 8.2 MHz
+   * - Phase margin at 10 uA without mismatch
+     - 57.2 deg
+     - 61.9 deg
+     - 52.0 deg
+   * - Phase margin at 10 uA, 30 mismatch samples, least to greatest (sigma)
+     - 52.5 to 59.7 deg (1.76)
+     - 56.2 to 64.4 deg (2.12)
+     - 48.1 to 54.7 deg (1.58)
+   * - Power-down current 4 to 6 us after EN falls, clock running
+     - 0.62 uA
+     - 0.75 uA
+     - 0.73 uA
+   * - Settled power-down current, clock running
+     - not settled in 90 us (0.249 uA at the end)
+     - not settled in 90 us (0.345 uA at the end)
+     - 0.397 uA
+   * - EN's fall to within 10% of it, clock running
+     - 
+     - 
+     - 21.6 us
+   * - Power-down current 4 to 6 us after EN falls, clock stopped
+     - 0.38 uA
+     - 0.53 uA
+     - 0.46 uA
+   * - Settled power-down current, clock stopped
+     - 0.0070 uA
+     - 0.119 uA
+     - 0.137 uA
+   * - EN's fall to within 10% of it, clock stopped
+     - 1010 us
+     - 90.5 us
+     - 34.9 us
+
+The 100 ns load edge is twenty times faster than the specification's, and its undershoot is not held by
+the undershoot row, which takes 1 us edges. The dropout is VIN less VOUT where VOUT, with VIN swept down
+from 1.98 V at 450 uA, has fallen 1% below its value at 1.98 V. The settled power-down current is the
+mean over the last 2 us of a run to 90 us with the clock running and to 4 ms with it stopped 16 cycles
+after EN falls, and the time runs from EN's fall until the 1 us mean stays within 10% of it.
+
+.. figure:: plots/output_impedance.png
+
+   Output impedance at 10 and 450 uA from 100 Hz to 100 MHz at the three corners, quiet mode.
 
 Power modes
 -----------
@@ -365,16 +472,16 @@ Power modes
      - VIN current
    * - Off
      - EN low, clock running
-     - 0.84 uA at ff_hot 4 to 6 us after EN falls, 0.49 uA in the macro held off
+     - 0.73 uA at ff_hot 4 to 6 us after EN falls, 0.40 uA at ff_hot once settled, 0.55 uA in the macro held off
    * - Wake-up
      - EN high, before READY
      - the quiescent current plus the charge of the output (120 pC into 100 pF)
    * - Ready
      - EN high, READY high, load 10 uA
-     - 84.9 uA at tt plus the load
+     - 66.7 uA at tt plus the load
    * - Ready
      - EN high, READY high, load 450 uA
-     - 88.0 uA at tt plus the load
+     - 87.2 uA at tt plus the load
 
 Curves
 ------
@@ -409,13 +516,13 @@ plot names its run in its title and footer.
 
 .. figure:: plots/core_layout.png
 
-   Layout of the drawn core (error amplifier, pass device and divider), 197.4 by 256.2 um, drawn by
+   Layout of the drawn core (error amplifier, pass device and divider), 248.8 by 251.9 um, drawn by
    ``layout/tildo_core.py``.
 
 Physical data
 -------------
 
-The macro is one layout, 430.7 by 303.4 um (130,670 um2), assembled by ``layout/tildo.py`` from the drawn
+The macro is one layout, 482.1 by 299.1 um (144,182 um2), assembled by ``layout/tildo.py`` from the drawn
 core, filter, bias and discharge and the sequencer as routed by the kit's stock flow. Every pin is on
 metal 4. VIN and VSS are 4 um rings round the macro, VIN inside, on metal 4 up the sides and metal 5
 across, and you can join them anywhere on either metal. The other pins are risers that end at the top
@@ -438,16 +545,16 @@ edge.
      - x = 176.4 to 179.6, top edge
    * - VREF
      - metal 4, 0.6 um
-     - x = 273.3 to 273.9, top edge
+     - x = 324.7 to 325.3, top edge
    * - READY
      - metal 4, 0.6 um
-     - x = 402.0 to 402.6, top edge
+     - x = 453.4 to 454.0, top edge
    * - CLK
      - metal 4, 0.6 um
-     - x = 406.0 to 406.6, top edge
+     - x = 457.4 to 458.0, top edge
    * - EN
      - metal 4, 0.6 um
-     - x = 410.0 to 410.6, top edge
+     - x = 461.4 to 462.0, top edge
 
 ``make macro`` writes the GDS (``build/layout/tildo.gds``) and a LEF abstract from Magic
 (``build/layout/tildo.lef``), in which everything but the pins is an obstruction. ``xschem/tildo.sym`` is

@@ -398,7 +398,7 @@ Power straps
    (their layer resistance and capacitance sheet, Electromigration rules (estimated)), and the 1.6 um strap
    still carries 1.04 mA at that figure. Extraction is capacitance only, so the table below, as printed by
    ``python3 layout/tildo_core.py``, is the record of the straps. From the far end of the pass array to the
-   pin, the VIN path is at most 11.31 ohm and the VOUT path at most 10.75 ohm.
+   pin, the VIN path is at most 4.75 ohm and the VOUT path at most 3.97 ohm.
 
    .. list-table::
       :header-rows: 1
@@ -414,35 +414,35 @@ Power straps
         - passives row, lower channel
         - metal 2
         - 1.60
-        - 28.4
+        - 19.2
         - 16
         - 4.48
       * - VOUT
         - passives row, lower channel
         - metal 2
         - 1.60
-        - 77.1
+        - 140.0
         - 16
         - 4.48
       * - VSS
         - passives row, lower channel
         - metal 2
         - 1.60
-        - 78.5
+        - 69.3
         - 16
         - 4.48
       * - VOUT
         - passives row, upper channel
         - metal 2
         - 1.60
-        - 45.6
+        - 36.4
         - 16
         - 4.48
       * - VSS
         - passives row, upper channel
         - metal 2
         - 1.60
-        - 78.5
+        - 69.3
         - 16
         - 4.48
       * - VIN
@@ -456,70 +456,77 @@ Power straps
         - nmos row, lower channel
         - metal 2
         - 1.60
-        - 183.2
+        - 144.5
         - 16
         - 4.48
       * - VOUT
         - nmos row, upper channel
         - metal 2
         - 1.60
-        - 75.9
+        - 45.1
         - 16
         - 4.48
       * - VSS
         - nmos row, upper channel
         - metal 2
         - 1.60
-        - 182.3
+        - 143.6
         - 16
         - 4.48
       * - VSS
         - stage row, upper channel
         - metal 2
         - 1.60
-        - 169.0
+        - 37.5
         - 16
         - 4.48
       * - VIN
         - pmos row, lower channel
         - metal 2
         - 1.60
-        - 174.8
+        - 165.4
+        - 16
+        - 4.48
+      * - VSS
+        - pmos row, lower channel
+        - metal 2
+        - 1.60
+        - 90.4
         - 16
         - 4.48
       * - VIN
         - pmos row, upper channel
         - metal 2
         - 1.60
-        - 126.9
+        - 39.4
         - 16
         - 4.48
       * - VOUT
         - pmos row, upper channel
         - metal 2
         - 1.60
-        - 126.6
+        - 39.2
         - 16
         - 4.48
       * - VIN
         - spine
         - metal 3
         - 1.60
-        - 256.2
+        - 251.9
         - -
         - 10.88
       * - VOUT
         - spine
         - metal 3
         - 1.60
-        - 254.3
+        - 250.0
         - -
         - 10.88
       * - VSS
         - spine
         - metal 3
         - 1.60
-        - 252.4
+        - 248.1
         - -
         - 10.88
 
@@ -625,7 +632,7 @@ Light-load margin lost in the extraction
    (67 fF of wiring against about 100 fF of devices, at 0.3 uA of drive current) and 2.1 deg on VG. The
    drive branch now sits at the spine end of the NMOS and stage rows, and every row above the capacitors
    is pushed against the spine, so the drive node carries 33 fF. The extraction now costs about 5 deg
-   there (57.4 deg on the schematic, 52.2 deg extracted).
+   there (57.4 deg on the schematic, 52.0 deg extracted in the CI run on commit 1c3699c).
 
 Supply rejection lost in the extraction
    The extracted core lost 3.2 dB of rejection at 100 kHz at every corner. All of it came from quiet_bias,
@@ -639,7 +646,7 @@ Load release with a tracking tail
    With the tracking tail alone the release reached 1.269 V at ss_cold on the schematic, because at 10 uA
    the first stage has about a third of its former tail to answer the ramp. C_ff raises the feedback
    factor above its zero (265 kHz), which brings it to 1.254 V, and a release catch of 120 units instead
-   of 100 to 1.2465 V (tt, extracted). No ringing follows the release at any corner.
+   of 100 to 1.2464 V (tt, extracted). No ringing follows the release at any corner.
 
 Release step from the wake-up boost
    With the boost switched off by BYPASS, the release step (a stretch row, at most 1 mV) read 1.50 mV at tt
@@ -762,7 +769,7 @@ both sides together.
      - 656
 
 The noise breakdown below comes from ``signoff sim signoff/tildo.toml noise_breakdown --corner
-tt,ss_cold,ff_hot`` (450 uA, quiet mode, extracted blocks). It gives each device's share of the output
+tt,ss_cold,ff_hot`` on commit 1c3699c (450 uA, quiet mode, extracted blocks). It gives each device's share of the output
 noise power at 1 MHz and over 10 kHz to 1 MHz, and adds R_f and the tail filter's resistor, which .noise
 treats as noiseless. At 1 MHz the drive diode leads at every corner, because the inner Miller loop refers
 its noise current to the output through the second-stage pair. Over the band the divider leads, and the
@@ -809,7 +816,7 @@ first stage's mirrors follow, with R_f (5 to 9 uVrms) and the tail filter (about
      - ff_hot
    * - 1
      - divider 22.3 (23%)
-     - divider 19.7 (22%)
+     - divider 19.6 (22%)
      - divider 25.2 (22%)
    * - 2
      - xpull_down 15.1 (10%)
@@ -825,7 +832,7 @@ first stage's mirrors follow, with R_f (5 to 9 uVrms) and the tail filter (about
      - xdiode_fb 16.1 (9%)
    * - 5
      - xdiode_ref 14.2 (9%)
-     - xdiode_ref 12.5 (9%)
+     - xdiode_ref 12.6 (9%)
      - xdiode_ref 16.0 (9%)
    * - Total
      - 46.7

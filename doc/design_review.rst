@@ -6,7 +6,9 @@ it by hand. A second review of the plan added one more case. The table keeps eac
 case, its severity, the fix that the design carries, and the testbench and row that cover it. The figures
 are the worst over the row's corners and loads in ``make signoff`` on a clean clone of commit 88a9ee7
 (2026-12-20), with the core simulated as its extraction, except rows 15 and 21, whose figures come from
-the CI run on a clean clone of commit ea5e762 with every drawn block extracted.
+the CI run on a clean clone of commit ea5e762 with every drawn block extracted. A third round read the loop at
+the oscillator's load (rows 25 to 35). Their figures come from the CI run on a clean clone of commit
+1c3699c, except rows 32 and 35, which come from ``make characterise`` on the same commit.
 
 .. list-table::
    :header-rows: 1
@@ -236,7 +238,7 @@ simulated as its extraction and the filter, bias and discharge as schematics.
      - A fixed tail of 3 uA and tracking at 1:53 of the pass current, with the gate ratio raised to
        1:28.6 to pay for it. The aims are at most 88 uA at 450 uA and 70 uA at 10 uA.
      - system at tt, 10 and 450 uA (quiescent)
-     - FIGURE_25
+     - 66.7 uA at 10 uA and 87.2 uA at 450 uA (tt)
    * - 26
      - C_ff's noise saving at 1 MHz was taken at the in-band noise gain.
      - serious
@@ -244,28 +246,28 @@ simulated as its extraction and the filter, bias and discharge as schematics.
        Loop margins at the oscillator's load). The drive diode leads at 1 MHz, and the second-stage tail
        stays at 20 uA.
      - pushing at every corner (carrier_noise); noise_breakdown
-     - FIGURE_26
+     - -126.19 dBc/Hz (ss_cold); the drive diode 14.3 to 16.4 nV/rtHz of 29.7 to 37.3 at 1 MHz
    * - 27
      - C_ff and a larger fixed tail would lower the light-load margin instead of raising it.
      - serious
      - The fixed tail is 3 uA (gm1 at 10 uA about 0.35 of the first design's), raised by 27 uA only for the
        first few us of SETTLE. The drive node's wiring was shortened in the drawing.
      - stability at every corner (phase_margin, phase_margin_mismatch)
-     - FIGURE_27
+     - 52.0 deg (ff_hot, 10 uA)
    * - 28
      - C_ff adds a settling tail to the wake-up.
      - minor
      - C_ff is 10 pF (0.6 us with the divider's top half), and the boost of the first few us of SETTLE
        shortens the slew.
      - system at every corner (wakeup_time)
-     - FIGURE_28
+     - 6.04 us (ss_cold)
    * - 29
      - C_ff and a larger tail raise the release catch's loop gain, which could ring.
      - minor
      - The own rows step_ringing and release_ringing hold the ring cycles after the load's rise and fall at
        0.
      - load_step at every corner
-     - FIGURE_29
+     - 0 ring cycles after the rise and the fall at every corner; load release 1.2464 V (tt)
    * - 30
      - Two divider noise figures were slightly off.
      - minor
@@ -277,13 +279,13 @@ simulated as its extraction and the filter, bias and discharge as schematics.
      - serious
      - phase_margin_mismatch runs its 30 samples at ss_cold, tt and ff_hot, with the levers of row 27.
      - stability, 30 samples at every corner
-     - FIGURE_31
+     - 48.1 deg (ff_hot, sample 17), 90 samples from 48.1 to 64.4 deg
    * - 32
      - The 100 ns load edge was nowhere in the datasheet.
      - minor
      - The datasheet gives load_step at t_edge = 100 ns at the three corners as a characterisation figure.
      - ``make characterise``
-     - FIGURE_32
+     - 153.4 / 150.3 / 158.4 mV down and 132.4 / 129.5 / 135.0 mV up (tt / ss_cold / ff_hot), no ringing
    * - 33
      - The drawn core lost about 3.2 dB of supply rejection against its schematic.
      - minor
@@ -291,19 +293,20 @@ simulated as its extraction and the filter, bias and discharge as schematics.
        under its channels, and its capacitor sits at the top of its row (design notes, Supply rejection
        lost in the extraction).
      - psrr and line on the extracted core
-     - FIGURE_33
+     - extraction's loss at 100 kHz 0.97, 0.76 and 0.57 dB (ss_cold, tt, ff_hot; design notes); psrr 39.5 dB (ss_cold)
    * - 34
      - The bias current follows VIN.
      - minor
      - An ideal bias current in its place gained only 0.1 to 0.2 dB at ss_cold, so tildo_bias keeps its
        output device (Supply rejection attempts, Loop levers at the oscillator's load, change 5).
      - psrr, line and pushing (carrier_line)
-     - FIGURE_34
+     - psrr 39.5 dB, carrier_line 34.6 kHz (ss_cold)
    * - 35
      - The power-down figure is taken while X's clamp still charges the Miller capacitor.
      - minor
-     - X is parked at VIN a few us after LDO_EN falls, so the current settles within a few us. power_down
-       also prints the settled current and the time to settle within 10% of it, and the datasheet gives both
-       with the clock running and stopped.
+     - power_down runs to 90 us and also prints the settled current and the time to settle within 10% of
+       it, and the datasheet gives both with the clock running and stopped. A park of X at VIN that settled
+       the current faster was dropped, because it slowed the discharge (design notes, Power-down current
+       falling as 1/t).
      - power_down at every corner
-     - FIGURE_35
+     - power_down 0.73 uA (ff_hot, row); settled 0.397 uA after 21.6 us at ff_hot with the clock running, 0.137 uA after 34.9 us with it stopped; at tt and ss_cold with the clock running not settled within 90 us

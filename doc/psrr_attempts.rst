@@ -460,9 +460,10 @@ testbench subtracts the sink's own current.
      - quiescent current -1.5 uA at 450 uA, for the quiescent aim of 88 uA
      - kept
 
-The extracted core of the adopted design gives, in ``signoff sim`` runs of load_step, psrr, line, noise,
-accuracy, pushing and stability at the three corners: carrier_line 34.6 kHz at ss_cold (19.5 at tt, 11.9
-at ff_hot), carrier_noise -126.19 dBc/Hz, rejection at 100 kHz 39.5 dB, phase margin at least 52.2 deg
-and at least 49.6 deg in the 90 mismatch samples at 10 uA, and the load release at most 1.2465 V. The row
-left the pending list. The design notes (Loop margins at the oscillator's load) give the operating point
-and the noise breakdown.
+The adopted design gives, in the CI run on a clean clone of commit 1c3699c with every drawn block
+extracted: carrier_line 34.6 kHz at ss_cold (19.4 at tt, 11.9 at ff_hot), carrier_noise -126.19 dBc/Hz,
+rejection at 100 kHz 39.5 dB, phase margin at least 52.0 deg and at least 48.1 deg in the 90 mismatch
+samples at 10 uA, and the load release at most 1.2464 V. The row left the pending list. The boost of
+change 1 was later raised to 27 uA and ended by a timer a few us into SETTLE, so that its offset step does
+not land on the release (design notes, Release step from the wake-up boost). The design notes (Loop margins
+at the oscillator's load) give the operating point and the noise breakdown.

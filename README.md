@@ -53,72 +53,85 @@ resets every flop at once. The clock passes a kit clock-gate cell and stops whil
 ## Results
 
 The figures below come from the whole `signoff run` of every configuration in the CI run on a clean clone
-of commit ea5e762 (2026-12-20). Each figure is the worst over the corners that the row names: tt (1.8 V,
+of commit 1c3699c (2026-12-21). Each figure is the worst over the corners that the row names: tt (1.8 V,
 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low). "Extracted
 blocks" means that the core, the filter, the bias and the discharge were each simulated as their C-only
 extraction and the sequencer as its routed netlist of the kit's cells, with the flow's wire loads. Only
 the testbenches' own drivers (the kit buffers on the enables and the clock, the load and the reference
-source) are not part of a layout, which is why signoff labels these rows "on the schematic". A second CI
-run on a clean clone of commit 3679230, which changed only documents, gave every figure to the digit.
+source) are not part of a layout, which is why signoff labels these rows "on the schematic". Every row is
+met and every configuration ends `SIGNOFF PASS`.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| Output noise, 10 kHz to 1 MHz, quiet mode, 450 uA | at most 120 uVrms | 64.4 uVrms | ff_hot | extracted blocks | met |
-| Enable to within 1% of final, 450 uA | at most 10 us | 7.58 us | ss_cold | extracted blocks | met |
-| Highest output from enable to the end of the run, 450 uA | at most 1.26 V | 1.2004 V | ss_cold | extracted blocks | met |
-| Output level over load and supply | 1.164 to 1.236 V | 1.1978 to 1.2015 V | ff_hot, 450 uA, 1.98 V | extracted blocks | met |
-| Output level with mismatch, mean and 3 sigma of 30 samples | 1.164 to 1.236 V | 1.1876 to 1.2120 V | ff_hot, 450 uA | extracted blocks | met |
-| Undershoot, 10 to 450 uA in 1 us | at most 100 mV | 76.7 mV | ss_cold | extracted blocks | met |
-| Phase margin, 10 to 450 uA | at least 45 deg | 47.3 deg | ff_hot, 10 uA | extracted blocks | met |
-| Phase margin at 10 uA with mismatch, 30 samples at tt | at least 45 deg | 50.1 deg | tt, sample 24 | extracted blocks | met |
-| Quiescent current in READY, tt | at most 100 uA | 88.0 uA | tt, 450 uA | extracted blocks | met |
-| Power-down current, clock running | at most 2 uA | 0.84 uA | ff_hot | extracted blocks | met |
-| Output error from READY on, tt (function_tt) | at most 1% | 0.042% | tt, 450 uA | extracted blocks | met |
-| Output error from READY on (function) | at most 1% | 0.044% | ss_cold, 450 uA | extracted blocks | met |
-| Bias start-up to within 10%, IBIAS loaded by the core | at most 1 us | 0.201 us | ss_cold | extracted blocks | met |
-| Bias start-up with mismatch, 30 samples at tt | at most 1 us | 0.153 us | tt, sample 16 | extracted blocks | met |
-| Discharge to 10 mV at -20 and 85 C, tildo_ldo | at most 3 us | 2.24 us | ss_cold, 85 C | extracted blocks | met |
-| Model wake-up time against the transistors, tt | at most 10% | 1.50% | tt | model against the extracted blocks | met |
+| Output noise, 10 kHz to 1 MHz, quiet mode, 450 uA | at most 120 uVrms | 53.3 uVrms | ff_hot | extracted blocks | met |
+| Enable to within 1% of final, 450 uA | at most 10 us | 6.04 us | ss_cold | extracted blocks | met |
+| Highest output from enable to the end of the run, 450 uA | at most 1.26 V | 1.2016 V | ss_cold | extracted blocks | met |
+| Output level over load and supply | 1.164 to 1.236 V | 1.1965 to 1.2005 V | ff_hot, 10 uA, 1.98 V | extracted blocks | met |
+| Output level with mismatch, mean and 3 sigma of 30 samples | 1.164 to 1.236 V | 1.1873 to 1.2126 V | ff_hot and ss_cold, 450 uA | extracted blocks | met |
+| Undershoot, 10 to 450 uA in 1 us | at most 100 mV | 68.8 mV | ss_cold | extracted blocks | met |
+| Phase margin, 10 to 450 uA | at least 45 deg | 52.0 deg | ff_hot, 10 uA | extracted blocks | met |
+| Phase margin at 10 uA with mismatch, 30 samples at each corner | at least 45 deg | 48.1 deg | ff_hot, sample 17 | extracted blocks | met |
+| Quiescent current in READY, tt | at most 100 uA | 87.2 uA | tt, 450 uA | extracted blocks | met |
+| Power-down current, clock running | at most 2 uA | 0.73 uA | ff_hot | extracted blocks | met |
+| Output error from READY on, tt (function_tt) | at most 1% | 0.028% | tt, 450 uA | extracted blocks | met |
+| Output error from READY on (function) | at most 1% | 0.036% | ff_hot, 450 uA | extracted blocks | met |
+| Bias start-up to within 10%, IBIAS loaded by the core | at most 1 us | 0.200 us | ss_cold | extracted blocks | met |
+| Bias start-up with mismatch, 30 samples at tt | at most 1 us | 0.156 us | tt, sample 16 | extracted blocks | met |
+| Discharge to 10 mV at -20 and 85 C, tildo_ldo | at most 3 us | 1.99 us | ss_cold, 85 C | extracted blocks | met |
+| Model wake-up time against the transistors, tt | at most 10% | 0.90% | tt | model against the extracted blocks | met |
 | Logic testbench failures and unknown outputs after reset | 0 | 0 and 0 | | model and RTL in Icarus | met |
 | Sequencer slack at slow and fast corners, 5% derate, and flow violations | at least 0 ns, 0 | 0.8015 ns slow, 0.2232 ns fast, 0 violations | fast corner | routed sequencer | met |
-| Load release, highest output after 450 to 10 uA in 1 us | at most 1.26 V | 1.2537 V | ss_cold | extracted blocks | met |
+| Load release, highest output after 450 to 10 uA in 1 us | at most 1.26 V | 1.2464 V | tt | extracted blocks | met |
+| Ring cycles after the load's rise and after its fall | 0 | 0 and 0 | every corner | extracted blocks | met |
 | READY time, both wake-ups | 11.0 to 11.3 us | 11.139 to 11.140 us | every corner | extracted blocks | met |
-| Line step, 100 mV on VIN with 1 us edges, from 1.62 and 1.88 V | at most 10 mV | 3.39 mV | ss_cold, from 1.62 V | extracted blocks | met |
-| Carrier shift from the line step at the oscillator's current | at most 50 kHz | 73.4 kHz | ss_cold | extracted blocks | missed, on the pending list |
-| Carrier phase noise at 1 MHz from the output noise | at most -124.5 dBc/Hz | -124.77 dBc/Hz | ss_cold | extracted blocks | met |
-| Supply rejection at 100 kHz, 450 uA (stretch) | at least 30 dB | 32.0 dB | ss_cold | extracted blocks | met |
-| Release step (stretch) | at most 1 mV | 0.581 mV | ss_cold | extracted blocks | met |
-| Power-off current of the extracted macro, EN low, clock running | at most 2 uA | 0.49 uA | ff_hot | macro extracted whole | met |
+| Line step, 100 mV on VIN with 1 us edges, from 1.62 and 1.88 V | at most 10 mV | 1.48 mV | ss_cold, from 1.62 V | extracted blocks | met |
+| Carrier shift from the line step at the oscillator's current | at most 50 kHz | 34.6 kHz | ss_cold | extracted blocks | met |
+| Carrier phase noise at 1 MHz from the output noise | at most -124.5 dBc/Hz | -126.19 dBc/Hz | ss_cold | extracted blocks | met |
+| Supply rejection at 100 kHz, 450 uA (stretch) | at least 30 dB | 39.5 dB | ss_cold | extracted blocks | met |
+| Release step (stretch) | at most 1 mV | 0.285 mV | ff_hot | extracted blocks | met |
+| Power-off current of the extracted macro, EN low, clock running | at most 2 uA | 0.55 uA | ff_hot | macro extracted whole | met |
 
 The rows from the load release to the carrier phase noise are the project's own rows in
-`signoff/tildo.toml` (the READY time row stands for ready_time and ready_time_early), as are the two
-mismatch rows and discharge_time, and the last row is the macro's own row in `signoff/tildo_macro.toml`.
-Note that the output error from READY on and the release step carry about 0.6 mV peak to peak of
-numerical wander from the device bypass that the clocked testbenches use (Testbenches, below). The
-release step at ss_cold is mostly the tail of the wake-up, because the output still rises about 0.4 mV
-in the microsecond before the bypass opens.
+`signoff/tildo.toml` (the ring cycles stand for step_ringing and release_ringing, the READY time for
+ready_time and ready_time_early), as are the two mismatch rows and discharge_time, and the last row is the
+macro's own row in `signoff/tildo_macro.toml`. Note that the output error from READY on and the release
+step carry about 0.6 mV peak to peak of numerical wander from the device bypass that the clocked
+testbenches use (Testbenches, below).
 
-The two mismatch rows run at tt. At the corner where each figure is worst, `signoff sim` on commit 3679230
-gave a phase margin of 45.45 to 52.74 deg over the 30 samples at ff_hot and 10 uA (sample 7 the lowest),
-and a bias start-up of 0.089 to 0.211 us over the 30 samples at ss_cold. The phase margin at ff_hot is
-thin, and the next work on the loop holds it in a row at every corner. The bias alone
+The phase margin with mismatch runs at every corner and is worst at ff_hot. The bias start-up with
+mismatch runs at tt, and `signoff sim` on commit 3679230 gave 0.089 to 0.211 us over 30 samples at
+ss_cold, where it is worst. The bias alone
 (`signoff sim signoff/tildo_bias.toml bias_alone --corner ss_cold --samples 30`) gave 1.200 to 1.703 uA
 over its 30 samples, so the block row bias_current (1.4 to 2.9 uA) holds the nominal design only, and no
 row holds the bias current in mismatch.
 
-The one unmet row is carrier_line at ss_cold. It is listed in `signoff/pending` with its best figure and
-three recorded attempts (Supply rejection attempts, Carrier shift from a line step). It follows the loop
-gain near 100 to 300 kHz, which the phase margin at 10 uA bounds from above and the carrier noise at
-1 MHz bounds from below. With the filter and bias extracted it grew from 70.5 to 73.4 kHz. The macro also
-misses three design targets that gate nothing: a quiescent current of at most 80 uA (88.0 uA at 450 uA and
-84.9 uA at 10 uA), because the second stage needs its 20 uA tail for the noise at 1 MHz; a phase margin
-of at least 50 deg (47.3 deg at ff_hot and 10 uA); and 40 dB of rejection at 100 kHz (37.5 dB at tt and
-32.0 dB at ss_cold). The noise target of 80 uVrms is met (64.4 uVrms).
+The loop was reworked for the oscillator's load (Supply rejection attempts, Loop levers at the
+oscillator's load, and the design notes). Its design targets, which gate nothing, stand as follows in the
+same CI run unless another run is named.
+
+| Target | Aim | Figure |
+|---|---|---|
+| Phase margin at 10, 70 and 450 uA, every corner | at least 50 deg | 52.0 deg (ff_hot, 10 uA) |
+| Carrier shift from the line step | at most 35 kHz | 34.6 kHz (ss_cold) |
+| Carrier phase noise at 1 MHz | at most -125.5 dBc/Hz | -126.19 dBc/Hz (ss_cold) |
+| Output noise | at most 60 uVrms | 53.3 uVrms (ff_hot) |
+| Quiescent current at tt, 450 and 10 uA | at most 88 and 70 uA | 87.2 and 66.7 uA |
+| Wake-up at ss_cold | at most 8 us | 6.04 us |
+| Load release | at most 1.25 V | 1.2464 V (tt) |
+| Settled power-down current at ff_hot, clock running | at most 0.3 uA | 0.397 uA (`make characterise` on commit 1c3699c), missed |
+
+The settled power-down current is mostly the sequencer's clock gate and leakage at 85 C: the macro held
+off with EN low from the start draws 0.55 uA there. The older targets of 80 uA of quiescent current and
+40 dB of rejection at 100 kHz are missed at 450 uA (87.2 uA) and at ss_cold (39.5 dB).
 
 ### Supply rejection and the oscillator
 
 The second stage compares G2 with the filtered reference VREF_F in a pair whose tail gate is filtered from
-IBIAS, so VIN ripple no longer reaches the drive branch directly (doc/psrr_attempts.rst).
+IBIAS, so VIN ripple no longer reaches the drive branch directly (doc/psrr_attempts.rst). The first stage's
+tail tracks the pass current, and a 10 pF capacitor across the divider's top half raises the loop gain
+from a few hundred kHz, which together bring the line step at ss_cold from 3.26 to 1.54 mV at the
+oscillator's current. The drawn core now loses 0.6 to 1.0 dB of rejection at 100 kHz against its
+schematic, against 3.2 dB before, because the tail filter's node no longer runs over the substrate.
 
 ![Supply rejection at the three corners](doc/plots/psrr.png)
 
@@ -132,11 +145,11 @@ carrier error through the oscillator's own pushing K.
 | Oscillator frequency at 1.2 V | 2.4022 GHz | 2.4025 GHz | 2.4006 GHz |
 | Oscillator current at 1.2 V | 452 uA | 399 uA | 503 uA |
 | Pushing K | 18.3 MHz/V | 22.5 MHz/V | 12.4 MHz/V |
-| Output step for 100 mV on VIN at that current, from the corner's supply or 1.88 V | 2.06 mV | 3.26 mV | 1.62 mV |
-| Carrier shift from that step | 37.6 kHz | 73.4 kHz | 20.2 kHz |
-| Output noise density at 1 MHz | 41.1 nV/rtHz | 36.4 nV/rtHz | 47.8 nV/rtHz |
-| Phase noise that it adds at 1 MHz | -125.47 dBc/Hz | -124.77 dBc/Hz | -127.53 dBc/Hz |
-| Supply rejection at 100 kHz and 1 MHz | 37.5 and 27.2 dB | 32.0 and 24.1 dB | 40.6 and 28.4 dB |
+| Output step for 100 mV on VIN at that current, from the corner's supply or 1.88 V | 1.06 mV | 1.54 mV | 0.96 mV |
+| Carrier shift from that step | 19.4 kHz | 34.6 kHz | 11.9 kHz |
+| Output noise density at 1 MHz | 32.7 nV/rtHz | 30.9 nV/rtHz | 36.1 nV/rtHz |
+| Phase noise that it adds at 1 MHz | -127.47 dBc/Hz | -126.19 dBc/Hz | -129.97 dBc/Hz |
+| Supply rejection at 100 kHz and 1 MHz | 42.5 and 32.1 dB | 39.5 and 28.9 dB | 43.5 and 33.4 dB |
 
 The oscillator's figures and the supply rejection come from the CI run named in Results.
 
@@ -157,33 +170,33 @@ symbol `xschem/tildo.sym`, which is committed and written by `scripts/tildo_symb
 
 ![Layout of the macro](doc/plots/macro_layout.png)
 
-The macro measures 430.7 by 303.4 um (130,670 um2). Its pins are all on metal 4.
+The macro measures 482.1 by 299.1 um (144,182 um2). Its pins are all on metal 4.
 
 | Port | Pin on metal 4 | Position (um, from the lower left corner) |
 |---|---|---|
 | VIN | the inner ring, 4 um wide | left side at x = 6.0 to 10.0, and round the macro |
 | VSS | the outer ring, 4 um wide | left side at x = 0 to 4.0, and round the macro |
 | VOUT | 3.2 um riser | x = 176.4 to 179.6 at the top edge |
-| VREF | 0.6 um riser | x = 273.3 to 273.9 at the top edge |
-| READY | 0.6 um riser | x = 402.0 to 402.6 at the top edge |
-| CLK | 0.6 um riser | x = 406.0 to 406.6 at the top edge |
-| EN | 0.6 um riser | x = 410.0 to 410.6 at the top edge |
+| VREF | 0.6 um riser | x = 324.7 to 325.3 at the top edge |
+| READY | 0.6 um riser | x = 453.4 to 454.0 at the top edge |
+| CLK | 0.6 um riser | x = 457.4 to 458.0 at the top edge |
+| EN | 0.6 um riser | x = 461.4 to 462.0 at the top edge |
 
 Every block is signed off on its own, and the macro as a whole, each in a configuration of kind analog.
 The main configuration, `signoff/tildo.toml`, then simulates the extractions of the core, the filter,
 the bias and the discharge, and the routed sequencer as its netlist, in every testbench that holds them.
-The figures below come from `signoff run` of each configuration in the CI run on a clean clone of commit ea5e762.
+The figures below come from `signoff run` of each configuration in the CI run on a clean clone of commit 1c3699c.
 
 | Configuration | Block | Size | Wiring | Own rows |
 |---|---|---|---|---|
-| `signoff/tildo_core.toml` | tildo_core | 197.4 by 256.2 um | 2.95 pF | core_level, the output of the core alone with a 2 uA bias sink and a 450 uA load: 1.1970 to 1.2007 V |
+| `signoff/tildo_core.toml` | tildo_core | 248.8 by 251.9 um | 3.64 pF | core_level, the output of the core alone with a 2 uA bias sink and a 450 uA load: 1.1971 to 1.2008 V |
 | `signoff/tildo_filter.toml` | tildo_filter | 53.2 by 211.1 um | 897 fF | filter_settle, the reference step to VREF_F within 0.1% with the bypass closed, at most 3 us: 2.42 us at ss_cold (1.78 us at tt) |
 | `signoff/tildo_bias.toml` | tildo_bias | 61.8 by 53.4 um | 286 fF | bias_current, 1.4 to 2.9 uA: 1.419 to 2.837 uA (2.009 uA at tt); bias_start, at most 1 us: 0.204 us at ss_cold |
 | `signoff/tildo_discharge.toml` | tildo_discharge | 14.0 by 9.7 um | 9.4 fF | discharge_time of the block alone at -20 and 85 C, at most 3 us: 1.51 us at ss_cold and 85 C |
-| `signoff/tildo_macro.toml` | tildo | 430.7 by 303.4 um | 5.17 pF | macro_power_off, the VIN current with EN low and the clock running, at most 2 uA: 0.49 uA at ff_hot (0.24 uA at tt) |
+| `signoff/tildo_macro.toml` | tildo | 482.1 by 299.1 um | 5.89 pF | macro_power_off, the VIN current with EN low and the clock running, at most 2 uA: 0.55 uA at ff_hot (0.24 uA at tt) |
 
 Each passes zero DRC errors in KLayout's deck and Magic's full rules, an LVS match and C-only extraction.
-The macro's LVS matches 1,088 devices of the whole layout against `cells/tildo.spice`, with the routed
+The macro's LVS matches 1,108 devices of the whole layout against `cells/tildo.spice`, with the routed
 sequencer as the kit's cells (`build/seq/tildo_seq_cells.spice`), its LEF abstract is checked against the
 layout, and its committed symbol against a fresh one. The core's VIN, VOUT and VSS run as 1.6 um straps
 with via arrays rated above 4 mA, and the divider is tapped at the VOUT pin (`doc/design_notes.rst`, Power
@@ -195,7 +208,9 @@ schematic and its layout (bias_startup prints no start-up time), a feedback tap 
 schematic and the layout of the core (output_level), a SETTLE count one bit short (the logic testbench),
 and the tail filter's switch with its gate on VSS, so that it never opens (carrier_noise). The layout
 faults of the block configurations are a misplaced divider tap in the core and one leg of R_f shorted in
-the filter, and LVS catches both.
+the filter, and LVS catches both. The core's configuration also plants the tracking device of the
+first-stage tail ten times too wide, in its schematic and its layout, and core_level catches it (the
+output runs up to within 30 to 50 mV of VIN).
 
 The datasheet (`doc/datasheet.rst`) gives the ports, the operating conditions, the sequence, every row with
 its typical and worst value, and the main curves.
@@ -235,13 +250,13 @@ CI runs `.ci/run`, which checks for every tool, calls `make test`, prints `signo
 line of passed and failed counts. `make test` runs one simulation a core, leaving two cores for the rest of
 the machine and at most six at once (`SIGNOFF_JOBS`, two on a machine of two to four cores), and prints
 the time of each configuration's run. The clocked testbenches (system at four operating points,
-power_down and the model bench's own wake-up) take most of it. On the routed sequencer with every block
-extracted, the system run took 11.2 CPU-minutes at tt and 450 uA with three other simulations on the
-machine, and 12.5 CPU-minutes at ff_hot with nothing else running. The whole CI run on a clean clone of
-commit ea5e762 took 24 minutes 22 seconds and 101 CPU-minutes, of which `signoff run signoff/tildo.toml`
-took 18 minutes 22 seconds and 89 CPU-minutes, the macro's configuration 3 minutes and 8.7 CPU-minutes,
-and the flow of `make seq` 2 minutes. Note that CPU time on these machines moves by up to 40% with their
-load.
+power_down and the model bench's own wake-up) take most of it, and the longest single run is power_down at
+ff_hot, which runs to 90 us with the clock running so that the power-down current settles (about 21
+CPU-minutes). The whole CI run on a clean clone of commit 1c3699c took 26 minutes 55 seconds and 111
+CPU-minutes (109.2 user, 1.7 system), of which `signoff run signoff/tildo.toml` took 21 minutes 20 seconds
+and 97 CPU-minutes, the macro's configuration 3 minutes 14 seconds and 9.4 CPU-minutes, and the flow of
+`make seq` 1 minute 24 seconds. `make characterise` ran beside it at the lowest priority. Note that CPU
+time on these machines moves by up to 40% with their load.
 
 ## Sequencer layout
 
@@ -271,7 +286,7 @@ clkdlybuf4s25_1 delay cells on EN and the outputs.
 | slack_fast_ns | at least 0 | 0.2232 | sky130_fd_sc_hd__ff_n40C_1v95, the same checks |
 | violations | 0 | 0 | the detailed router's DRC report and check_antennas |
 
-The values are from the bench flow in the CI run on a clean clone of commit ea5e762. One run of the
+The values are from the bench flow in the CI run on a clean clone of commit 1c3699c. One run of the
 script took 2.0 CPU-minutes, and two runs gave the same final netlist. The block has 16 flops, because
 synthesis merges the LDO_EN flop with the state bit that always equals it, and is placed in a 52.4 by
 52.4 um die.
@@ -380,4 +395,4 @@ millivolt (`doc/design_notes.rst`, Sequencer).
 - `doc/design_notes.rst`: failures met during design, with their causes and fixes.
 - `doc/corners.rst`: the runs at the crossings of process, supply and temperature, with their results, on the first design.
 - `doc/model.rst`: the real-number model, its parameters, the packet run and the logic testbenches.
-- `doc/psrr_attempts.rst`: where the supply reaches the output, three attempts at the stretch row psrr, the stage that was adopted, and the attempts at the carrier shift from a line step.
+- `doc/psrr_attempts.rst`: where the supply reaches the output, three attempts at the stretch row psrr, the stage that was adopted, the attempts at the carrier shift from a line step, and the loop levers that met it.
