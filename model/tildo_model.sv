@@ -12,17 +12,18 @@ module tildo_model (
     output logic ready
 );
 
-    // Parameters, typical at tt and 450 uA
+    // Parameters, typical at tt and 450 uA: the model bench's block runs at tt (Real-number
+    // model and logic testbenches, Parameters), and R_f C_f for the filter
     real    step_ns          = 10.0;
-    real    vout_v           = 1.2;
-    real    t_bias_us        = 0.08;
-    real    tau_bypass_us    = 0.3;
+    real    vout_v           = 1.199;
+    real    t_bias_us        = 0.104;
+    real    tau_bypass_us    = 0.242;
     real    tau_filter_us    = 160.0;
-    real    t_rise_us        = 3.2;
-    real    tau_settle_us    = 0.38;
-    real    tau_discharge_us = 0.4;
-    real    vn_uvrms         = 69.0;
-    real    f_noise_hz       = 500.0e3;
+    real    t_rise_us        = 1.667;
+    real    tau_settle_us    = 0.744;
+    real    tau_discharge_us = 0.0717;
+    real    vn_uvrms         = 46.7;
+    real    f_noise_hz       = 119.0e3;
     integer seed             = 1;
 
     localparam real VREF_NOMINAL = 0.6;

@@ -212,8 +212,8 @@ def test_incomplete_packet_gives_no_figures(case_program, name):
 
 PACKETS = {
     "typical": [],
-    "faster_rise": ["+t_rise_us=2.0"],
-    "changed": ["+tau_settle_us=0.6", "+vn_uvrms=140", "+f_noise_hz=5e6", "+vout_v=1.1",
+    "faster_rise": ["+t_rise_us=1.0"],
+    "changed": ["+t_rise_us=3.2", "+tau_settle_us=0.6", "+vn_uvrms=140", "+f_noise_hz=5e6", "+vout_v=1.1",
                 "+tau_discharge_us=0.8", "+seed=5"],
 }
 
@@ -229,14 +229,14 @@ def packets(tmp_path_factory):
 def test_typical_packet(packets):
     figures = packets["typical"]
     assert figures["t_ready_us"] == pytest.approx(EN_TO_READY_US, abs=2e-3)
-    assert figures["t_wake_us"] == pytest.approx(EN_TO_LDO_EN_US + 3.2 + 0.38 * math.log(10), abs=0.01)
-    assert figures["vout_v"] == pytest.approx(1.2, abs=5e-4)
-    assert figures["vn_uvrms"] == pytest.approx(69, rel=0.15)
-    assert figures["vout_off_v"] == pytest.approx(1.2 * math.exp(-3.0 / 0.4), rel=0.03)
+    assert figures["t_wake_us"] == pytest.approx(EN_TO_LDO_EN_US + 1.667 + 0.744 * math.log(10), abs=0.01)
+    assert figures["vout_v"] == pytest.approx(1.199, abs=5e-4)
+    assert figures["vn_uvrms"] == pytest.approx(46.7, rel=0.15)
+    assert figures["vout_off_v"] == pytest.approx(1.199 * math.exp(-3.0 / 0.0717), rel=0.03)
 
 
 def test_wake_time_follows_the_rise_time(packets):
-    assert packets["faster_rise"]["t_wake_us"] - packets["typical"]["t_wake_us"] == pytest.approx(-1.2, abs=0.01)
+    assert packets["faster_rise"]["t_wake_us"] - packets["typical"]["t_wake_us"] == pytest.approx(-0.667, abs=0.01)
 
 
 def test_changed_parameters_move_their_figures(packets):
