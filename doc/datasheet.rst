@@ -84,7 +84,11 @@ Ports
    * - CLK
      - input
      - VIN logic
-     - 16 MHz. It may run at all times, because the macro gates it.
+     - 16 MHz. It may run at all times, because the macro gates it from the flops. With EN low at
+       ff_hot the pin loads the clock's source with 31.6 fF (the charge that it takes a cycle over the
+       clock's swing), which draws 1.0 uA from that source at 16 MHz and 1.98 V (the macro's power_off
+       testbench, ``signoff sim signoff/tildo_macro.toml power_off --corner ff_hot`` on commit d576b93).
+       The power-down rows count VIN alone, without it.
    * - READY
      - output
      - VIN logic
@@ -120,7 +124,9 @@ Sequence and timing
 EN low resets every flop of the sequencer at once, so READY and LDO_EN fall together and the discharge
 switch empties the output. When EN rises, a two-flop synchroniser releases the reset on the clock, and
 the sequencer counts through the states below. The clock passes a kit clock-gate cell that is open only
-while EN is high and READY is low, so the sequencer draws no clock power in READY or when off.
+while EN is high and READY is low, so in READY and when off the flops take no clock edge and draw no clock
+power from VIN. The CLK pin, its route and the gate cell's input still take charge from the clock's
+source on every edge (Ports, CLK).
 
 .. list-table::
    :header-rows: 1
@@ -162,10 +168,11 @@ while EN is high and READY is low, so the sequencer draws no clock power in READ
      - 1
      - until EN falls
 
-READY rises 11.14 us after EN, including the synchroniser. The output is within 1% of its final value
-about 5.4 us after EN at tt (7.6 us at ss_cold), so the release of the bypass finds it settled. Between
-packets, EN must stay low for at least 3 us, which is the time that the discharge has been shown to take
-at every corner.
+READY rises 11.14 us after EN, including the synchroniser. At 450 uA the output is within 1% of its final
+value 4.49 us after EN at tt and 6.04 us after it at ss_cold (Electrical characteristics), so the release
+of the bypass finds it settled. At 10 uA and ss_cold it is still settling when the bypass opens
+(Electrical characteristics). Between packets, EN must stay low for at least 3 us, which is the time that
+the discharge has been shown to take at every corner.
 
 Electrical characteristics
 --------------------------
@@ -353,11 +360,21 @@ rows are stretch goals, which gate nothing.
      - 42.5 dB
      - 39.5 dB (ss_cold)
      - extracted blocks
-   * - Release step over 20 us after release (stretch)
+   * - Release step over 20 us after release, 450 uA (stretch)
      - at most 1 mV
      - 0.003 mV
      - 0.285 mV (ff_hot)
      - extracted blocks
+
+The release step is the change of the output's mean level from the microsecond before the bypass opens
+to the microsecond before EN falls, 19.4 to 20.4 us after it, in the first wake-up of the system
+testbench. A short dip of the output in the first microsecond after release, before READY rises, is
+larger than this figure: at tt and 450 uA the output fell 1.7 mV below its mean before release, read off
+the record of ``signoff sim signoff/tildo.toml system --corner tt`` on commit d576b93, which gave a
+release step of 0.003 mV at 450 uA and 0.119 mV at 10 uA. The release step is missed at 10 uA at
+ss_cold, where the output is still settling when the bypass opens: 4.15 mV, with the wake-up at 7.71 us
+(``signoff sim signoff/tildo.toml system --corner ss_cold --at iload=10u`` on commit d576b93). ff_hot
+was not run at 10 uA.
 
 Characterisation
 ----------------
@@ -573,13 +590,17 @@ Integration notes
   sequencer would only recover at the next EN fall.
 - Place the 100 pF decoupling of the load next to VOUT. The loop is compensated for it, and its phase
   margin was shown for 100 pF only.
-- The supply rejection is 37.5 dB at 100 kHz and 27.2 dB at 1 MHz at tt (32.0 and 24.1 dB at ss_cold). A
-  100 mV step on VIN with 1 us edges moves the output by up to 3.4 mV, which the oscillator's pushing
-  turns into up to 73 kHz of carrier at ss_cold, more than the 50 kHz that a packet allows. Keep VIN
-  steps during the packet well below 100 mV per microsecond.
-- Release of the bypass moves the output by about 0.1 mV. Start the ADPLL lock on READY.
-- When the load falls from 450 to 10 uA in 1 us, the output overshoots by 48.8 mV at tt (to 1.249 V) and
-  settles within about 1 us. The release catch holds the peak under the 1.26 V of the wake-up row at every
-  corner (1.254 V at ss_cold).
+- The supply rejection at 450 uA is 42.5 dB at 100 kHz and 32.1 dB at 1 MHz at tt (39.5 and 28.9 dB at
+  ss_cold), in the CI run of Electrical characteristics. A 100 mV step on VIN with 1 us edges moves the
+  output by up to 1.48 mV at 450 uA (ss_cold, from 1.62 V), and at the oscillator's own current the
+  pushing turns the step into up to 34.6 kHz of carrier (ss_cold), within the 50 kHz that a packet
+  allows. Larger steps of VIN, or steps with edges faster than 1 us, were not simulated.
+- At 450 uA, release of the bypass moves the output's level by at most 0.285 mV (ff_hot, Electrical
+  characteristics). At 10 uA and ss_cold the output is still settling when the bypass opens, and it
+  moves by 4.15 mV over the 20 us after release (Electrical characteristics). Start the ADPLL lock on
+  READY.
+- When the load falls from 450 to 10 uA in 1 us, the output rises to at most 1.2464 V (tt), under the
+  1.26 V of the wake-up row at every corner, held there by the release catch, and it does not ring
+  (Electrical characteristics).
 - The real-number model in ``model/tildo_model.sv`` stands in for the macro in a digital simulation.
   Its parameters and their sources are given in Real-number model and logic testbenches, Parameters.

@@ -8,7 +8,8 @@ are the worst over the row's corners and loads in ``make signoff`` on a clean cl
 (2026-12-20), with the core simulated as its extraction, except rows 15 and 21, whose figures come from
 the CI run on a clean clone of commit ea5e762 with every drawn block extracted. A third round read the loop at
 the oscillator's load (rows 25 to 35). Their figures come from the CI run on a clean clone of commit
-1c3699c, except rows 32 and 35, which come from ``make characterise`` on the same commit.
+1c3699c, except rows 32 and 35, which come from ``make characterise`` on the same commit. Row 36's figure
+comes from ``signoff sim signoff/tildo.toml system --corner ss_cold --at iload=10u`` on commit d576b93.
 
 .. list-table::
    :header-rows: 1
@@ -310,3 +311,9 @@ simulated as its extraction and the filter, bias and discharge as schematics.
        falling as 1/t).
      - power_down at every corner
      - power_down 0.73 uA (ff_hot, row); settled 0.397 uA after 21.6 us at ff_hot with the clock running, 0.137 uA after 34.9 us with it stopped; at tt and ss_cold with the clock running not settled within 90 us
+   * - 36
+     - Documents kept stale figures and model defaults; the release step fails at light load.
+     - minor
+     - Figures and defaults renewed from the runs; the 10 uA miss listed as pending.
+     - system (ss_cold, 10 uA), model (tt)
+     - 4.15 mV at 10 uA

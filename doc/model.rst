@@ -31,7 +31,9 @@ Parameters
 
 Every parameter is a real that you can set on the ``vvp`` command line as ``+name=value``. A value that is
 not a number, or that would give no output or a NaN (a time constant at or below 0, for example), stops
-the run. The defaults are typical figures at tt and 450 uA.
+the run. The defaults are the typical figures at tt and 450 uA that the model bench (below) printed as its
+parameters in ``signoff sim signoff/tildo.toml model --corner tt`` on commit d576b93, rounded, and R_f C_f
+for the filter.
 
 .. list-table::
    :header-rows: 1
@@ -48,19 +50,19 @@ the run. The defaults are typical figures at tt and 450 uA.
      -
    * - ``vout_v``
      - V
-     - 1.2
+     - 1.199
      - Output level at VREF = 0.6 V
-     - nominal
+     - the model bench's level run, 1.19903 V
    * - ``t_bias_us``
      - us
-     - 0.08
+     - 0.104
      - Bias start-up after BIAS_EN rises
-     - bias_startup at tt, 0.082 us
+     - the model bench's bias run, 0.104466 us
    * - ``tau_bypass_us``
      - us
-     - 0.3
+     - 0.242
      - Filter time constant with the bypass closed
-     - about 15 kOhm times 20 pF
+     - the model bench's rise run, 0.24233 us
    * - ``tau_filter_us``
      - us
      - 160
@@ -68,41 +70,37 @@ the run. The defaults are typical figures at tt and 450 uA.
      - R_f C_f, 8 MOhm times 20 pF
    * - ``t_rise_us``
      - us
-     - 3.2
+     - 1.667
      - Loop on to 90% of the target
-     - LDO_EN step of the core with the bias on, 3.23 us
+     - the model bench's rise run, 1.66691 us
    * - ``tau_settle_us``
      - us
-     - 0.38
+     - 0.744
      - Settling and tracking time constant
-     - the same step, 90% to 97% and 90% to 99%
+     - the model bench's rise run, 0.743592 us
    * - ``tau_discharge_us``
      - us
-     - 0.4
+     - 0.0717
      - Discharge time constant
-     - about 3 kOhm into 100 pF with the load
+     - the model bench's rise run, 0.0716722 us
    * - ``vn_uvrms``
      - uVrms
-     - 69
+     - 46.7
      - Output noise from 10 kHz to 1 MHz
-     - noise at tt on the schematic, 68.9 uVrms
+     - the model bench's noise run, 46.6776 uVrms
    * - ``f_noise_hz``
      - Hz
-     - 500e3
+     - 119e3
      - Corner of the one-pole noise shape
-     - one-pole fit of the same spectrum
+     - the model bench's noise run, 118809 Hz
    * - ``seed``
      - 
      - 1
      - Seed of the noise sequence (an integer)
      -
 
-The step of the core is a scratch copy (not kept) of the block testbench ``benches/blocks/core_wakeup.sp``
-at tt and 450 uA on the schematic, with measures of the 90%, 97% and 99% times added, and gives 4.23, 4.68 and 5.09 us for LDO_EN at 1 us. The
-noise figures come from ``signoff sim signoff/tildo.toml noise --corner tt --schematic``, and the bias
-start-up from the bias_startup testbench at tt.
-
-The model bench (below) does not use these defaults. It sets every parameter from its own block runs at
+Each run of the model bench is on the sign-off netlist, with the drawn blocks extracted (Model bench,
+below). The model bench does not use these defaults: it sets every parameter from its own block runs at
 the corner.
 
 Running one packet
@@ -124,8 +122,7 @@ each sample with the levels of EN and READY to ``tildo_packet_wake.dat`` in the 
 exact. ``scripts/logic.py`` reads this record and takes ``t_wake_us`` from it with the wake-up rule of
 ``benches/measure.py``, which the system and model benches use too. The figures are printed as
 ``name = number`` lines, and none is printed when one cannot be measured. The values in the last column
-come from ``python3 scripts/logic.py --packet`` on commit dc071de, except t_wake_us, which was taken again
-with the present rule.
+come from ``python3 scripts/logic.py --packet`` on commit 9fd62b6.
 
 .. list-table::
    :header-rows: 1
@@ -136,22 +133,22 @@ with the present rule.
    * - ``t_wake_us``
      - EN rise to the output's last exit from its final value +-1%, interpolated between samples and
        searched up to EN's fall. The final value is the mean over the 1 us after READY rises.
-     - 5.218
+     - 4.520
    * - ``vout_v``
      - Mean from READY to EN falling
-     - 1.19999
+     - 1.19899
    * - ``vn_uvrms``
      - Rms from 10 kHz to 1 MHz from READY to EN falling, band-limited to match the parameter. The mean is
        removed from the longest power-of-two record that ends at EN falling (32,768 samples, 327.68 us), a
        Hann window is applied, and the FFT bins in the band are summed and scaled by the window's mean
        square.
-     - 71.06
+     - 49.00
    * - ``t_ready_us``
      - EN rise to READY rise
      - 11.141
    * - ``vout_off_v``
      - Output 3 us after EN falls
-     - 0.000664
+     - 8.1e-19
 
 Note that vn_uvrms scatters by about 5% from seed to seed, because the record holds only about 320 bins in
 the band.
@@ -258,24 +255,8 @@ The model's wake-up time is held to the transistors' as ``wakeup_error_pct``, th
 transistors' time, at most 10% at tt (the row model_wakeup). tau_filter_us keeps its default, R_f C_f,
 because no row depends on the packet's slow drift. No parameter is taken from the wake-up run.
 
-In ``make signoff`` on a clean clone of commit 88a9ee7 the block runs at tt gave vout_v = 1.1994 V,
-vn_uvrms = 68.87 with f_noise_hz = 188 kHz, t_bias_us = 0.082, tau_bypass_us = 0.226, t_rise_us = 3.044,
-tau_settle_us = 0.342 and tau_discharge_us = 0.092. The model then settled 4.974 us after EN, against
-4.962 us on the transistors, an error of 0.26%. The model's own noise over the packet read 70.78 uVrms.
-Those wake-up times were taken with the earlier final values, the mean over the 10 us before EN fell in
-the packet and the mean over the 1 us before READY on the transistors. With the present rule,
-``signoff sim signoff/tildo.toml model --corner tt`` gave the same parameters, and the model settled
-4.975 us after EN against 4.961 us on the transistors, an error of 0.28%.
-
-With the second stage on a filtered tail and the X clamp a diode drop below VIN, ``signoff sim
-signoff/tildo.toml model --corner tt`` on commit adcc633 gave vout_v = 1.1989 V, vn_uvrms = 59.39 with
-f_noise_hz = 179 kHz, t_bias_us = 0.082, tau_bypass_us = 0.233, t_rise_us = 3.366, tau_settle_us = 0.431
-and tau_discharge_us = 0.071. The model settled 5.503 us after EN against 5.421 us on the transistors, an
-error of 1.50%. Before the rise run enabled the bias 1 us ahead of LDO_EN, the model read 4.52 us, 16.7%
-short (design notes, Model wake-up with a slow IBIAS).
-
-With the filter, the bias and the discharge extracted and the routed sequencer in the transistor run, the
-CI run on a clean clone of commit ea5e762 gave vout_v = 1.1988 V, vn_uvrms = 59.33 as the parameter
-(61.00 uVrms over the packet), t_bias_us = 0.104, tau_bypass_us = 0.243, t_rise_us = 3.392,
-tau_settle_us = 0.431 and tau_discharge_us = 0.071. The model settled 5.528 us after EN against
-5.446 us on the transistors, an error of 1.50%.
+``signoff sim signoff/tildo.toml model --corner tt`` on commit d576b93 gave vout_v = 1.1990 V,
+vn_uvrms = 46.68 as the parameter (48.98 uVrms over the packet) with f_noise_hz = 119 kHz,
+t_bias_us = 0.104, tau_bypass_us = 0.242, t_rise_us = 1.667, tau_settle_us = 0.744 and
+tau_discharge_us = 0.0717. The model settled 4.519 us after EN against 4.479 us on the transistors, an
+error of 0.90%, the figure of the row model_wakeup in the CI run on commit 1c3699c.

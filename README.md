@@ -88,7 +88,7 @@ met and every configuration ends `SIGNOFF PASS`.
 | Carrier shift from the line step at the oscillator's current | at most 50 kHz | 34.6 kHz | ss_cold | extracted blocks | met |
 | Carrier phase noise at 1 MHz from the output noise | at most -124.5 dBc/Hz | -126.19 dBc/Hz | ss_cold | extracted blocks | met |
 | Supply rejection at 100 kHz, 450 uA (stretch) | at least 30 dB | 39.5 dB | ss_cold | extracted blocks | met |
-| Release step (stretch) | at most 1 mV | 0.285 mV | ff_hot | extracted blocks | met |
+| Release step over 20 us after release, 450 uA (stretch) | at most 1 mV | 0.285 mV | ff_hot | extracted blocks | met |
 | Power-off current of the extracted macro, EN low, clock running | at most 2 uA | 0.55 uA | ff_hot | macro extracted whole | met |
 
 The rows from the load release to the carrier phase noise are the project's own rows in
@@ -97,6 +97,11 @@ ready_time and ready_time_early), as are the two mismatch rows and discharge_tim
 macro's own row in `signoff/tildo_macro.toml`. Note that the output error from READY on and the release
 step carry about 0.6 mV peak to peak of numerical wander from the device bypass that the clocked
 testbenches use (Testbenches, below).
+
+The release step is held at 450 uA only. It is missed at 10 uA at ss_cold, where the output is still
+settling when the bypass opens: 4.15 mV in `signoff sim signoff/tildo.toml system --corner ss_cold --at
+iload=10u` on commit d576b93. The datasheet (Electrical characteristics) defines the figure, and
+signoff/pending lists the miss.
 
 The phase margin with mismatch runs at every corner and is worst at ff_hot. The bias start-up with
 mismatch runs at tt, and `signoff sim` on commit 3679230 gave 0.089 to 0.211 us over 30 samples at
