@@ -170,8 +170,7 @@ source on every edge (Ports, CLK).
 
 READY rises 11.14 us after EN, including the synchroniser. At 450 uA the output is within 1% of its final
 value 4.49 us after EN at tt and 6.04 us after it at ss_cold (Electrical characteristics), so the release
-of the bypass finds it settled. At 10 uA and ss_cold it is still settling when the bypass opens
-(Electrical characteristics). Between packets, EN must stay low for at least 3 us, which is the time that
+of the bypass finds it settled. Between packets, EN must stay low for at least 3 us, which is the time that
 the discharge has been shown to take at every corner.
 
 Electrical characteristics
@@ -596,9 +595,8 @@ Integration notes
   pushing turns the step into up to 34.6 kHz of carrier (ss_cold), within the 50 kHz that a packet
   allows. Larger steps of VIN, or steps with edges faster than 1 us, were not simulated.
 - At 450 uA, release of the bypass moves the output's level by at most 0.285 mV (ff_hot, Electrical
-  characteristics). At 10 uA and ss_cold the output is still settling when the bypass opens, and it
-  moves by 4.15 mV over the 20 us after release (Electrical characteristics). Start the ADPLL lock on
-  READY.
+  characteristics). At light load the output can still be settling when the bypass opens (at 10 uA and
+  ss_cold, Electrical characteristics). Start the ADPLL lock on READY.
 - When the load falls from 450 to 10 uA in 1 us, the output rises to at most 1.2464 V (tt), under the
   1.26 V of the wake-up row at every corner, held there by the release catch, and it does not ring
   (Electrical characteristics).

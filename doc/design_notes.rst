@@ -657,6 +657,13 @@ Release step from the wake-up boost
    into SETTLE, so the offset moves while the output still settles. Without any boost the wake-up took
    9.58 us at ss_cold (schematic) and the release step 13.5 mV, so the boost stays.
 
+Release step at light load
+   At 10 uA and ss_cold the release step read 4.15 mV against its 1 mV (``signoff sim signoff/tildo.toml
+   system --corner ss_cold --at iload=10u`` on commit d576b93). The wake-up there takes 7.71 us, and the
+   output still rose about 3.4 mV over the 2 us before the bypass opened and went on rising for about 5 us
+   after it (read off the run's record). No fix has been made: the row is held at 450 uA, where it reads
+   at most 0.285 mV, and the miss stands in the pending list.
+
 Power-down current falling as 1/t
    The diode that lifts X when LDO_EN falls charges the Miller capacitor with a current that falls only as
    C n Ut / t. The power-down current is therefore still falling in the row's window (18 to 20 us, 4 to
